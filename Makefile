@@ -1,0 +1,60 @@
+COSIM_DIR := build/cosim
+COSIM_LIB := $(COSIM_DIR)/letvo_cal_cosim.so
+COSIM_SOURCES := rtl/letvo_cal_cosim.v rtl/letvo_cal.sv
+SEARCH_DIR := build/search
+SEARCH_LIB := $(SEARCH_DIR)/offset_search_cosim.so
+SEARCH_SOURCES := benches/offset_search_cosim.v benches/offset_search.sv
+
+.PHONY: cosim search clean
+
+cosim: $(COSIM_LIB)
+
+search: $(SEARCH_LIB)
+
+# vlnggen names the library after the first .v file and builds in the current
+# folder. It exits with status 0 even when Verilator fails, so the library is
+# removed first and checked after.
+$(COSIM_LIB): $(COSIM_SOURCES)
+	rm -rf $(COSIM_DIR)
+	mkdir -p $(COSIM_DIR)
+	cd $(COSIM_DIR) && ngspice vlnggen $(addprefix ../../,$(COSIM_SOURCES))
+	test -f $@
+
+# The calibration bench loads this library beside the logic's, and d_cosim
+# opens both with RTLD_GLOBAL. Both hold a Verilator model named Vlng, so the
+# search is relinked to export Cosim_setup alone and to bind to its own code;
+# otherwise one model runs the other's code without any error.
+SEARCH_OBJECTS := $(addprefix offset_search_cosim_obj_dir/,verilator_shim.o verilated.o verilated_threads.o Vlng__ALL.a)
+
+$(SEARCH_LIB): $(SEARCH_SOURCES)
+	rm -rf $(SEARCH_DIR)
+	mkdir -p $(SEARCH_DIR)
+	cd $(SEARCH_DIR) && ngspice vlnggen $(addprefix ../../,$(SEARCH_SOURCES))
+	test -f $@
+	printf '{\n  global: Cosim_setup;\n  local: *;\n};\n' > $(SEARCH_DIR)/exports.map
+	cd $(SEARCH_DIR) && g++ --shared -Wl,-Bsymbolic -Wl,--version-script=exports.map \
+		$(SEARCH_OBJECTS) -pthread -lpthread -o offset_search_cosim.so
+	test "$$(nm -D --defined-only $@ | awk '{print $$3}')" = Cosim_setup
+
+clean:
+	rm -rf build
+
+.PHONY: setup build column test
+
+PYTHON ?= python3
+PYTHON_PACKAGES := numpy scipy pytest spicelib matplotlib
+
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check $(PYTHON_PACKAGES)
+
+build: cosim
+	$(PYTHON) benches/column_stimulus.py
+
+column: setup build
+	signoff sim signoff/letvo.toml column --corner tt
+
+test: setup build
+	$(PYTHON) -m pytest -q tests
+	signoff run signoff/letvo.toml
+	@echo "open items (signoff/pending):"
+	@cat signoff/pending

@@ -1,0 +1,38 @@
+Letvo column: calibration, checkerboard and inverse through both mux positions at 100 MHz
+.include ../spice/bitcell.spice
+.include ../spice/precharge.spice
+.include ../spice/colmux.spice
+.include ../spice/write_driver.spice
+.include ../spice/sense_amp.spice
+.include ../spice/sr_latch.spice
+.include ../spice/column_ctrl.spice
+.include ../spice/letvo_cal.spice
+.include ../spice/letvo_column.spice
+.options method=gear reltol=1e-3
+
+* reltol 1e-3 and a 200 ps step cap keep 240 cycles of the whole column near ten minutes; the figures here are
+* large-signal (bits, an average current), and the offset benches keep 1e-4
+
+* supplies: the column alone on vcolumn, the bench drivers on vbench
+vcolumn vdd 0 {vdd}
+vbench vbench 0 {vdd}
+
+* clock and inputs through kit drivers
+vclk_src clk_src 0 pulse(0 {vdd} 1.95n 100p 100p 4.9n 10n)
+xclk_drv clk clk_src vbench 0 sg13g2_buf_4
+.include column_stimulus.inc
+
+xcolumn clk rst_n en we din sel wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 dout cal_busy vdd 0 letvo_column
+
+* next stages: the array's data bus and the logic's status input
+xdout_load dout_next dout vbench 0 sg13g2_inv_1
+xbusy_load busy_next cal_busy vbench 0 sg13g2_inv_1
+.ic v(xcolumn.q)=0 v(xcolumn.xlatch.qb)={vdd}
+
+.tran 200p {t_stop}
+.control
+save v(clk) v(rst_n) v(cal_busy) v(dout) i(vcolumn)
+run
+write column.raw v(clk) v(rst_n) v(cal_busy) v(dout) i(vcolumn)
+.endc
+.end

@@ -1,0 +1,88 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the specification and the plan, and again after
+the changes to column control, the calibration logic's clock and the write driver. Each finding below was worked
+through the plan as a failing case. The last column names the test or run that covers it, and says where that run
+is not built yet.
+
+Findings on the first plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 12 30 26
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A calibration decision fired with the mux and precharge on, so the inputs sat at vdd. In a read they float
+       and follow the tail down by 0.3 to 0.5 V, so a trim unit weighs far more in a read than in calibration.
+     - blocks offset_after and the model rows
+     - A calibration decision is a read with no word line: the mux isolates the inputs before sense enable, and the
+       precharge stays on so that cell leakage builds no split.
+     - calibration bench (offset found through precharge and mux); decision bench fed through precharge and mux
+   * - The data lines were never precharged, so a read of a 1 after a 0 at sf_cold started from a data line near 0
+       and charge sharing pulled the bitline to about 0.45 V.
+     - blocks checkerboard and read_tt
+     - The mux turns on while the precharge is still on for 0.5 ns or more, and the write enable is in series with
+       the write driver's PMOS pair.
+     - column bench: the checkerboard alternates data on every read, and includes a read after a long standby
+   * - The trim step follows the pair's overdrive, about 1.8 times larger at ff_hot than at ss_cold, so a step set
+       at ss_cold leaves up to 4.5 mV at ff_hot, and a model one code off differs by a whole step.
+     - blocks offset_after at ff_hot and model_residual
+     - Step of 2.3 mV or less at ff_hot, about 1.3 mV at ss_cold, with 40 mV of range.
+     - calibration bench (trim_step_mv at every corner); the model is not built yet
+   * - NAND inputs of the output latch loaded outp and outn differently with the stored bit, which gave the
+       amplifier a memory of about 1 mV.
+     - costs margin on offset_after and model_code
+     - A matched inverter on each output, then a NOR latch.
+     - calibration bench: hysteresis_before_mv and hysteresis_after_mv (offset approached after a 0 and after a 1)
+   * - The mismatch budget used only the threshold term, and minimum trim units gave 9.6% a unit.
+     - costs margin
+     - Trim units of 0.25 um2 or more with W of 0.3 um or more, each bit as repeated instances; pair L of 0.2 um or
+       more; 8 mV sigma budgeted before trim.
+     - calibration bench: offset_before_mv over 20 samples at each corner
+   * - 7.5 fF on each integration node gives 0.82 mV rms of noise at tt and 1.13 mV at ff_hot.
+     - fails the stretch row
+     - About 20 fF a node, 75 fJ for the amplifier and latch.
+     - noise bench at every corner (the first cut has no added node capacitance and misses 0.7 mV)
+   * - The budgets did not add up (step plus weight error, energy items).
+     - minor
+     - Targets restated as 3.5 mV and 17 uA.
+     - column bench (read_current_ua at tt); calibration bench
+   * - A ramp search or recalibrating restarts would take 5 to 22 minutes a run, and separate decks draw different
+       mismatch samples.
+     - costs CI time
+     - One session on one deck for one sample, bisection to 0.1 mV, faults aimed at short benches.
+     - calibration bench CPU time, recorded in the README
+   * - The logic runs in Verilator and draws no current, so the standby figure leaves out its leakage.
+     - minor
+     - The standby figure says so, and the logic's leakage is to come from the flow's power report.
+     - standby bench at ff_hot; the flow is not built yet
+
+Findings of the second review of the plan
+-----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 12 30 26
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The calibration logic keeps its clock after the code is final. At 100 MHz about 20 flip-flops with their
+       clock pins and tree need more than the 100 fJ a cycle left beside the column's 200 fJ, and the d_cosim logic
+       draws no current, so read_current_ua reads low.
+     - blocks read_current and standby_current in silicon
+     - A latch-based clock gate stops the logic's clock once the code is final, and reset reopens it. The routed
+       logic's remaining current is to be added to the read and standby figures from the flow's power report.
+     - the logic's gate is checked in tests/test_cosim.py (no clock edges reach the registers after done); the
+       current figure waits for the flow and stands in signoff/pending
+   * - en had to change before the clock edge until which it had to be held. Lowering en 1 ns after the fall of a
+       read cycle, to set up standby, forced sense enable low before the decision at ss_cold.
+     - blocks checkerboard
+     - Column control latches en while clk is high, and the inputs are held until just after clk falls.
+     - column bench: every input changes 1 ns after the fall, and a read is followed by ten standby cycles

@@ -1,0 +1,184 @@
+import argparse
+import csv
+import os
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from letvo import measure
+from letvo.raw import RawFileError, read_transient
+
+CYCLE_NS = 10.0
+READ_SAMPLE_NS = 9.0
+COLUMNS = ["cycle", "start_ns", "op", "sel", "row", "data"]
+OPERATIONS = {"reset", "cal", "idle", "write", "read", "standby"}
+ACCESSES = {"write", "read"}
+VECTORS = ["v(clk)", "v(rst_n)", "v(cal_busy)", "v(dout)", "vcolumn#branch"]
+
+
+class InputError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Cycle:
+    cycle: int
+    start_ns: float
+    op: str
+    sel: int | None = None
+    row: int | None = None
+    data: int | None = None
+
+
+def _integer(text, low, high, what, line):
+    try:
+        value = int(text)
+    except ValueError:
+        raise InputError(f"line {line}: {what} {text!r} is not an integer") from None
+    if not low <= value <= high:
+        raise InputError(f"line {line}: {what} {value} is outside {low} to {high}")
+    return value
+
+
+def read_schedule(path):
+    path = Path(path)
+    if not path.is_file():
+        raise InputError(f"{path}: no such schedule")
+    with open(path, newline="") as stream:
+        rows = list(csv.reader(stream))
+    if not rows or [field.strip() for field in rows[0]] != COLUMNS:
+        raise InputError(f"{path}: the header must be {','.join(COLUMNS)}")
+
+    cycles = []
+    for line, fields in enumerate(rows[1:], start=2):
+        if not fields or all(not field.strip() for field in fields):
+            continue
+        if len(fields) != len(COLUMNS):
+            raise InputError(f"{path} line {line}: {len(fields)} fields, expected {len(COLUMNS)}")
+        cycle, start_ns, op, sel, row, data = (field.strip() for field in fields)
+        op = op.lower()
+        if op not in OPERATIONS:
+            raise InputError(f"{path} line {line}: unknown op {op!r}")
+        try:
+            start = float(start_ns)
+        except ValueError:
+            raise InputError(f"{path} line {line}: start_ns {start_ns!r} is not a number") from None
+        if not start >= 0:
+            raise InputError(f"{path} line {line}: start_ns {start_ns!r} is not a time")
+        number = _integer(cycle, 0, 10**9, "cycle", line)
+        if op in ACCESSES:
+            cycles.append(Cycle(number, start, op,
+                                _integer(sel, 0, 1, "sel", line),
+                                _integer(row, 0, 15, "row", line),
+                                _integer(data, 0, 1, "data", line)))
+        else:
+            if sel or row or data:
+                raise InputError(f"{path} line {line}: {op} takes no sel, row or data")
+            cycles.append(Cycle(number, start, op))
+    if not cycles:
+        raise InputError(f"{path}: no cycles")
+    return cycles
+
+
+def bit_errors(time, dout, reads, supply):
+    if not reads:
+        raise measure.MeasureError("the schedule has no read cycles")
+    errors = 0
+    for read in reads:
+        moment = (read.start_ns + READ_SAMPLE_NS) * 1e-9
+        if not measure.covers(time, moment):
+            errors += 1
+            continue
+        level = float(measure.sample(time, dout, moment)[0])
+        try:
+            bit = measure.to_bit(level, supply)
+        except measure.UnknownLevelError:
+            errors += 1
+            continue
+        if bit != read.data:
+            errors += 1
+    return errors
+
+
+def cal_cycles(time, clk, rst_n, cal_busy, supply):
+    half = supply / 2
+    release = measure.first_crossing(time, rst_n, half, "rise")
+    done = measure.first_crossing(time, cal_busy, half, "fall", after=release)
+    return measure.count_edges(time, clk, half, "rise", after=release, until=done)
+
+
+def read_current_ua(time, branch, reads):
+    if not reads:
+        raise measure.MeasureError("the schedule has no read cycles")
+    windows = [(read.start_ns * 1e-9, (read.start_ns + CYCLE_NS) * 1e-9) for read in reads]
+    return -measure.windowed_average(time, branch, windows) * 1e6
+
+
+def measure_column(raw_path, schedule_path, supply):
+    """Figures by name; a figure that can't be measured maps to its error."""
+    cycles = read_schedule(schedule_path)
+    reads = [cycle for cycle in cycles if cycle.op == "read"]
+    time, vectors = read_transient(raw_path, VECTORS)
+
+    figures = {}
+    steps = [
+        ("bit_errors", lambda: bit_errors(time, vectors["v(dout)"], reads, supply)),
+        ("cal_cycles", lambda: cal_cycles(time, vectors["v(clk)"], vectors["v(rst_n)"],
+                                          vectors["v(cal_busy)"], supply)),
+        ("read_current_ua", lambda: read_current_ua(time, vectors["vcolumn#branch"], reads)),
+    ]
+    for name, step in steps:
+        try:
+            figures[name] = step()
+        except measure.MeasureError as error:
+            figures[name] = error
+    return figures
+
+
+def parse_supply(text):
+    if text is None:
+        raise InputError("no supply given, and SIGNOFF_VDD is not set")
+    try:
+        supply = float(text)
+    except ValueError:
+        raise InputError(f"supply {text!r} is not a number") from None
+    if not 0 < supply < 10:
+        raise InputError(f"supply {text!r} V is out of range")
+    return supply
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m letvo.column_post")
+    parser.add_argument("--raw", help="raw file (default: $SIGNOFF_DIR/column.raw)")
+    parser.add_argument("--schedule", default="benches/column_schedule.csv")
+    parser.add_argument("--vdd", help="supply in V (default: $SIGNOFF_VDD)")
+    arguments = parser.parse_args(argv)
+
+    try:
+        supply = parse_supply(arguments.vdd if arguments.vdd is not None else os.environ.get("SIGNOFF_VDD"))
+        raw_path = arguments.raw
+        if raw_path is None:
+            if not os.environ.get("SIGNOFF_DIR"):
+                raise InputError("SIGNOFF_DIR is not set")
+            raw_path = Path(os.environ["SIGNOFF_DIR"]) / "column.raw"
+        figures = measure_column(raw_path, arguments.schedule, supply)
+    except (RawFileError, InputError, measure.MeasureError) as error:
+        print(f"column_post: {error}", file=sys.stderr)
+        return 1
+
+    # print every figure that was measured, so the log shows it, and still
+    # exit non-zero when one of them could not be
+    failed = False
+    for name, value in figures.items():
+        if isinstance(value, Exception):
+            print(f"column_post: {name} not measured: {value}", file=sys.stderr)
+            failed = True
+        elif isinstance(value, int):
+            print(f"{name} = {value}")
+        else:
+            print(f"{name} = {value:.4f}")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

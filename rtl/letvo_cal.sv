@@ -1,0 +1,111 @@
+`timescale 1ns/1ps
+
+module letvo_cal (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       dout,
+    output logic       cal_busy,
+    output logic [4:0] trim_p,
+    output logic [4:0] trim_n
+);
+
+    localparam logic [3:0] LAST_VOTE = 4'd14;
+    localparam logic [3:0] MAJORITY = 4'd8;
+    localparam logic [4:0] TOP_BIT = 5'b10000;
+
+    logic       enable_latched;
+    logic       gated_clk;
+    logic [1:0] release_sync;
+    logic [3:0] vote;
+    logic [3:0] ones;
+    logic [4:0] trial;
+    logic       sign;
+    logic       done;
+
+    logic       running;
+    logic [3:0] ones_total;
+    logic       majority;
+    logic       step_end;
+    logic [4:0] magnitude;
+    logic [4:0] magnitude_next;
+    logic [4:0] trial_next;
+    logic       sign_next;
+    logic       done_next;
+
+    // clock gate
+    // Reset clears done, which reopens the gate at the next low phase.
+    always_latch begin
+        if (!clk)
+            enable_latched = !done;
+    end
+
+    assign gated_clk = clk & enable_latched;
+
+    // reset release
+    always_ff @(posedge gated_clk or negedge rst_n) begin
+        if (!rst_n)
+            release_sync <= 2'b00;
+        else
+            release_sync <= {release_sync[0], 1'b1};
+    end
+
+    assign running = release_sync[1] & !done;
+
+    // vote count
+    assign ones_total = ones + {3'b000, dout};
+    assign majority = ones_total >= MAJORITY;
+    assign step_end = running && vote == LAST_VOTE;
+
+    // search
+    assign magnitude = trim_p | trim_n;
+
+    always_comb begin
+        sign_next = sign;
+        trial_next = trial;
+        magnitude_next = magnitude;
+        done_next = done;
+
+        if (step_end) begin
+            if (trial == 5'b00000) begin
+                sign_next = majority;
+                trial_next = TOP_BIT;
+                magnitude_next = TOP_BIT;
+            end else begin
+                if (majority != sign)
+                    magnitude_next = magnitude & ~trial;
+                trial_next = trial >> 1;
+                magnitude_next = magnitude_next | trial_next;
+                done_next = trial == 5'b00001;
+            end
+        end
+    end
+
+    always_ff @(posedge gated_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            vote <= '0;
+            ones <= '0;
+            trial <= '0;
+            sign <= 1'b0;
+            done <= 1'b0;
+            cal_busy <= 1'b1;
+            trim_p <= '0;
+            trim_n <= '0;
+        end else begin
+            cal_busy <= !done_next;
+
+            if (running) begin
+                vote <= step_end ? 4'd0 : vote + 4'd1;
+                ones <= step_end ? 4'd0 : ones_total;
+            end
+
+            sign <= sign_next;
+            trial <= trial_next;
+            done <= done_next;
+
+            // a majority of ones trims the n side
+            trim_p <= sign_next ? 5'b00000 : magnitude_next;
+            trim_n <= sign_next ? magnitude_next : 5'b00000;
+        end
+    end
+
+endmodule
