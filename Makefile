@@ -47,7 +47,7 @@ PYTHON_PACKAGES := numpy scipy pytest spicelib matplotlib
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check $(PYTHON_PACKAGES)
 
-build: cosim
+build: cosim search
 	$(PYTHON) benches/column_stimulus.py
 
 column: setup build

@@ -1,0 +1,138 @@
+`timescale 1ns/1ps
+
+module offset_search (
+    input  logic               clk,
+    input  logic               dout,
+    input  logic               cal_busy,
+    output logic signed [11:0] split,
+    output logic               rst_n,
+    output logic               en,
+    output logic               trial,
+    output logic               side,
+    output logic               finished
+);
+
+    // split in steps of 1/16 mV
+    localparam logic signed [11:0] CONDITION = 12'sd1536;
+    localparam logic signed [12:0] RANGE_BEFORE = 13'sd1024;
+    localparam logic signed [12:0] RANGE_AFTER = 13'sd512;
+
+    localparam logic [2:0] BEFORE_ZERO = 3'd0;
+    localparam logic [2:0] BEFORE_ONE = 3'd1;
+    localparam logic [2:0] CALIBRATE = 3'd2;
+    localparam logic [2:0] AFTER_ZERO = 3'd3;
+    localparam logic [2:0] AFTER_ONE = 3'd4;
+    localparam logic [2:0] DONE = 3'd5;
+
+    logic [2:0]         stage;
+    logic signed [12:0] low;
+    logic signed [12:0] high;
+    logic               primed;
+    logic               busy_seen;
+
+    logic signed [12:0] low_next;
+    logic signed [12:0] high_next;
+    logic signed [12:0] middle_next;
+    logic               searching;
+    logic               forced;
+
+    // a bench model with no reset, so it starts from initial values
+    initial begin
+        stage = BEFORE_ZERO;
+        low = -RANGE_BEFORE;
+        high = RANGE_BEFORE;
+        primed = 1'b0;
+        busy_seen = 1'b0;
+        split = '0;
+        rst_n = 1'b0;
+        en = 1'b1;
+        trial = 1'b0;
+        side = 1'b0;
+        finished = 1'b0;
+    end
+
+    assign searching = stage == BEFORE_ZERO || stage == BEFORE_ONE
+                    || stage == AFTER_ZERO || stage == AFTER_ONE;
+
+    // bracket after the decision that dout holds now
+    always_comb begin
+        low_next = low;
+        high_next = high;
+        if (trial) begin
+            if (dout)
+                high_next = (low + high) >>> 1;
+            else
+                low_next = (low + high) >>> 1;
+        end
+        middle_next = (low_next + high_next) >>> 1;
+    end
+
+    // a trial needs a previous decision of this search that equals side
+    assign forced = primed && dout == side;
+
+    always_ff @(posedge clk) begin
+        if (searching) begin
+            if (high_next - low_next <= 13'sd1) begin
+                trial <= 1'b0;
+                split <= '0;
+                case (stage)
+                    BEFORE_ZERO: begin
+                        stage <= BEFORE_ONE;
+                        side <= 1'b1;
+                        low <= -RANGE_BEFORE;
+                        high <= RANGE_BEFORE;
+                        split <= CONDITION;
+                    end
+                    BEFORE_ONE: begin
+                        stage <= CALIBRATE;
+                        primed <= 1'b0;
+                    end
+                    AFTER_ZERO: begin
+                        stage <= AFTER_ONE;
+                        side <= 1'b1;
+                        low <= -RANGE_AFTER;
+                        high <= RANGE_AFTER;
+                        split <= CONDITION;
+                    end
+                    default: begin
+                        stage <= DONE;
+                        finished <= 1'b1;
+                    end
+                endcase
+            end else begin
+                low <= low_next;
+                high <= high_next;
+                primed <= 1'b1;
+                if (forced) begin
+                    trial <= 1'b1;
+                    split <= middle_next[11:0];
+                end else begin
+                    trial <= 1'b0;
+                    split <= side ? CONDITION : -CONDITION;
+                end
+            end
+        end else if (stage == CALIBRATE && rst_n && en) begin
+            // the first read after calibration is a conditioning cycle
+            stage <= AFTER_ZERO;
+            side <= 1'b0;
+            low <= -RANGE_AFTER;
+            high <= RANGE_AFTER;
+            primed <= 1'b1;
+            split <= -CONDITION;
+        end
+    end
+
+    // rst_n and en change while clk is low, as the column's inputs do
+    always_ff @(negedge clk) begin
+        if (stage == CALIBRATE && !rst_n) begin
+            rst_n <= 1'b1;
+            en <= 1'b0;
+        end else if (stage == CALIBRATE && !en) begin
+            if (cal_busy)
+                busy_seen <= 1'b1;
+            else if (busy_seen)
+                en <= 1'b1;
+        end
+    end
+
+endmodule

@@ -1,0 +1,34 @@
+Trim weight changes sign across corners
+=======================================
+
+Seen in
+  Trim staircases of the sense amplifier on the schematic (code 0, 1, 16 and 31 on one side, offset found by
+  bisection through precharge and mux), at tt, ss_cold and ff_hot, while the trim units were sized. Those scratch
+  decks were not kept; the calibration bench now prints the same quantity as ``trim_step_mv`` for each sample.
+
+Failure
+  A trim unit sits beside an input transistor, drain on the integration node x1 (or x2), source on the tail, gate
+  at vdd when its bit is set. It acts on the decision in two opposite ways: it adds current to its side, which
+  discharges that node sooner, and its inverted channel adds capacitance to the same node, which slows it. In a
+  read the floating inputs follow the tail down by about 0.5 V through kickback, so the pair's current falls while
+  the units' current does not, and the current term grows. The net weight therefore depends on the corner:
+
+  - tt, W 8 um pair, units 0.3 x 0.84 um: code 1 moved the trip point by about -3.3 mV, code 16 by about -42 mV and
+    code 31 by about -62 mV (monotonic, compressive);
+  - ss_cold: code 1 about -5.5 mV, code 16 about -65 mV;
+  - ff_hot: the sign reverses, code 1 about +2.5 mV and code 16 about +5 mV against +0.5 mV at code 0. The search
+    then walks away from the trip point and the residual offset grows with the code.
+
+  Units with L = 1.2 um reversed at tt as well, since their channel capacitance grows with L while their current
+  falls.
+
+Cause
+  The trim device's gate-channel capacitance on the integration node is present only when the bit is set, so it is
+  a second, opposing trim mechanism with another dependence on process and temperature.
+
+Fix
+  Not made in this first cut; the architecture has to change, and that change is to be reviewed first. Candidates:
+  a series switch in each trim finger, so that the unit's channel capacitance is on the node in both states and
+  only its current is switched; or a capacitive trim of the integration nodes, whose weight follows C alone. Until
+  then offset_after misses at the corners where the sign is wrong, and stands in signoff/pending with its best
+  figure.
