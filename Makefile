@@ -55,6 +55,6 @@ column: setup build
 
 test: setup build
 	$(PYTHON) -m pytest -q tests
-	signoff run signoff/letvo.toml
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
+	signoff run signoff/letvo.toml

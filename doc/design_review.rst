@@ -79,10 +79,63 @@ Findings of the second review of the plan
      - blocks read_current and standby_current in silicon
      - A latch-based clock gate stops the logic's clock once the code is final, and reset reopens it. The routed
        logic's remaining current is to be added to the read and standby figures from the flow's power report.
-     - the logic's gate is checked in tests/test_cosim.py (no clock edges reach the registers after done); the
-       current figure waits for the flow and stands in signoff/pending
+     - tests/test_clock_gate.py in Icarus: no clock edge reaches the registers and the code holds after done, and a
+       reset reopens the clock; the current figure waits for the flow and stands in signoff/pending
    * - en had to change before the clock edge until which it had to be held. Lowering en 1 ns after the fall of a
        read cycle, to set up standby, forced sense enable low before the decision at ss_cold.
      - blocks checkerboard
      - Column control latches en while clk is high, and the inputs are held until just after clk falls.
      - column bench: every input changes 1 ns after the fall, and a read is followed by ten standby cycles
+
+Findings on the changed plan
+----------------------------
+
+The clock gate, the latched enable and the buffered trim drivers changed the plan, so it was reviewed again by a
+reviewer who had only the specification and the changed plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 12 30 26
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The gate's enable is the inverse of done. If done were cleared only by the clock, a reset after calibration
+       would leave the clock stopped and the logic would never calibrate again.
+     - blocks recalibration
+     - done is cleared asynchronously by rst_n, and the latch of the gate is transparent while clk is low.
+     - tests/test_clock_gate.py: reset while clk is high gives cal_busy = 1 and code 0, and a second calibration
+       takes 92 cycles
+   * - A trim unit weighs differently with its buffer's output resistance and the tail's fall, and the trim sign
+       can reverse between corners.
+     - blocks offset_after at some corners
+     - Local kit buffers drive the trim gates, with NMOS decoupling beside them. A sign change across corners is
+       still open.
+     - calibration bench at every corner (trim_step_mv); the sign change stands in signoff/pending
+   * - In standby the clock may stop high. The gate latch then holds its state and the logic must not see an edge
+       when the clock restarts.
+     - minor
+     - The gate latch is transparent only while clk is low, so a clock stopped high passes no extra edge.
+     - standby bench (clock stopped high); tests/test_clock_gate.py (0 gated edges after done)
+   * - Latching en for every control output would also hold we and sel through the sense phase of a write, and move
+       the write timing.
+     - minor
+     - Only sense enable uses the latched en; we and sel pass straight through.
+     - column bench: inputs change 1 ns after the fall of clk
+   * - cal_busy left unknown during reset could let column control open the mux in the first cycle.
+     - minor
+     - cal_busy resets to 1.
+     - tests/test_clock_gate.py and tests/test_cosim.py
+   * - The standby budget left out the leakage of column control and its latches.
+     - costs margin
+     - Column control is in the standby run.
+     - standby bench at ff_hot (248 nA at most 400 nA, schematic, in the first cut)
+   * - The en latch switches about 15 fJ a cycle, and the gated logic's clock stub is not in the transistor run.
+     - costs margin on read_current
+     - The latch is in the transistor run. The logic's stub waits for the flow's power report.
+     - column bench (read_current_ua); logic_power_in_read_current in signoff/pending
+   * - cal_busy and dout leave and enter the logic unbuffered.
+     - minor
+     - Both pass through kit buffers at transistor level.
+     - column bench and calibration bench (the buffers are in both decks)

@@ -15,6 +15,9 @@ Cause
   en latch. Each toggles every cycle, and their internal nodes and inputs switch about 100 fF together.
 
 Fix
-  Still open. The next step is a hand-sized control block (one minimum inverter chain for the delay, nand or nor
-  gates sized to their loads, no buffer on the clock), which is to take control below 8 uA. read_current stays in
-  signoff/pending with its best figure until then.
+  Column control was rewritten as hand-sized transistors: minimum gates, drivers sized to their loads, and two
+  long-channel inverters for the delays, whose input gate is the only switched capacitance they add. The en latch
+  became a transmission-gate latch with a weak keeper. On its own with the column's loads the block drew 18.0 uA
+  before and 8.9 uA after at tt (a scratch deck of the control block, not kept), and it also lengthened the
+  precharge overlap at the rising edge from 0.27 to 0.52 ns at ff_hot. ``signoff sim signoff/letvo.toml column
+  --corner tt`` then gave read_current_ua = 22.6 with bit_errors = 0 and cal_cycles = 92, on the schematic.
