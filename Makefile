@@ -58,3 +58,9 @@ test: setup build
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 	signoff run signoff/letvo.toml
+
+.PHONY: plots
+
+# the datasheet's figures, from the last whole signoff run
+plots:
+	PYTHONPATH=. $(PYTHON) doc/plots.py build/signoff/letvo

@@ -131,9 +131,11 @@ reviewer who had only the specification and the changed plan.
      - costs margin
      - Column control is in the standby run.
      - standby bench at ff_hot (248 nA at most 400 nA, schematic, in the first cut)
-   * - The en latch switches about 15 fJ a cycle, and the gated logic's clock stub is not in the transistor run.
+   * - The en latch adds switched capacitance on the clock every cycle, and the gated logic's clock stub is not in
+       the transistor run.
      - costs margin on read_current
-     - The latch is in the transistor run. The logic's stub waits for the flow's power report.
+     - The latch is a transmission-gate latch in the hand-sized column control and is in the transistor run. The
+       logic's stub waits for the flow's power report.
      - column bench (read_current_ua); logic_power_in_read_current in signoff/pending
    * - cal_busy and dout leave and enter the logic unbuffered.
      - minor

@@ -41,6 +41,8 @@ SAVED = ["clk", "dout", "rst_n", "en", "cal_busy", "ctrl_busy", "split", "trial"
 VECTORS = [f"v({name})" for name in SAVED]
 
 # ngspice reports these and can still exit with status 0
+GMIN_FAILED = re.compile(r"gmin stepping failed", re.IGNORECASE)
+SOURCE_STEPPING_DONE = re.compile(r"source stepping completed", re.IGNORECASE)
 LOG_FAULTS = re.compile(
     r"error|failed|cannot open|can't open|not found|non-existent|timestep too small|singular matrix"
     r"|convergence|mismatched",
@@ -245,6 +247,7 @@ def prepare(folder, header, netlist, pdk_root):
 def log_faults(text):
     faults = []
     stopped = False
+    gmin_failures = []
     for line in text.splitlines():
         # the stop condition pauses the transient, and with code models present
         # ngspice words that pause as a convergence failure on the next line
@@ -252,9 +255,18 @@ def log_faults(text):
             stopped = False
             continue
         stopped = STOP_MET in line
+
+        # a failed gmin stepping is harmless once source stepping finds the operating point
+        if GMIN_FAILED.search(line):
+            gmin_failures.append(line.strip())
+            continue
+        if SOURCE_STEPPING_DONE.search(line):
+            gmin_failures = []
+            continue
+
         if not stopped and LOG_FAULTS.search(line):
             faults.append(line.strip())
-    return faults
+    return gmin_failures + faults
 
 
 def simulate(folder):

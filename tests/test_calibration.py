@@ -144,6 +144,17 @@ def test_log_faults():
     assert calibration.log_faults("doAnalyses: TRAN:  Timestep too small; time = 1e-09\n")
 
 
+def test_log_faults_gmin_rescued_by_source_stepping():
+    rescued = ("Warning: Dynamic gmin stepping failed\nWarning: True gmin stepping failed\n"
+               "Note: Starting source stepping\nNote: Source stepping completed\n")
+    assert calibration.log_faults(rescued) == []
+    failed = ("Warning: Dynamic gmin stepping failed\nWarning: True gmin stepping failed\n"
+              "Note: Starting source stepping\nWarning: source stepping failed\n")
+    assert len(calibration.log_faults(failed)) == 3
+    unfinished = "Warning: Dynamic gmin stepping failed\n"
+    assert calibration.log_faults(unfinished) == ["Warning: Dynamic gmin stepping failed"]
+
+
 def test_kit_subcircuits():
     kit = ".subckt a X A VDD VSS\nm1 x\n.ends\n.SUBCKT b Y A VDD VSS\nm2 y\n.ENDS b\n"
     assert calibration.kit_subcircuits(kit, ["b"]).startswith(".SUBCKT b")

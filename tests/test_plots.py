@@ -1,0 +1,42 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "doc"))
+
+import plots  # noqa: E402
+
+
+def write_run(folder, corner, sample, text):
+    run = folder / f"{corner}_sample_{sample}"
+    run.mkdir(parents=True)
+    (run / "command.log").write_text(text)
+
+
+def test_offsets_by_row_corner_and_sample(tmp_path):
+    write_run(tmp_path, "tt", 2, "offset_before_mv = 7.25\noffset_after_mv = 1.5\nfinal_code = -2\n")
+    write_run(tmp_path, "tt", 1, "offset_before_mv = 3.0\noffset_after_mv = 0.5\n")
+    write_run(tmp_path, "ff_hot", 1, "calibration: starting\noffset_before_mv = 9.0\noffset_after_mv = 2.25\n")
+    offsets = plots.read_offsets(tmp_path)
+    assert offsets[("offset_before", "tt")] == {1: 3.0, 2: 7.25}
+    assert offsets[("offset_after", "tt")] == {1: 0.5, 2: 1.5}
+    assert offsets[("offset_after", "ff_hot")] == {1: 2.25}
+
+
+def test_run_without_offset_fails(tmp_path):
+    write_run(tmp_path, "tt", 1, "offset_before_mv = 3.0\ncalibration: ngspice reported: error\n")
+    with pytest.raises(ValueError, match="no offset_after_mv"):
+        plots.read_offsets(tmp_path)
+
+
+def test_no_runs_fail(tmp_path):
+    with pytest.raises(ValueError, match="no calibration runs"):
+        plots.read_offsets(tmp_path)
+
+
+def test_offset_plot_is_written(tmp_path):
+    write_run(tmp_path / "runs", "tt", 1, "offset_before_mv = 3.0\noffset_after_mv = 0.5\n")
+    plots.plot_offsets(tmp_path / "runs", tmp_path / "offsets.png")
+    assert (tmp_path / "offsets.png").stat().st_size > 1000

@@ -25,7 +25,35 @@ pair. The column then reads a 30 mV bitline split at 100 MHz.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from ngspice on the schematic, with junction areas and estimated wire loads, in the spec check
+of a whole `signoff run signoff/letvo.toml` (five corners, 20 fixed-seed mismatch samples a corner for the
+calibration bench). No block is drawn yet, so no figure comes from an extracted layout, and the Python model is not
+built yet.
+
+| Row | Specification | Result | Bench |
+|---|---|---|---|
+| read_tt | 0 bit errors at tt | 0, met | column |
+| checkerboard | 0 bit errors at every corner | 0 at all five corners, met | column |
+| cal_cycles | 150 cycles or fewer | 92 at all five corners, met | column |
+| read_current | 25 uA or less at tt | 22.6 uA, met | column |
+| standby_current | 400 nA or less at ff_hot | 199.5 nA, met | standby |
+| decision_time | 2 ns or less | 0.097 ns (ff_hot) to 0.224 ns (ss_cold), met | decision |
+| offset_after | 4 mV or less, worst of 20 samples | 3.19 mV at tt and 2.41 mV at fs_hot, met; 5.56 mV at ss_cold, 5.66 mV at sf_cold and 8.88 mV at ff_hot, missed | calibration |
+| offset_before | reported | worst 24.7 mV (tt), 24.3 mV (ss_cold), 23.9 mV (ff_hot), 24.1 mV (sf_cold), 26.2 mV (fs_hot) | calibration |
+| input_noise (stretch) | 0.7 mV rms or less | 0.82 mV rms (tt) to 1.21 mV rms (fs_hot), an estimate from .noise, missed | noise |
+| model_code, model_residual | one step, 2.5 mV | not built | calibration |
+| calibration_yield (stretch) | 99.9% | not built | yield |
+| logic_bench, logic_reset | 0 failures, 0 unknown outputs | not built | logic_bench, logic_reset |
+| route_violations, slack_slow, slack_fast | 0 violations, no negative slack | not built | flow |
+
+The calibration bench also prints the trim step of one unit, found from the offsets before and after and the final
+code: 2.87 to 3.59 mV at tt, 4.81 to 6.19 mV at ss_cold and sf_cold, 1.25 to 2.25 mV at fs_hot and -0.11 to 0.52 mV at
+ff_hot. That spread is why offset_after misses at three corners (doc/failures/trim_weight_sign.rst). The offset
+approached after a 0 and after a 1 differs by 0.0625 mV at most (hysteresis_before_mv and hysteresis_after_mv), the
+search's resolution. The noise bench gives a flicker corner of 50 MHz at tt.
+
+What is not met or not built yet stands in signoff/pending, which `make test` prints. The datasheet is
+doc/datasheet.rst, and doc/design_review.rst holds the review's findings and the run that covers each.
 
 ## Running it
 
@@ -54,8 +82,18 @@ Raw files are read with spicelib's `RawRead`, a maintained reader of ngspice's b
 | letvo/ | Python: raw-file reading, measurements, the column's post script and the calibration bench. |
 | tests/ | pytest tests; tests/cases holds inputs written here. |
 | signoff/ | The sign-off configuration, the locked limits and the list of open items. |
-| doc/ | Datasheet, design review, and one note for each design failure met. |
+| doc/ | Datasheet, design review, one note for each design failure met, and the datasheet figures with doc/plots.py, which generates them (`make plots`). |
 
 ## Run times
 
-RUN_TIMES
+Times are from the same run on this project's machine kind (8 cores), one ngspice thread a run.
+
+| Bench | Runs | Time a run, one core each |
+|---|---|---|
+| column | 5 (one a corner) | 420 to 560 s |
+| calibration | 100 (20 samples at each corner) | 230 to 305 s |
+| decision | 5 | 10 to 12 s |
+| standby | 1 (ff_hot) | 21 s |
+| noise | 5 | 1 s |
+
+The spec check took 57 minutes of wall time with eight runs at once. CI_WALL_TIME
