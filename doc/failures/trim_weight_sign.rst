@@ -30,5 +30,7 @@ Fix
   Not made in this first cut; the architecture has to change, and that change is to be reviewed first. Candidates:
   a series switch in each trim finger, so that the unit's channel capacitance is on the node in both states and
   only its current is switched; or a capacitive trim of the integration nodes, whose weight follows C alone. Until
-  then offset_after misses at the corners where the sign is wrong, and stands in signoff/pending with its best
-  figure.
+  then offset_after stands in signoff/pending with its worst figures. In the spec check of the whole signoff run
+  the step of one unit was 2.87 to 3.59 mV at tt, 4.81 to 6.19 mV at ss_cold and sf_cold and -0.11 to 0.52 mV at
+  ff_hot, so the search leaves up to one large step at the cold corners (5.6 and 5.7 mV) and cannot reach the trip
+  point at ff_hot (8.9 mV).

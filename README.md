@@ -86,14 +86,17 @@ Raw files are read with spicelib's `RawRead`, a maintained reader of ngspice's b
 
 ## Run times
 
-Times are from the same run on this project's machine kind (8 cores), one ngspice thread a run.
+Times are from the whole signoff run of .ci/run on this project's machine kind (8 cores), one ngspice thread a run and eight runs at
+once. The calibration bench reports ngspice's own CPU time. The others are the wall time of each run, which is
+close to its CPU time because each run has a core of its own.
 
-| Bench | Runs | Time a run, one core each |
+| Bench | Runs | Time a run |
 |---|---|---|
-| column | 5 (one a corner) | 420 to 560 s |
-| calibration | 100 (20 samples at each corner) | 230 to 305 s |
-| decision | 5 | 10 to 12 s |
-| standby | 1 (ff_hot) | 21 s |
+| column | 5 (one a corner) | 440 to 580 s |
+| calibration | 100 (20 samples at each corner) | 218 to 341 s of CPU |
+| decision | 5 | 10 to 11 s |
+| standby | 1 (ff_hot) | 23 s |
 | noise | 5 | 1 s |
 
-The spec check took 57 minutes of wall time with eight runs at once. CI_WALL_TIME
+On a fresh clone with an empty HOME, .ci/run took 3529 s (59 minutes), of which the spec check took 3505 s. That is
+over the 30 minutes that CI aims at, and almost all of it is the 100 calibration runs.
