@@ -26,9 +26,13 @@ def schedule():
     cycles = [("reset", None)] * RESET_CYCLES + [("cal", None)] * CAL_CYCLES
     for inverse in (0, 1):
         cycles += [("write", access) for access in checkerboard(inverse)]
+        reads = [("read", access) for access in checkerboard(inverse)]
         if inverse:
-            cycles += [("standby", None)] * STANDBY_CYCLES
-        cycles += [("read", access) for access in checkerboard(inverse)]
+            # standby between two reads, so that en falls just after a read's sense phase starts and rises
+            # again just before a read
+            half = len(reads) // 2
+            reads[half:half] = [("standby", None)] * STANDBY_CYCLES
+        cycles += reads
     cycles.append(("idle", None))
     return cycles
 

@@ -152,7 +152,7 @@ All figures are from the spec check of a whole ``signoff run signoff/letvo.toml`
      - 150 cycles or fewer
    * - Supply current, continuous reads at 100 MHz
      - tt
-     - 22.6 uA
+     - 22.7 uA
      - 25 uA or less
    * - Standby current
      - ff_hot

@@ -85,7 +85,8 @@ Findings of the second review of the plan
        read cycle, to set up standby, forced sense enable low before the decision at ss_cold.
      - blocks checkerboard
      - Column control latches en while clk is high, and the inputs are held until just after clk falls.
-     - column bench: every input changes 1 ns after the fall, and a read is followed by ten standby cycles
+     - column bench: every input changes 1 ns after the fall, and ten standby cycles sit between two reads of the
+       inverse, so en falls after a read and rises before one
 
 Findings on the changed plan
 ----------------------------

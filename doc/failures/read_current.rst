@@ -20,4 +20,5 @@ Fix
   became a transmission-gate latch with a weak keeper. On its own with the column's loads the block drew 18.0 uA
   before and 8.9 uA after at tt (a scratch deck of the control block, not kept), and it also lengthened the
   precharge overlap at the rising edge from 0.27 to 0.52 ns at ff_hot. ``signoff sim signoff/letvo.toml column
-  --corner tt`` then gave read_current_ua = 22.6 with bit_errors = 0 and cal_cycles = 92, on the schematic.
+  --corner tt`` then gave read_current_ua = 22.6 with bit_errors = 0 and cal_cycles = 92, on the schematic, and
+  22.7 once the column bench put its standby cycles between two reads.

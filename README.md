@@ -35,7 +35,7 @@ built yet.
 | read_tt | 0 bit errors at tt | 0, met | column |
 | checkerboard | 0 bit errors at every corner | 0 at all five corners, met | column |
 | cal_cycles | 150 cycles or fewer | 92 at all five corners, met | column |
-| read_current | 25 uA or less at tt | 22.6 uA, met | column |
+| read_current | 25 uA or less at tt | 22.7 uA, met | column |
 | standby_current | 400 nA or less at ff_hot | 199.5 nA, met | standby |
 | decision_time | 2 ns or less | 0.097 ns (ff_hot) to 0.224 ns (ss_cold), met | decision |
 | offset_after | 4 mV or less, worst of 20 samples | 3.19 mV at tt and 2.41 mV at fs_hot, met; 5.56 mV at ss_cold, 5.66 mV at sf_cold and 8.88 mV at ff_hot, missed | calibration |
