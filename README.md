@@ -92,11 +92,11 @@ close to its CPU time because each run has a core of its own.
 
 | Bench | Runs | Time a run |
 |---|---|---|
-| column | 5 (one a corner) | 440 to 580 s |
-| calibration | 100 (20 samples at each corner) | 218 to 341 s of CPU |
-| decision | 5 | 10 to 11 s |
-| standby | 1 (ff_hot) | 23 s |
+| column | 5 (one a corner) | 550 to 690 s |
+| calibration | 100 (20 samples at each corner) | 218 to 318 s of CPU |
+| decision | 5 | 13 to 16 s |
+| standby | 1 (ff_hot) | 29 s |
 | noise | 5 | 1 s |
 
-On a fresh clone with an empty HOME, .ci/run took 3529 s (59 minutes), of which the spec check took 3505 s. That is
+On a fresh clone with an empty HOME, .ci/run took 3620 s (60 minutes), of which the spec check took 3592 s. That is
 over the 30 minutes that CI aims at, and almost all of it is the 100 calibration runs.
