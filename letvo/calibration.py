@@ -375,18 +375,19 @@ def constant_code(cycles, what):
 
 
 def cal_cycles(time, vectors, supply):
-    """Rising clk edges from the release of rst_n to the fall of cal_busy, which must be high at the first."""
-    half = supply / 2
+    """measure.cal_cycles, with cal_busy required high at the first rising clk edge after the release."""
+    clk, rst_n, cal_busy = vectors["v(clk)"], vectors["v(rst_n)"], vectors["v(cal_busy)"]
     try:
-        release = measure.first_crossing(time, vectors["v(rst_n)"], half, "rise")
-        first = measure.first_crossing(time, vectors["v(clk)"], half, "rise", after=release)
-        busy = _level(time, vectors["v(cal_busy)"], first + STATE_SAMPLE_NS * 1e-9, supply)
-        done = measure.first_crossing(time, vectors["v(cal_busy)"], half, "fall", after=release)
+        release = measure.first_crossing(time, rst_n, supply / 2, "rise")
+        first = measure.first_crossing(time, clk, supply / 2, "rise", after=release)
+        busy = _level(time, cal_busy, first + STATE_SAMPLE_NS * 1e-9, supply)
+        count = measure.cal_cycles(time, clk, rst_n, cal_busy, supply)
     except measure.MeasureError as error:
         raise BenchError(f"calibration not seen: {error}") from None
-    if not busy or done < first:
+    # no edge counted means that cal_busy fell before the first edge
+    if not busy or count == 0:
         raise BenchError("cal_busy is not high after the first clk edge of calibration")
-    return measure.count_edges(time, vectors["v(clk)"], half, "rise", after=release, until=done)
+    return count
 
 
 def offsets(trips):

@@ -100,13 +100,6 @@ def bit_errors(time, dout, reads, supply):
     return errors
 
 
-def cal_cycles(time, clk, rst_n, cal_busy, supply):
-    half = supply / 2
-    release = measure.first_crossing(time, rst_n, half, "rise")
-    done = measure.first_crossing(time, cal_busy, half, "fall", after=release)
-    return measure.count_edges(time, clk, half, "rise", after=release, until=done)
-
-
 def read_current_ua(time, branch, reads):
     if not reads:
         raise measure.MeasureError("the schedule has no read cycles")
@@ -123,8 +116,8 @@ def measure_column(raw_path, schedule_path, supply):
     figures = {}
     steps = [
         ("bit_errors", lambda: bit_errors(time, vectors["v(dout)"], reads, supply)),
-        ("cal_cycles", lambda: cal_cycles(time, vectors["v(clk)"], vectors["v(rst_n)"],
-                                          vectors["v(cal_busy)"], supply)),
+        ("cal_cycles", lambda: measure.cal_cycles(time, vectors["v(clk)"], vectors["v(rst_n)"],
+                                                  vectors["v(cal_busy)"], supply)),
         ("read_current_ua", lambda: read_current_ua(time, vectors["vcolumn#branch"], reads)),
     ]
     for name, step in steps:

@@ -80,6 +80,14 @@ def count_edges(time, values, level, edge, after, until):
     return int(np.count_nonzero((found > after) & (found <= until)))
 
 
+def cal_cycles(time, clk, rst_n, cal_busy, supply):
+    """Rising clk edges from the release of rst_n to the fall of cal_busy after it."""
+    half = supply / 2
+    release = first_crossing(time, rst_n, half, "rise")
+    done = first_crossing(time, cal_busy, half, "fall", after=release)
+    return count_edges(time, clk, half, "rise", after=release, until=done)
+
+
 def sample(time, values, moments):
     """Values at the given times by linear interpolation; each must lie within the time span."""
     time, values = _check_waveform(time, values)

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from letvo import column_post
+from letvo import column_post, measure
 from letvo.column_post import Cycle, InputError
 
 ROOT = Path(__file__).parent.parent
@@ -145,8 +145,8 @@ def test_cal_cycles_count_from_release_to_busy_falling():
     clk = np.where((time % 10e-9) < 5e-9, 1.2, 0.0)
     rst_n = np.where(time > 22e-9, 1.2, 0.0)
     busy = np.where((time > 30.2e-9) & (time < 60.2e-9), 1.2, 0.0)
-    assert column_post.cal_cycles(time, clk, rst_n, busy, 1.2) == 4
-    assert column_post.cal_cycles(time, clk, rst_n, 1.2 - busy, 1.2) == 1
+    assert measure.cal_cycles(time, clk, rst_n, busy, 1.2) == 4
+    assert measure.cal_cycles(time, clk, rst_n, 1.2 - busy, 1.2) == 1
 
 
 def test_cal_busy_never_falling_fails(tmp_path):

@@ -181,3 +181,14 @@ def test_worst_refuses_empty_or_not_a_number():
         measure.worst([])
     with pytest.raises(measure.MeasureError):
         measure.worst([1.0, math.nan])
+
+
+
+# calibration cycles
+
+def test_cal_cycles_needs_a_release():
+    time = np.arange(0, 100e-9, 10e-12)
+    clk = np.where((time % 10e-9) < 5e-9, 1.2, 0.0)
+    busy = np.where(time < 60.2e-9, 1.2, 0.0)
+    with pytest.raises(measure.MeasureError, match="no rise crossing"):
+        measure.cal_cycles(time, clk, np.zeros_like(time), busy, 1.2)
