@@ -42,11 +42,11 @@ def plot_offsets(calibration_runs, out):
         axes = [axes]
     for axis, corner in zip(axes, corners):
         before = offsets[("offset_before", corner)]
-        after = offsets.get(("offset_after", corner), {})
+        after = offsets[("offset_after", corner)]
         samples = sorted(before)
         axis.plot(samples, [before[s] for s in samples], "o", color="0.6", markersize=3, label="before trim")
-        axis.plot([s for s in samples if s in after], [after[s] for s in samples if s in after], "o",
-                  color="tab:blue", markersize=3, label="after calibration")
+        axis.plot(samples, [after[s] for s in samples], "o", color="tab:blue", markersize=3,
+                  label="after calibration")
         axis.axhline(4.0, color="tab:red", linewidth=0.8)
         axis.set_title(corner, fontsize=8)
         axis.set_xlabel("sample", fontsize=8)
