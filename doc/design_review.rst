@@ -131,7 +131,7 @@ reviewer who had only the specification and the changed plan.
    * - The standby budget left out the leakage of column control and its latches.
      - costs margin
      - Column control is in the standby run.
-     - standby bench at ff_hot (248 nA at most 400 nA, schematic, in the first cut)
+     - standby bench at ff_hot (199.5 nA at most 400 nA, schematic, in the spec check of the whole signoff run)
    * - The en latch adds switched capacitance on the clock every cycle, and the gated logic's clock stub is not in
        the transistor run.
      - costs margin on read_current
