@@ -179,8 +179,8 @@ All figures are from the spec check of a whole ``signoff run signoff/letvo.toml`
      - 2.87 to 3.59 mV
      - near 2.5 mV
    * - Input-referred noise, estimate from .noise
-     - tt to fs_hot
-     - 0.82 to 1.21 mV rms (missed)
+     - ss_cold to ff_hot
+     - 0.31 to 0.45 mV rms
      - 0.7 mV rms (stretch)
 
 .. image:: offset_calibration.png
@@ -202,5 +202,8 @@ and the corners where it misses are listed in signoff/pending with their worst f
 The calibration logic runs in d_cosim and draws no current in the transistor runs. Its clock is gated off after
 calibration, but the remaining clock stub and its leakage are not yet in the read and standby figures.
 
-Noise is an estimate from .noise on the linearized input phase of the amplifier, because ngspice has no periodic
-noise analysis and its devices are silent in transient.
+Noise is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in
+transient. The noise bench runs a read, holds a second amplifier at the state halfway through that read's
+integration (inputs fallen by kickback, reset devices off) and integrates its input-referred noise up to
+1/(2 t_int), with t_int from the same read. The noise row comes from ``signoff sim signoff/letvo.toml noise`` at each
+corner on the schematic, not from the whole run.

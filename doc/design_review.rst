@@ -47,7 +47,8 @@ Findings on the first plan
    * - 7.5 fF on each integration node gives 0.82 mV rms of noise at tt and 1.13 mV at ff_hot.
      - fails the stretch row
      - About 20 fF a node, 75 fJ for the amplifier and latch.
-     - noise bench at every corner (the first cut has no added node capacitance and misses 0.7 mV)
+     - noise bench at every corner (the first cut has no added node capacitance; linearized at the read's
+       integration state it gives 0.31 to 0.45 mV rms, see the last table)
    * - The budgets did not add up (step plus weight error, energy items).
      - minor
      - Targets restated as 3.5 mV and 17 uA.
@@ -142,3 +143,26 @@ reviewer who had only the specification and the changed plan.
      - minor
      - Both pass through kit buffers at transistor level.
      - column bench and calibration bench (the buffers are in both decks)
+
+Findings on the first landed column
+-----------------------------------
+
+The landed column was reviewed from its netlists, its benches and the waveforms of its column run at ss_cold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 12 30 26
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The noise bench linearized the amplifier with its inputs at vdd and the reset devices on as load, while in a
+       read the inputs fall from about 1.03 to 0.67 V during integration with the reset devices off. Its fixed band
+       of 5 GHz fits the integration time at ss_cold but not at ff_hot.
+     - misstates the stretch row and the model's noise
+     - The bench runs a read first and linearizes a second amplifier at that read's mid-integration state (inputs
+       at their level then, reset devices off, x1, x2, the outputs and the tail held by inductors that are open in
+       band). The band ends at 1/(2 t_int), with t_int taken from the same read.
+     - noise bench at every corner: 0.31 mV rms (ss_cold) to 0.45 mV rms (ff_hot), from ``signoff sim
+       signoff/letvo.toml noise`` at each corner on the schematic

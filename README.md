@@ -40,7 +40,7 @@ built yet.
 | decision_time | 2 ns or less | 0.097 ns (ff_hot) to 0.224 ns (ss_cold), met | decision |
 | offset_after | 4 mV or less, worst of 20 samples | 3.19 mV at tt and 2.41 mV at fs_hot, met; 5.56 mV at ss_cold, 5.66 mV at sf_cold and 8.88 mV at ff_hot, missed | calibration |
 | offset_before | reported | worst 24.7 mV (tt), 24.3 mV (ss_cold), 23.9 mV (ff_hot), 24.1 mV (sf_cold), 26.2 mV (fs_hot) | calibration |
-| input_noise (stretch) | 0.7 mV rms or less | 0.82 mV rms (tt) to 1.21 mV rms (fs_hot), an estimate from .noise, missed | noise |
+| input_noise (stretch) | 0.7 mV rms or less | 0.31 mV rms (ss_cold) to 0.45 mV rms (ff_hot), an estimate from .noise at the read's integration state, met (`signoff sim` of the noise bench at each corner) | noise |
 | model_code, model_residual | one step, 2.5 mV | not built | calibration |
 | calibration_yield (stretch) | 99.9% | not built | yield |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | not built | logic_bench, logic_reset |
@@ -50,7 +50,7 @@ The calibration bench also prints the trim step of one unit, found from the offs
 code: 2.87 to 3.59 mV at tt, 4.81 to 6.19 mV at ss_cold and sf_cold, 1.25 to 2.25 mV at fs_hot and -0.11 to 0.52 mV at
 ff_hot. That spread is why offset_after misses at three corners (doc/failures/trim_weight_sign.rst). The offset
 approached after a 0 and after a 1 differs by 0.0625 mV at most (hysteresis_before_mv and hysteresis_after_mv), the
-search's resolution. The noise bench gives a flicker corner of 50 MHz at tt.
+search's resolution. The noise bench gives a flicker corner of 22 MHz at tt.
 
 What is not met or not built yet stands in signoff/pending, which `make test` prints. The datasheet is
 doc/datasheet.rst, and doc/design_review.rst holds the review's findings and the run that covers each.
@@ -96,7 +96,7 @@ close to its CPU time because each run has a core of its own.
 | calibration | 100 (20 samples at each corner) | 218 to 318 s of CPU |
 | decision | 5 | 13 to 16 s |
 | standby | 1 (ff_hot) | 29 s |
-| noise | 5 | 1 s |
+| noise | 5 | 14 s at tt in `signoff sim`, with the read that sets its operating point |
 
 On a fresh clone with an empty HOME, .ci/run took 3620 s (60 minutes), of which the spec check took 3592 s. That is
 over the 30 minutes that CI aims at, and almost all of it is the 100 calibration runs.
