@@ -64,3 +64,10 @@ test: setup build
 # the datasheet's figures, from the last whole signoff run
 plots:
 	PYTHONPATH=. $(PYTHON) doc/plots.py build/signoff/letvo
+
+.PHONY: crossings
+
+# each block's shortest bench at the crossings of benches/crossings.toml, outside CI;
+# it rewrites the results table in doc/crossings.rst
+crossings: setup build
+	$(PYTHON) -m letvo.crossings
