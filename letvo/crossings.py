@@ -229,7 +229,7 @@ def main(argv=None):
         print(f"{run.bench} {run.crossing}: {state}; {figure_text(run, None)}; {row_text(run)}")
     for bench, reason in skipped:
         print(f"{bench}: not run, {reason}")
-    print(f"{len(runs) - len(failed)} ran, {len(failed)} failed, {len(skipped)} benches not run")
+    print(f"runs: {len(runs) - len(failed)} ran, {len(failed)} failed; benches not run: {len(skipped)}")
     return 1 if failed else 0
 
 
