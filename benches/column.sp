@@ -8,6 +8,7 @@ Letvo column: calibration, checkerboard and inverse through both mux positions a
 .include ../spice/column_ctrl.spice
 .include ../spice/letvo_cal.spice
 .include ../spice/letvo_column.spice
+.include row_decoder.spice
 .options method=gear reltol=1e-3
 
 * reltol 1e-3 and a 200 ps step cap keep 240 cycles of the whole column near ten minutes; the figures here are
@@ -22,7 +23,12 @@ vclk_src clk_src 0 pulse(0 {vdd} 1.95n 100p 100p 4.9n 10n)
 xclk_drv clk clk_src vbench 0 sg13g2_buf_4
 .include column_stimulus.inc
 
-xcolumn clk rst_n en we din sel wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 dout cal_busy vdd 0 letvo_column
+xcolumn clk rst_n en we din sel wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 dout cal_busy wl_en vdd 0
++ letvo_column
+
+* row decoder of the array on the bench supply
+xdecoder wl_en row0 row1 row2 row3 row4 row5 row6 row7 row8 row9 row10 row11 row12 row13 row14 row15
++ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vbench 0 row_decoder
 
 * next stages: the array's data bus and the logic's status input
 xdout_load dout_next dout vbench 0 sg13g2_inv_1
@@ -31,8 +37,8 @@ xbusy_load busy_next cal_busy vbench 0 sg13g2_inv_1
 
 .tran 200p {t_stop}
 .control
-save v(clk) v(rst_n) v(cal_busy) v(dout) i(vcolumn)
+save v(clk) v(rst_n) v(cal_busy) v(dout) v(xcolumn.sae) v(xcolumn.dl) v(xcolumn.dlb) i(vcolumn)
 run
-write column.raw v(clk) v(rst_n) v(cal_busy) v(dout) i(vcolumn)
+write column.raw v(clk) v(rst_n) v(cal_busy) v(dout) v(xcolumn.sae) v(xcolumn.dl) v(xcolumn.dlb) i(vcolumn)
 .endc
 .end

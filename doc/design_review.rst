@@ -142,3 +142,32 @@ reviewer who had only the specification and the changed plan.
      - minor
      - Both pass through kit buffers at transistor level.
      - column bench and calibration bench (the buffers are in both decks)
+
+Findings on the landed column
+-----------------------------
+
+The first landed column was reviewed from its netlists, its benches and the waveforms of its column run at ss_cold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 12 30 26
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - At ss_cold the precharge turned off 1.09 ns after clk rose, and the bench's word line, timed 1 ns after the
+       rise, was already at half supply, so every access began with the precharge fighting the cell. One delay chain
+       cannot give 0.5 ns of overlap at ff_hot and also end before a fixed word line at ss_cold.
+     - costs margin, worse once extracted
+     - Column control raises wl_en from pre_n, so only once the precharge is off, and lowers it with the clock. The
+       benches' row decoder ANDs wl_en with each row select.
+     - edge bench at every corner: mux on to precharge off, precharge off to word line, word line off to precharge
+       on and mux off to sense enable, each with a row in signoff/letvo.toml (doc/failures/word_line_overlap.rst)
+   * - The standby bench held reset and the clock high, so it measured the reset state at trim code zero with
+       cal_busy high, never a calibrated column. With en falling in a sense phase and the clock then stopped low,
+       the latched enable would also keep sense enable high.
+     - costs margin on standby_current
+     - Standby is en low across a rising edge. The standby bench measures the calibrated column, code +31 and
+       cal_busy low, with the clock stopped high and then low, and prints the worse.
+     - standby bench at ff_hot, the row's corner, and at tt

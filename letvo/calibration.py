@@ -149,7 +149,7 @@ def deck_text(header, netlist, extra_cells, logic, library):
         "* The logic holds cal_busy high in reset, which would keep the precharge on against the split.",
         "* The control block sees it masked by rst_n, so reads at code zero give the offset before trim.",
         "xbusy_mask ctrl_busy cal_busy rst_n vbench 0 sg13g2_and2_1",
-        "xctrl clk en we sel ctrl_busy pre_n mux_a mux_a_n mux_b mux_b_n sae wen wen_n vdd 0 column_ctrl",
+        "xctrl clk en we sel ctrl_busy pre_n mux_a mux_a_n mux_b mux_b_n sae wen wen_n wl_en vdd 0 column_ctrl",
         "xpre_a bl_a blb_a pre_n vdd precharge",
         "xpre_b bl_b blb_b pre_n vdd precharge",
         "xmux bl_a blb_a bl_b blb_b dl dlb mux_a mux_a_n mux_b mux_b_n vdd 0 colmux",

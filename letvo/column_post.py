@@ -10,10 +10,14 @@ from letvo.raw import RawFileError, read_transient
 
 CYCLE_NS = 10.0
 READ_SAMPLE_NS = 9.0
+VALID_LOW = 0.3
+VALID_HIGH = 0.7
 COLUMNS = ["cycle", "start_ns", "op", "sel", "row", "data"]
 OPERATIONS = {"reset", "cal", "idle", "write", "read", "standby"}
 ACCESSES = {"write", "read"}
-VECTORS = ["v(clk)", "v(rst_n)", "v(cal_busy)", "v(dout)", "vcolumn#branch"]
+SENSE_ENABLE = "v(xcolumn.sae)"
+DATA_LINES = ("v(xcolumn.dl)", "v(xcolumn.dlb)")
+VECTORS = ["v(clk)", "v(rst_n)", "v(cal_busy)", "v(dout)", "vcolumn#branch", SENSE_ENABLE, *DATA_LINES]
 
 
 class InputError(Exception):
@@ -91,7 +95,7 @@ def bit_errors(time, dout, reads, supply):
             continue
         level = float(measure.sample(time, dout, moment)[0])
         try:
-            bit = measure.to_bit(level, supply)
+            bit = measure.to_bit(level, supply, VALID_LOW, VALID_HIGH)
         except measure.UnknownLevelError:
             errors += 1
             continue
@@ -107,6 +111,56 @@ def read_current_ua(time, branch, reads):
     return -measure.windowed_average(time, branch, windows) * 1e6
 
 
+def read_edges(time, clk, read, supply):
+    """The read's falling clock edge and the next rising edge, at which dout is sampled."""
+    start = read.start_ns * 1e-9
+    fall = measure.first_crossing(time, clk, supply / 2, "fall", after=start)
+    if fall >= start + CYCLE_NS * 1e-9:
+        raise measure.MeasureError(f"read at {read.start_ns:g} ns: clk does not fall within the cycle")
+    edge = measure.first_crossing(time, clk, supply / 2, "rise", after=fall)
+    return fall, edge
+
+
+def split_at_sense_mv(time, clk, sae, dl, dlb, reads, supply):
+    """Smallest data-line split at the rise of sense enable, positive when it has the read's sign."""
+    if not reads:
+        raise measure.MeasureError("the schedule has no read cycles")
+    splits = []
+    for read in reads:
+        fall, edge = read_edges(time, clk, read, supply)
+        sense = measure.first_crossing(time, sae, supply / 2, "rise", after=fall)
+        if sense > edge:
+            raise measure.MeasureError(f"read at {read.start_ns:g} ns: sense enable does not rise before clk does")
+        split = float(measure.sample(time, dl, sense)[0] - measure.sample(time, dlb, sense)[0])
+        splits.append(split if read.data else -split)
+    return min(splits) * 1e3
+
+
+def dout_margin_ns(time, clk, dout, reads, supply):
+    """Smallest time from dout settling at the read's data to the rising edge that samples it.
+
+    dout has settled once it last entered the band of its data (VALID_LOW, VALID_HIGH) after clk fell. A dout
+    that is not yet valid at the edge gives a negative margin, up to its first entry into the band.
+    """
+    if not reads:
+        raise measure.MeasureError("the schedule has no read cycles")
+    margins = []
+    for read in reads:
+        fall, edge = read_edges(time, clk, read, supply)
+        level, entering = (VALID_HIGH * supply, "rise") if read.data else (VALID_LOW * supply, "fall")
+        try:
+            level_at_edge = float(measure.sample(time, dout, edge)[0])
+            valid = measure.to_bit(level_at_edge, supply, VALID_LOW, VALID_HIGH) == read.data
+        except measure.UnknownLevelError:
+            valid = False
+        if valid:
+            settled = measure.last_crossing(time, dout, level, entering, after=fall, until=edge)
+            margins.append(edge - (fall if settled is None else settled))
+        else:
+            margins.append(edge - measure.first_crossing(time, dout, level, entering, after=edge))
+    return min(margins) * 1e9
+
+
 def measure_column(raw_path, schedule_path, supply):
     """Figures by name; a figure that can't be measured maps to its error."""
     cycles = read_schedule(schedule_path)
@@ -119,6 +173,9 @@ def measure_column(raw_path, schedule_path, supply):
         ("cal_cycles", lambda: measure.cal_cycles(time, vectors["v(clk)"], vectors["v(rst_n)"],
                                                   vectors["v(cal_busy)"], supply)),
         ("read_current_ua", lambda: read_current_ua(time, vectors["vcolumn#branch"], reads)),
+        ("split_at_sense_mv", lambda: split_at_sense_mv(time, vectors["v(clk)"], vectors[SENSE_ENABLE],
+                                                        *(vectors[name] for name in DATA_LINES), reads, supply)),
+        ("dout_margin_ns", lambda: dout_margin_ns(time, vectors["v(clk)"], vectors["v(dout)"], reads, supply)),
     ]
     for name, step in steps:
         try:

@@ -74,6 +74,13 @@ def first_crossing(time, values, level, edge, after=None):
     return float(found[0])
 
 
+def last_crossing(time, values, level, edge, after, until):
+    """Last crossing on edge in the interval (after, until], or None if there is none."""
+    found = crossings(time, values, level, edge)
+    found = found[(found > after) & (found <= until)]
+    return float(found[-1]) if found.size else None
+
+
 def count_edges(time, values, level, edge, after, until):
     """Number of crossings on edge in the interval (after, until]."""
     found = crossings(time, values, level, edge)

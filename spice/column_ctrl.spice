@@ -1,27 +1,27 @@
 * column control: phases from clk, en, we, sel and cal_busy
-.subckt column_ctrl clk en we sel cal_busy pre_n mux_a mux_a_n mux_b mux_b_n sae wen wen_n vdd vss
+.subckt column_ctrl clk en we sel cal_busy pre_n mux_a mux_a_n mux_b mux_b_n sae wen wen_n wl_en vdd vss
 * Hand-sized gates in place of kit cells: the cells' internal nodes drew about 18 uA at 100 MHz, most of the read
 * budget. Delays come from long-channel inverters, whose input is the only switched capacitance they add.
 
 * clock buffer
 xck0_p c0_n clk vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xck0_n c0_n clk vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xck1_p c0 c0_n vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; c0 fans out to seven gates
-xck1_n c0 c0_n vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xck1_p c0 c0_n vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xck1_n c0 c0_n vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * first delay: sense enable waits for the mux to open, 0.24 ns at ff_hot
 xd1_p c1_n c0 vdd vdd sg13_lv_pmos w=0.3u l=0.6u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xd1_n c1_n c0 vss vss sg13_lv_nmos w=0.15u l=0.6u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xc1_p c1 c1_n vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xc1_n c1 c1_n vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xc1b_p c1b c1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xc1b_p c1b c1 vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xc1b_n c1b c1 vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * second delay: precharge stays on 0.5 ns or more after the mux opens, at ff_hot too
 * only the falling output edge is timed, so the pmos is minimum
 xd2_p c2_n c1 vdd vdd sg13_lv_pmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xd2_n c2_n c1 vss vss sg13_lv_nmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xc2_p c2 c2_n vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xd2_n c2_n c1 vss vss sg13_lv_nmos w=0.15u l=2.2u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xc2_p c2 c2_n vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xc2_n c2 c2_n vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * static decode
@@ -42,13 +42,13 @@ xpre_en_na pre_en en_n vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p 
 xpre_en_nb pre_en cal_busy vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * column select, column a in calibration
-xsel_n_p sel_n sel vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xsel_n_p sel_n sel vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xsel_n_n sel_n sel vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xsel_b_pa sel_b_m sel_n vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xsel_b_pb sel_b cal_busy sel_b_m vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xsel_b_pa sel_b_m sel_n vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xsel_b_pb sel_b cal_busy sel_b_m vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xsel_b_na sel_b sel_n vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xsel_b_nb sel_b cal_busy vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xsel_a_p sel_a sel_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xsel_a_p sel_a sel_b vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xsel_a_n sel_a sel_b vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * precharge off from c2 rising to c1 falling
@@ -58,8 +58,8 @@ xpre_p3 pre_x pre_en vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=
 xpre_n1 pre_x c1 pre_m1 vss sg13_lv_nmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
 xpre_n2 pre_m1 c2 pre_m2 vss sg13_lv_nmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
 xpre_n3 pre_m2 pre_en vss vss sg13_lv_nmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
-xpre_drv_p pre_n pre_x vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 3 um of precharge gates and the wire
-xpre_drv_n pre_n pre_x vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xpre_drv_p pre_n pre_x vdd vdd sg13_lv_pmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u ; 3 um of precharge gates and the wire
+xpre_drv_n pre_n pre_x vss vss sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
 
 * mux enables while clk is high
 xmux_a_p1 mux_a_n c0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -87,6 +87,16 @@ xwen_n2 wen_m we vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28
 xwen_drv_p wen wen_n vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xwen_drv_n wen wen_n vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
+* word-line enable while the precharge is off
+* wl_en rises from pre_n itself, so a word line cannot overlap the precharge at any corner. It falls from c0_n, two
+* stages ahead of c0, to leave the row decoder time before the precharge turns on.
+xpre_b_p pre_b pre_n vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xpre_b_n pre_b pre_n vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xwl_en_pa wl_en_m pre_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; decoder buffer input and the wire
+xwl_en_pb wl_en c0_n wl_en_m vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xwl_en_na wl_en pre_b vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xwl_en_nb wl_en c0_n vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
 * en latch, transparent while clk is high
 * A change of en after the fall then neither cancels a decision nor fires the amplifier on floating data lines.
 xlatch_in_n en_x c0 en vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
@@ -105,9 +115,9 @@ xsense_n1 sense en_l_n sense_m vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.10
 xsense_n2 sense_m cb_n vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * sense enable from c1 falling, after the mux is off
-xsae_p1 sae_x c0_n vdd vdd sg13_lv_pmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
-xsae_p2 sae_x c1b vdd vdd sg13_lv_pmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
-xsae_p3 sae_x sense vdd vdd sg13_lv_pmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
+xsae_p1 sae_x c0_n vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xsae_p2 sae_x c1b vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xsae_p3 sae_x sense vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xsae_n1 sae_x c0_n sae_m1 vss sg13_lv_nmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
 xsae_n2 sae_m1 c1b sae_m2 vss sg13_lv_nmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
 xsae_n3 sae_m2 sense vss vss sg13_lv_nmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u

@@ -1,6 +1,6 @@
 * Letvo read column: two columns of 16 bitcells on shared word lines
-.subckt letvo_column clk rst_n en we din sel wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 dout cal_busy vdd vss
-xctrl clk en we sel cal_busy pre_n mux_a mux_a_n mux_b mux_b_n sae wen wen_n vdd vss column_ctrl
+.subckt letvo_column clk rst_n en we din sel wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 dout cal_busy wl_en vdd vss
+xctrl clk en we sel cal_busy pre_n mux_a mux_a_n mux_b mux_b_n sae wen wen_n wl_en vdd vss column_ctrl
 
 * column a
 xpre_a bl_a blb_a pre_n vdd precharge
@@ -50,7 +50,8 @@ xdout dout q vdd vss sg13g2_buf_1
 * calibration logic
 xcal clk rst_n dout cal_busy trim_p0 trim_p1 trim_p2 trim_p3 trim_p4 trim_n0 trim_n1 trim_n2 trim_n3 trim_n4 vdd vss letvo_cal
 
-* estimated wire loads: bitlines over 16 cells of 2.4 um, data lines across the mux, word lines across both columns
+* estimated wire loads: bitlines over 16 cells of 2.4 um, data lines across the mux, word lines across both columns,
+* wl_en to the row decoder beside the array
 xw_bl_a bl_a vss cparasitic c=8f
 xw_blb_a blb_a vss cparasitic c=8f
 xw_bl_b bl_b vss cparasitic c=8f
@@ -59,6 +60,7 @@ xw_dl dl vss cparasitic c=5f
 xw_dlb dlb vss cparasitic c=5f
 xw_sae sae vss cparasitic c=2f
 xw_pre pre_n vss cparasitic c=3f
+xw_wl_en wl_en vss cparasitic c=2f
 xw_wl0 wl0 vss cparasitic c=3f
 xw_wl1 wl1 vss cparasitic c=3f
 xw_wl2 wl2 vss cparasitic c=3f

@@ -18,6 +18,11 @@ SCHEDULE = (CASES / "column_schedule.csv").read_text()
 BIT_ERRORS = 0
 CAL_CYCLES = 4
 READ_CURRENT_UA = (20.0 * 20 + 40.0 * 10) / 30
+SPLIT_AT_SENSE_MV = 30.0
+DOUT_MARGIN_NS = 1.98
+FIGURES = {"bit_errors": BIT_ERRORS, "cal_cycles": CAL_CYCLES, "read_current_ua": READ_CURRENT_UA,
+           "split_at_sense_mv": SPLIT_AT_SENSE_MV, "dout_margin_ns": DOUT_MARGIN_NS}
+WRITE_LINE = "write column.raw v(clk) v(rst_n) v(cal_busy) v(dout) i(vcolumn) v(xcolumn.sae)"
 
 
 def simulate(folder, replacements=()):
@@ -68,19 +73,17 @@ def good_run(tmp_path_factory):
 
 # known waveforms
 
-def test_three_figures_exactly(good_run):
+def test_every_figure_exactly(good_run):
     result = column_post.measure_column(good_run / "column.raw", schedule(good_run), 1.2)
-    assert result == {"bit_errors": BIT_ERRORS, "cal_cycles": CAL_CYCLES,
-                      "read_current_ua": pytest.approx(READ_CURRENT_UA, rel=1e-9)}
+    assert result == {name: pytest.approx(value, rel=1e-9) for name, value in FIGURES.items()}
 
 
-def test_command_prints_three_lines(good_run):
+def test_command_prints_every_figure(good_run):
     run = post(good_run, schedule(good_run))
     assert run.returncode == 0, run.stderr
     lines = run.stdout.splitlines()
-    assert [line.split(" = ")[0] for line in lines] == ["bit_errors", "cal_cycles", "read_current_ua"]
-    assert figures(run.stdout) == {"bit_errors": BIT_ERRORS, "cal_cycles": CAL_CYCLES,
-                                   "read_current_ua": pytest.approx(READ_CURRENT_UA, abs=1e-4)}
+    assert [line.split(" = ")[0] for line in lines] == list(FIGURES)
+    assert figures(run.stdout) == {name: pytest.approx(value, abs=1e-4) for name, value in FIGURES.items()}
 
 
 def test_ascii_raw_gives_the_same_figures(good_run):
@@ -135,7 +138,8 @@ def test_read_beyond_the_raw_is_an_error_and_fails_the_current(good_run):
     run = post(good_run, schedule(good_run, late))
     assert run.returncode != 0
     assert figures(run.stdout) == {"bit_errors": 1, "cal_cycles": CAL_CYCLES}
-    assert "read_current_ua" in run.stderr
+    for name in ("read_current_ua", "split_at_sense_mv", "dout_margin_ns"):
+        assert name in run.stderr
 
 
 # calibration cycles
@@ -178,7 +182,92 @@ def test_no_reads_fails(good_run):
     text = "\n".join(line for line in SCHEDULE.splitlines() if ",read," not in line) + "\n"
     run = post(good_run, schedule(good_run, text))
     assert run.returncode != 0
-    assert "bit_errors" not in run.stdout and "read_current_ua" not in run.stdout
+    assert run.stdout.splitlines() == [f"cal_cycles = {CAL_CYCLES}"]
+
+
+# split at sense enable and dout margin
+
+def clock_and_reads(starts, data):
+    time = np.linspace(0.0, 10e-9 * (len(starts) + 1), 2000 * (len(starts) + 1) + 1)
+    clk = np.where((time % 10e-9) < 5e-9, 1.2, 0.0)
+    reads = [Cycle(index, start, "read", 0, 0, bit) for index, (start, bit) in enumerate(zip(starts, data))]
+    return time, clk, reads
+
+
+def step(time, moments_ns, levels, first):
+    values = np.full_like(time, first)
+    for moment, level in zip(moments_ns, levels):
+        values[time >= moment * 1e-9] = level
+    return values
+
+
+def test_split_is_taken_when_sense_enable_rises_not_when_it_falls(good_run):
+    time, vectors = column_post.read_transient(good_run / "column.raw", column_post.VECTORS)
+    reads = [cycle for cycle in column_post.read_schedule(schedule(good_run)) if cycle.op == "read"]
+    rising = column_post.split_at_sense_mv(time, vectors["v(clk)"], vectors["v(xcolumn.sae)"],
+                                           vectors["v(xcolumn.dl)"], vectors["v(xcolumn.dlb)"], reads, 1.2)
+    assert rising == pytest.approx(SPLIT_AT_SENSE_MV, abs=1e-9)
+    falling = column_post.split_at_sense_mv(time, vectors["v(clk)"], 1.2 - vectors["v(xcolumn.sae)"],
+                                            vectors["v(xcolumn.dl)"], vectors["v(xcolumn.dlb)"], reads, 1.2)
+    assert falling == pytest.approx(0.0, abs=1e-9)
+
+
+def test_split_of_the_wrong_sign_is_negative(good_run):
+    time, vectors = column_post.read_transient(good_run / "column.raw", column_post.VECTORS)
+    reads = [cycle for cycle in column_post.read_schedule(schedule(good_run)) if cycle.op == "read"]
+    swapped = column_post.split_at_sense_mv(time, vectors["v(clk)"], vectors["v(xcolumn.sae)"],
+                                            vectors["v(xcolumn.dlb)"], vectors["v(xcolumn.dl)"], reads, 1.2)
+    assert swapped == pytest.approx(-100.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("splits, expected", [((0.08, 0.02), 20.0), ((0.02, 0.08), 20.0)])
+def test_split_picks_the_smallest_in_either_order(splits, expected):
+    time, clk, reads = clock_and_reads([0.0, 10.0], [1, 0])
+    sae = step(time, [5.5, 10.0, 15.5, 20.0], [1.2, 0.0, 1.2, 0.0], 0.0)
+    dl = step(time, [2.0, 9.0, 12.0], [1.2, 1.2, 1.2 - splits[1]], 1.2)
+    dlb = step(time, [2.0, 9.0], [1.2 - splits[0], 1.2], 1.2)
+    assert column_post.split_at_sense_mv(time, clk, sae, dl, dlb, reads, 1.2) == pytest.approx(expected)
+
+
+def test_sense_enable_after_the_next_clock_edge_fails():
+    time, clk, reads = clock_and_reads([0.0], [1])
+    sae = step(time, [10.5], [1.2], 0.0)
+    flat = np.full_like(time, 1.2)
+    with pytest.raises(measure.MeasureError, match="sense enable"):
+        column_post.split_at_sense_mv(time, clk, sae, flat, flat - 0.1, reads, 1.2)
+
+
+@pytest.mark.parametrize("changes, expected", [((6.0, 18.0), 2.0), ((8.0, 16.0), 2.0)])
+def test_dout_margin_picks_the_smallest_in_either_order(changes, expected):
+    time, clk, reads = clock_and_reads([0.0, 10.0], [1, 0])
+    dout = step(time, changes, [1.2, 0.0], 0.0)
+    assert column_post.dout_margin_ns(time, clk, dout, reads, 1.2) == pytest.approx(expected, abs=0.01)
+
+
+def test_dout_after_its_sampling_edge_gives_a_negative_margin(tmp_path):
+    raw = simulate(tmp_path, [("138n 0 138.1n 1.2", "141n 0 141.1n 1.2")])
+    result = column_post.measure_column(raw, schedule(tmp_path), 1.2)
+    assert result["dout_margin_ns"] == pytest.approx(140.05 - 141.07, abs=1e-6)
+
+
+def test_dout_margin_is_taken_at_the_rising_edge_not_the_falling_one():
+    time, clk, reads = clock_and_reads([0.0], [1])
+    dout = step(time, [7.0], [1.2], 0.0)
+    assert column_post.dout_margin_ns(time, clk, dout, reads, 1.2) == pytest.approx(3.0, abs=0.01)
+
+
+def test_dout_that_stays_wrong_fails():
+    time, clk, reads = clock_and_reads([0.0], [1])
+    with pytest.raises(measure.MeasureError):
+        column_post.dout_margin_ns(time, clk, np.zeros_like(time), reads, 1.2)
+
+
+def test_run_that_stops_before_the_last_sampling_edge_fails(tmp_path):
+    raw = simulate(tmp_path, [("tran 0.05n 150n", "tran 0.05n 139.5n")])
+    run = post(tmp_path, schedule(tmp_path), raw=raw)
+    assert run.returncode != 0
+    for name in ("split_at_sense_mv", "dout_margin_ns"):
+        assert name not in run.stdout and name in run.stderr
 
 
 # inputs that can't be measured
@@ -198,8 +287,7 @@ def test_missing_raw_fails(tmp_path):
 
 
 def test_missing_vector_fails(tmp_path):
-    raw = simulate(tmp_path, [("write column.raw v(clk) v(rst_n) v(cal_busy) v(dout) i(vcolumn)",
-                               "write column.raw v(clk) v(rst_n) v(cal_busy) i(vcolumn)")])
+    raw = simulate(tmp_path, [(WRITE_LINE, WRITE_LINE.replace(" v(dout)", ""))])
     run = post(tmp_path, schedule(tmp_path), raw=raw)
     assert run.returncode != 0
     assert "v(dout)" in run.stderr

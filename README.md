@@ -20,7 +20,8 @@ pair. The column then reads a 30 mV bitline split at 100 MHz.
                                   |  outp / outn
                               SR latch --> dout --> calibration logic (d_cosim)
                                                           | cal_busy, trim code
-   column control: clk, en, we, sel, cal_busy --> pre_n, mux enables, sae, write enable
+   column control: clk, en, we, sel, cal_busy --> pre_n, mux enables, sae, write enable,
+                   wl_en --> row decoder (bench) --> wl[15:0]
 ```
 
 ## Results
