@@ -38,7 +38,7 @@ rsplit_p bl_src bl_a 20k
 rsplit_n blb_src blb_a 20k
 
 * read path as in the decision bench
-xctrl clk en we sel cal_busy pre_n mux_a mux_a_n mux_b mux_b_n sae wen wen_n vdd 0 column_ctrl
+xctrl clk en we sel cal_busy pre_n mux_a mux_a_n mux_b mux_b_n sae wen wen_n wl_en vdd 0 column_ctrl
 xpre_a bl_a blb_a pre_n vdd precharge
 xpre_b bl_b blb_b pre_n vdd precharge
 xmux bl_a blb_a bl_b blb_b dl dlb mux_a mux_a_n mux_b mux_b_n vdd 0 colmux

@@ -12,10 +12,11 @@ module offset_search (
     output logic               finished
 );
 
-    // split in steps of 1/16 mV
+    // split in steps of 1/16 mV; the window before trim is +-32 mV, above the largest offset before trim of the
+    // 100 samples, and +-16 mV after it, four times the offset_after limit. An offset outside fails the bench.
     localparam logic signed [11:0] CONDITION = 12'sd1536;
-    localparam logic signed [12:0] RANGE_BEFORE = 13'sd1024;
-    localparam logic signed [12:0] RANGE_AFTER = 13'sd512;
+    localparam logic signed [12:0] RANGE_BEFORE = 13'sd512;
+    localparam logic signed [12:0] RANGE_AFTER = 13'sd256;
 
     localparam logic [2:0] BEFORE_ZERO = 3'd0;
     localparam logic [2:0] BEFORE_ONE = 3'd1;

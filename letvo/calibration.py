@@ -176,6 +176,8 @@ def deck_text(header, netlist, extra_cells, logic, library):
         "",
         ".control",
         f"save {' '.join(SAVED)}",
+        "* With code models present ngspice cuts trtol to 1, about seven times the time points that the analog part needs.",
+        "set xtrtol=7",
         "stop when v(finished) > 0.5",
         f"tran 100p {t_stop:g}n",
         f"write {RAW_NAME} {' '.join(SAVED)}",
