@@ -37,15 +37,17 @@ xdrv_n4 line_n4 trim_n4 vdd vss sg13g2_buf_16
 
 * trim banks, gate on the node, source and drain on the line
 * Bit k is 2^k units of one drawn size, one device with m. A unit's weight is its share of the node's capacitance
-* times about half the pair's overdrive, so the step follows the corner.
-xcap_p0 line_p0 x1 line_p0 vss sg13_lv_nmos w=0.15u l=0.2u m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xcap_p1 line_p1 x1 line_p1 vss sg13_lv_nmos w=0.15u l=0.2u m=2 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xcap_p2 line_p2 x1 line_p2 vss sg13_lv_nmos w=0.15u l=0.2u m=4 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xcap_p3 line_p3 x1 line_p3 vss sg13_lv_nmos w=0.15u l=0.2u m=8 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xcap_p4 line_p4 x1 line_p4 vss sg13_lv_nmos w=0.15u l=0.2u m=16 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xcap_n0 line_n0 x2 line_n0 vss sg13_lv_nmos w=0.15u l=0.2u m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xcap_n1 line_n1 x2 line_n1 vss sg13_lv_nmos w=0.15u l=0.2u m=2 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xcap_n2 line_n2 x2 line_n2 vss sg13_lv_nmos w=0.15u l=0.2u m=4 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xcap_n3 line_n3 x2 line_n3 vss sg13_lv_nmos w=0.15u l=0.2u m=8 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xcap_n4 line_n4 x2 line_n4 vss sg13_lv_nmos w=0.15u l=0.2u m=16 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* times about half the pair's overdrive, so the step follows the corner. L = 0.195 um sits between the two limits:
+* 0.2 um gave a largest step of 2.53 mV at ff_hot, and 0.19 um about 22 mV of range at ss_cold
+* (doc/failures/trim_step_sizing.rst).
+xcap_p0 line_p0 x1 line_p0 vss sg13_lv_nmos w=0.15u l=0.195u m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xcap_p1 line_p1 x1 line_p1 vss sg13_lv_nmos w=0.15u l=0.195u m=2 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xcap_p2 line_p2 x1 line_p2 vss sg13_lv_nmos w=0.15u l=0.195u m=4 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xcap_p3 line_p3 x1 line_p3 vss sg13_lv_nmos w=0.15u l=0.195u m=8 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xcap_p4 line_p4 x1 line_p4 vss sg13_lv_nmos w=0.15u l=0.195u m=16 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xcap_n0 line_n0 x2 line_n0 vss sg13_lv_nmos w=0.15u l=0.195u m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xcap_n1 line_n1 x2 line_n1 vss sg13_lv_nmos w=0.15u l=0.195u m=2 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xcap_n2 line_n2 x2 line_n2 vss sg13_lv_nmos w=0.15u l=0.195u m=4 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xcap_n3 line_n3 x2 line_n3 vss sg13_lv_nmos w=0.15u l=0.195u m=8 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xcap_n4 line_n4 x2 line_n4 vss sg13_lv_nmos w=0.15u l=0.195u m=16 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 .ends sense_amp
