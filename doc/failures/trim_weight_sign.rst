@@ -27,10 +27,10 @@ Cause
   a second, opposing trim mechanism with another dependence on process and temperature.
 
 Fix
-  Not made in this first cut; the architecture has to change, and that change is to be reviewed first. Candidates:
-  a series switch in each trim finger, so that the unit's channel capacitance is on the node in both states and
-  only its current is switched; or a capacitive trim of the integration nodes, whose weight follows C alone. Until
-  then offset_after stands in signoff/pending with its worst figures. In the spec check of the whole signoff run
-  the step of one unit was 2.87 to 3.59 mV at tt, 4.81 to 6.19 mV at ss_cold and sf_cold and -0.11 to 0.52 mV at
-  ff_hot, so the search leaves up to one large step at the cold corners (5.6 and 5.7 mV) and cannot reach the trip
-  point at ff_hot (8.9 mV).
+  The current trim was replaced by a capacitive trim of the integration nodes (spice/sense_amp.spice): NMOS
+  capacitors with the gate on x1 or x2 and source and drain on a trim line, 2^k units for bit k, each line on its
+  own kit buffer. At code zero every line is at vss and both nodes carry the same load; a set bit lifts its line to
+  vdd, which unloads its node, so the trim acts through capacitance alone and keeps one sign at every corner. Its
+  sizing is in doc/failures/trim_step_sizing.rst. With the current trim, the spec check of the whole signoff run
+  found a unit step of 2.87 to 3.59 mV at tt, 4.81 to 6.19 mV at ss_cold and sf_cold and -0.11 to 0.52 mV at
+  ff_hot, and offset_after of 5.6 mV (ss_cold), 5.7 mV (sf_cold) and 8.9 mV (ff_hot).
