@@ -112,9 +112,9 @@ reviewer who had only the specification and the changed plan.
    * - A trim unit weighs differently with its buffer's output resistance and the tail's fall, and the trim sign
        can reverse between corners.
      - blocks offset_after at some corners
-     - Local kit buffers drive the trim gates, with NMOS decoupling beside them. A sign change across corners is
-       still open.
-     - calibration bench at every corner (trim_step_mv); the sign change stands in signoff/pending
+     - Local kit buffers drive the trim gates, with NMOS decoupling beside them. The sign change across corners
+       remained, and the current trim was later replaced by a capacitive trim (findings on the landed column).
+     - trim bench at every corner (trim_monotonic, trim_step); calibration bench at every corner (offset_after)
    * - In standby the clock may stop high. The gate latch then holds its state and the logic must not see an edge
        when the clock restarts.
      - minor
@@ -181,3 +181,77 @@ The first landed column was reviewed from its netlists, its benches and the wave
        band). The band ends at 1/(2 t_int), with t_int taken from the same read.
      - noise bench at every corner: 0.31 mV rms (ss_cold) to 0.45 mV rms (ff_hot), from ``signoff sim
        signoff/letvo.toml noise`` at each corner on the schematic
+   * - The column and calibration decks ran with trtol cut to 1 for their XSPICE devices, about seven times the
+       time points that the analog part needs: a calibration sample at ss and 85 C took 284 s of CPU for 50,030
+       points over 158 cycles, and the 100 calibration runs made CI take 60 minutes.
+     - costs CI time
+     - The calibration deck sets xtrtol to 7, a largest step of 1 ns and reltol 3e-4, each adopted after one sample
+       at tt, ss_cold and ff_hot gave the same code and offsets within 0.25 mV of the slower settings.
+     - calibration bench: its CPU time is printed for every run; the comparison runs and the CPU time of each
+       bench are in the README
+   * - The current-mode trim unit's channel charge opposes its current, so its weight changes size and sign across
+       corners: about 5.5 mV at the cold corners and -0.1 to 0.5 mV at ff_hot, and offset_after missed at ss_cold,
+       sf_cold and ff_hot.
+     - blocks offset_after
+     - A capacitive trim on the integration nodes, 2^k NMOS capacitor units for bit k, gate on the node and source
+       and drain on a trim line that a set bit lifts to vdd (doc/failures/trim_weight_sign.rst,
+       doc/failures/trim_step_sizing.rst).
+     - trim bench at every corner (trim_monotonic, trim_step); calibration bench at every corner (offset_after);
+       fault trim_bank_wrong_node, caught by trim_monotonic
+
+Findings on the capacitive trim and word-line plan
+--------------------------------------------------
+
+The capacitive trim, the word-line enable, the standby definition, the noise and edge benches and the CPU budget
+changed the plan, so it was reviewed by a reviewer who had only the specification and the changed plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 12 30 26
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The calibration logic's remaining clock stub and leakage after the gate closes are not in the transistor
+       runs, so read_current_ua and standby_current_na read low by that amount.
+     - costs margin on read_current
+     - The routed logic's power is to be added from the flow's power report.
+     - logic_power_in_read_current in signoff/pending; the flow is not built yet
+   * - A capacitive unit weighs in proportion to the overdrive, so the step at ff_hot can exceed what a model one
+       code off needs for model_residual, while 31 steps at ss_cold must still cover the largest offset.
+     - blocks model_residual at ff_hot
+     - Larger latch devices cut the offset before trim; the unit length is set between the two limits, and the
+       largest step of the staircase is a row of its own.
+     - trim bench at every corner: trim_step (2.5 mV or less) and trim_monotonic
+   * - Without a bench of offset against code, a nonlinear carry or a bank on the wrong node shows only as a
+       larger offset_after in some mismatch samples.
+     - hides circuit faults
+     - A trim staircase bench: the trip point at codes 0 to 31 on each side through precharge and mux, no mismatch.
+     - benches/trim.sp at every corner; fault trim_bank_wrong_node
+   * - The edge figures came from a deck that was not kept, and the word line of the benches was a fixed pulse, so
+       word line off to precharge on was not shown at any corner.
+     - costs margin
+     - An edge bench of column control with its real loads and the row decoder of kit and2 cells on wl_en.
+     - benches/edges.sp at every corner, rows precharge_overlap, word_line_after_precharge,
+       precharge_after_word_line and sense_after_mux
+   * - Calibration finds the trim through column A's mux. A read of column B goes through the other mux
+       transmission gate and the other precharge, whose charge injection at release is not the one that was
+       trimmed.
+     - costs margin on offset_after in reads of column B
+     - None yet; the difference is to be measured.
+     - column_b_injection in signoff/pending
+   * - A calibration run at the slowest corner over 90 s of CPU leaves CI above 45 minutes once the extracted core
+       is added.
+     - costs CI time
+     - As in the finding on trtol above.
+     - calibration bench CPU time in the README
+   * - Noise linearized at the reset state misstates the noise of a read.
+     - misstates the stretch row
+     - As in the noise finding on the landed column.
+     - noise bench at every corner
+   * - The locked corners have no slow process at 85 C, where the trim step, the leakage and the edge timing
+       differ from every locked corner.
+     - costs margin
+     - make crossings runs each block's shortest bench at ss and 85 C, outside CI.
+     - doc/crossings.rst (its results predate the capacitive trim; crossing_runs in signoff/pending)
