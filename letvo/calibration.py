@@ -179,7 +179,7 @@ def deck_text(header, netlist, extra_cells, logic, library):
         "* With code models present ngspice cuts trtol to 1, about seven times the time points that the analog part needs.",
         "* xtrtol 7, reltol 3e-4 and a largest step of 1 ns, against trtol 1, reltol 1e-4 and 100 ps, gave the same",
         "* code and offsets within 0.125 mV on one sample at tt, ss_cold and ff_hot, in a third of the CPU time.",
-        "set xtrtol=7",
+        "set xtrtol=5",
         "option reltol=3e-4",
         "stop when v(finished) > 0.5",
         f"tran 100p {t_stop:g}n 0 1n",
