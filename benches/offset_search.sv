@@ -14,12 +14,13 @@ module offset_search (
 
     // split in steps of 1/16 mV; the window before trim is +-32 mV, above the largest offset before trim of the
     // 100 samples, and +-16 mV after it, four times the offset_after limit. An offset outside fails the bench.
+    // Before trim the trip point is approached after a 0 only: the offset before trim is reported, and the
+    // amplifier's memory shows in the two searches after calibration.
     localparam logic signed [11:0] CONDITION = 12'sd1536;
     localparam logic signed [12:0] RANGE_BEFORE = 13'sd512;
     localparam logic signed [12:0] RANGE_AFTER = 13'sd256;
 
     localparam logic [2:0] BEFORE_ZERO = 3'd0;
-    localparam logic [2:0] BEFORE_ONE = 3'd1;
     localparam logic [2:0] CALIBRATE = 3'd2;
     localparam logic [2:0] AFTER_ZERO = 3'd3;
     localparam logic [2:0] AFTER_ONE = 3'd4;
@@ -52,7 +53,7 @@ module offset_search (
         finished = 1'b0;
     end
 
-    assign searching = stage == BEFORE_ZERO || stage == BEFORE_ONE
+    assign searching = stage == BEFORE_ZERO
                     || stage == AFTER_ZERO || stage == AFTER_ONE;
 
     // bracket after the decision that dout holds now
@@ -78,13 +79,6 @@ module offset_search (
                 split <= '0;
                 case (stage)
                     BEFORE_ZERO: begin
-                        stage <= BEFORE_ONE;
-                        side <= 1'b1;
-                        low <= -RANGE_BEFORE;
-                        high <= RANGE_BEFORE;
-                        split <= CONDITION;
-                    end
-                    BEFORE_ONE: begin
                         stage <= CALIBRATE;
                         primed <= 1'b0;
                     end

@@ -38,7 +38,7 @@ Findings on the first plan
        amplifier a memory of about 1 mV.
      - costs margin on offset_after and model_code
      - A matched inverter on each output, then a NOR latch.
-     - calibration bench: hysteresis_before_mv and hysteresis_after_mv (offset approached after a 0 and after a 1)
+     - calibration bench: hysteresis_after_mv (offset after calibration approached after a 0 and after a 1)
    * - The mismatch budget used only the threshold term, and minimum trim units gave 9.6% a unit.
      - costs margin
      - Trim units of 0.25 um2 or more with W of 0.3 um or more, each bit as repeated instances; pair L of 0.2 um or

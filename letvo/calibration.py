@@ -408,9 +408,9 @@ def trim_step(offset_before, offset_after, code):
     return (offset_before - offset_after) / code
 
 
-def check_sign(offset_before, hysteresis_before, code, margin_mv=1.0):
+def check_sign(offset_before, hysteresis, code, margin_mv=1.0):
     """A trim side that disagrees with a clear offset before trim means a swapped sign."""
-    if code == 0 or abs(offset_before) <= abs(hysteresis_before) / 2 + margin_mv:
+    if code == 0 or abs(offset_before) <= abs(hysteresis) / 2 + margin_mv:
         return
     if (code > 0) != (offset_before > 0):
         raise BenchError(f"final code {code} has the wrong sign for an offset of {offset_before:.3f} mV")
@@ -435,18 +435,19 @@ def analyse(raw_path, supply):
         raise BenchError("trim code is not zero before calibration")
     code = constant_code(after, "after calibration")
 
-    figures = {}
-    trips = {}
-    for name, keep in (("before", lambda cycle: not cycle.rst_n), ("after", lambda cycle: cycle.rst_n)):
-        found = trials_of([cycle for cycle in cycles if cycle.en], keep)
-        trips[name] = {side: bracket(found[side], side).trip_mv for side in (0, 1)}
-    offset_before, hysteresis_before = offsets(trips["before"])
-    offset_after, hysteresis_after = offsets(trips["after"])
-    check_sign(offset_before, hysteresis_before, code)
+    # before trim the trip point is approached after a 0 only; after calibration from both sides
+    reads = [cycle for cycle in cycles if cycle.en]
+    found = trials_of(reads, lambda cycle: not cycle.rst_n)
+    if found[1]:
+        raise BenchError("the search before trim has trials after a 1; it approaches after a 0 only")
+    offset_before = bracket(found[0], 0).trip_mv
+    found = trials_of(reads, lambda cycle: cycle.rst_n)
+    offset_after, hysteresis_after = offsets({side: bracket(found[side], side).trip_mv for side in (0, 1)})
+    check_sign(offset_before, hysteresis_after, code)
 
+    figures = {}
     figures["offset_before_mv"] = abs(offset_before)
     figures["offset_after_mv"] = abs(offset_after)
-    figures["hysteresis_before_mv"] = abs(hysteresis_before)
     figures["hysteresis_after_mv"] = abs(hysteresis_after)
     step = trim_step(offset_before, offset_after, code)
     if step is not None:
