@@ -5,11 +5,12 @@ Letvo is one read column of an L1 data SRAM on IHP SG13G2, built from sg13_lv de
 85 C. Two columns of 16 6T bitcells share the word lines and a 2:1 transmission-gate mux. The selected column's
 bitlines reach a StrongARM sense amplifier through the data lines, and an SR latch holds the decision on dout.
 
-The sense amplifier trims its own input offset at start-up. Beside each input transistor sit five binary-weighted
-trim devices, each bit built from repeated 0.3 um by 0.84 um units. After rst_n is released, the calibration logic
-runs a six-step sign-magnitude successive-approximation search on the trim code. Each step takes the majority of
-15 decisions of the amplifier with its inputs shorted by the equalized bitlines, so calibration ends 92 cycles after
-the release.
+The sense amplifier trims its own input offset at start-up. Each integration node carries a bank of NMOS capacitors,
+2^k units of 0.15 um by 0.195 um for bit k, gate on the node and source and drain on a trim line. At code zero every
+line is at vss and both nodes carry the same load; a set bit lifts its line to vdd, which unloads its node, so that
+side discharges sooner. After rst_n is released, the calibration logic runs a six-step sign-magnitude
+successive-approximation search on the trim code. Each step takes the majority of 15 decisions of the amplifier with
+its inputs shorted by the equalized bitlines, so calibration ends 92 cycles after the release.
 
 Every figure on this page comes from ngspice runs of the schematic, with junction areas and estimated wire loads.
 No block is drawn yet, so nothing here is from an extracted layout.
@@ -194,16 +195,17 @@ The figures are drawn by doc/plots.py (``make plots``) from the run named in the
 Limitations
 -----------
 
-The trim units act on the integration nodes in two opposite ways, by their current and by the capacitance of their
-channel, so the weight of a unit depends strongly on the corner. It is about 3.2 mV at tt and much smaller at ff_hot,
-where it can change sign. The offset after calibration therefore depends on the corner more than the budget allowed,
-and the corners where it misses are listed in signoff/pending with their worst figures.
+A capacitive trim unit weighs in proportion to the pair's overdrive, so the step is about three times larger at
+ff_hot than at ss_cold (trim staircase above). The step grows slightly with the code, because each set bit takes
+capacitance off its node.
 
 The calibration logic runs in d_cosim and draws no current in the transistor runs. Its clock is gated off after
 calibration, but the remaining clock stub and its leakage are not yet in the read and standby figures.
 
+Calibration trims the offset seen through column A's mux and precharge. A read of column B passes the other
+transmission gate and precharge, whose charge injection has not been measured yet.
+
 Noise is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in
 transient. The noise bench runs a read, holds a second amplifier at the state halfway through that read's
 integration (inputs fallen by kickback, reset devices off) and integrates its input-referred noise up to
-1/(2 t_int), with t_int from the same read. The noise row comes from ``signoff sim signoff/letvo.toml noise`` at each
-corner on the schematic, not from the whole run.
+1/(2 t_int), with t_int from the same read.

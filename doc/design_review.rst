@@ -185,8 +185,11 @@ The first landed column was reviewed from its netlists, its benches and the wave
        time points that the analog part needs: a calibration sample at ss and 85 C took 284 s of CPU for 50,030
        points over 158 cycles, and the 100 calibration runs made CI take 60 minutes.
      - costs CI time
-     - The calibration deck sets xtrtol to 7, a largest step of 1 ns and reltol 3e-4, each adopted after one sample
-       at tt, ss_cold and ff_hot gave the same code and offsets within 0.25 mV of the slower settings.
+     - The calibration deck sets xtrtol to 5, a largest step of 1 ns and reltol 3e-4, adopted after one sample at
+       tt, ss_cold and ff_hot gave the same code and offsets within 0.0625 mV of the slower settings. xtrtol 7 was
+       dropped after 4 of 20 samples at sf_cold stopped with a time step too small
+       (doc/failures/calibration_timestep.rst). The search before trim approaches the trip point from one side
+       only, 15 cycles fewer.
      - calibration bench: its CPU time is printed for every run; the comparison runs and the CPU time of each
        bench are in the README
    * - The current-mode trim unit's channel charge opposes its current, so its weight changes size and sign across

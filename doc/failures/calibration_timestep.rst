@@ -1,0 +1,25 @@
+Calibration runs stopped with a time step too small
+===================================================
+
+Seen in
+  ``signoff sim signoff/letvo.toml calibration --corner sf_cold`` on the schematic, with the deck at xtrtol 7,
+  reltol 3e-4 and a largest step of 1 ns: 4 of 20 samples (10, 11, 15 and 18) ended with "Timestep too small ...
+  cause unrecorded", three of them about 87 ns in, in the search before trim. With xtrtol 7 alone, one sample of 60
+  at tt, ss_cold and ff_hot (tt sample 2) ended the same way at 1307 ns.
+
+Failure
+  Sample 18 stops in a decision on a 2 mV split: both integration nodes have fallen to about 10 mV and the outputs
+  sit near 0.5 V while the latch resolves slowly. The step grew to about 65 ps and then collapsed. abstol 1e-11,
+  gmin 1e-11, rshunt 1e12, itl4 100, convabsstep 0.05 and minbreak 1e-12 or 1e-13 each stopped at the same time
+  point, so it is not a Newton failure that looser tolerances cure.
+
+Cause
+  With XSPICE code models in the deck ngspice sets trtol to 1 by default. xtrtol 7 gives back the analog default,
+  and with it the truncation-error control lets the step grow through the slow regeneration until no step meets
+  it, which the event-driven part of the deck does not allow to recover. The exact cause inside ngspice was not
+  found.
+
+Fix
+  xtrtol 5 (letvo/calibration.py). The same 20 samples at sf_cold all finished, and so did the 20 at tt and at
+  ss_cold. Against the slow settings (trtol 1, reltol 1e-4, 100 ps), sample 1 at tt, ss_cold and ff_hot gave the
+  same code and offsets within 0.0625 mV, at about 40% of the CPU time.
