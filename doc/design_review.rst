@@ -187,8 +187,8 @@ The first landed column was reviewed from its netlists, its benches and the wave
      - costs CI time
      - The calibration deck sets xtrtol to 5, a largest step of 1 ns and reltol 3e-4, adopted after one sample at
        tt, ss_cold and ff_hot gave the same code and offsets within 0.0625 mV of the slower settings. xtrtol 7 was
-       dropped after 4 of 20 samples at sf_cold stopped with a time step too small
-       (doc/failures/calibration_timestep.rst). The search before trim approaches the trip point from one side
+       dropped after 4 of 20 samples at sf_cold stopped with a time step too small; a run that still stops that
+       way is run again at trtol 1 (doc/failures/calibration_timestep.rst). The search before trim approaches the trip point from one side
        only, 15 cycles fewer.
      - calibration bench: its CPU time is printed for every run; the comparison runs and the CPU time of each
        bench are in the README

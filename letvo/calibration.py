@@ -49,6 +49,9 @@ LOG_FAULTS = re.compile(
     re.IGNORECASE,
 )
 STOP_MET = "condition met: stop"
+# the deck's trtol for the analog part with code models present, and ngspice's stop that sends a run back to trtol 1
+FAST_TRTOL = "set xtrtol=5"
+TIME_STEP_STOP = re.compile(r"timestep too small; time = ([-+0-9.eE]+)", re.IGNORECASE)
 
 
 class BenchError(Exception):
@@ -180,7 +183,7 @@ def deck_text(header, netlist, extra_cells, logic, library):
         "* xtrtol 5, reltol 3e-4 and a largest step of 1 ns, against trtol 1, reltol 1e-4 and 100 ps, gave the same",
         "* code and offsets within 0.0625 mV on one sample at tt, ss_cold and ff_hot, in 40% of the CPU time. At",
         "* xtrtol 7, 4 of 20 samples at sf_cold stopped with a time step too small in a slow decision.",
-        "set xtrtol=5",
+        FAST_TRTOL,
         "option reltol=3e-4",
         "stop when v(finished) > 0.5",
         f"tran 100p {t_stop:g}n 0 1n",
@@ -275,19 +278,52 @@ def log_faults(text):
     return gmin_failures + faults
 
 
-def simulate(folder):
-    """Run the deck in folder; returns the CPU seconds that ngspice took."""
+def slow_deck(text):
+    """The deck without its xtrtol line, so that ngspice keeps trtol at 1 for the rerun."""
+    lines = text.split("\n")
+    kept = [line for line in lines if line.strip() != FAST_TRTOL]
+    if len(kept) != len(lines) - 1:
+        raise BenchError(f"the deck has no single '{FAST_TRTOL}' line to drop")
+    return "\n".join(kept)
+
+
+def time_step_stop(log):
+    """Time in s at which ngspice stopped with a time step too small, or None."""
+    match = TIME_STEP_STOP.search(log)
+    return float(match.group(1)) if match else None
+
+
+def _run(folder):
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     run = subprocess.run(["ngspice", "-b", DECK_NAME], cwd=folder, capture_output=True, text=True)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     log = run.stdout + run.stderr
     (folder / LOG_NAME).write_text(log)
-    if run.returncode != 0:
-        raise BenchError(f"ngspice exited with status {run.returncode}, see {folder / LOG_NAME}")
+    return run.returncode, log, (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+
+
+def simulate(folder):
+    """Run the deck in folder; returns the CPU seconds that ngspice took.
+
+    A run that stops with a time step too small at xtrtol is run once more with
+    trtol 1, ngspice's own setting with code models (doc/failures/calibration_timestep.rst).
+    """
+    status, log, seconds = _run(folder)
+    stop = time_step_stop(log) if status != 0 else None
+    if stop is not None:
+        (folder / LOG_NAME).rename(folder / ("xtrtol_" + LOG_NAME))
+        deck = folder / DECK_NAME
+        deck.write_text(slow_deck(deck.read_text()))
+        print(f"calibration: ngspice stopped with a time step too small at {stop * 1e9:.2f} ns after "
+              f"{seconds:.1f} s of CPU; run again with trtol 1", file=sys.stderr)
+        status, log, more = _run(folder)
+        seconds += more
+    if status != 0:
+        raise BenchError(f"ngspice exited with status {status}, see {folder / LOG_NAME}")
     faults = log_faults(log)
     if faults:
         raise BenchError("ngspice reported: " + "; ".join(faults[:5]))
-    return (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    return seconds
 
 
 # waveform to cycles

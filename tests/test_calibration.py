@@ -1,3 +1,4 @@
+from pathlib import Path
 import numpy as np
 import pytest
 
@@ -318,3 +319,27 @@ def test_main_fails_without_environment(monkeypatch, capsys):
         monkeypatch.delenv(name, raising=False)
     assert calibration.main([]) == 1
     assert "SIGNOFF_VDD is not set" in capsys.readouterr().err
+
+
+# the rerun at trtol 1 after a time step stop
+
+STOPPED_LOG = """Note: Starting dynamic gmin stepping
+doAnalyses: TRAN:  Timestep too small; time = 8.71802e-08, timestep = 1.25e-21: cause unrecorded.
+
+tran simulation(s) aborted
+"""
+
+
+def test_time_step_stop_found_with_its_time():
+    assert calibration.time_step_stop(STOPPED_LOG) == pytest.approx(87.1802e-9)
+    assert calibration.time_step_stop("No. of Data Rows : 26397\n") is None
+
+
+def test_slow_deck_drops_only_the_xtrtol_line():
+    deck = calibration.deck_text(Path("/h.spice"), Path("/n.spice"), None, Path("/l.spice"), Path("/s.so"))
+    slow = calibration.slow_deck(deck)
+    assert calibration.FAST_TRTOL in deck
+    assert calibration.FAST_TRTOL not in slow
+    assert len(slow.splitlines()) == len(deck.splitlines()) - 1
+    with pytest.raises(BenchError, match="no single"):
+        calibration.slow_deck(slow)
