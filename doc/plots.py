@@ -58,6 +58,43 @@ def plot_offsets(calibration_runs, out):
     plt.close(figure)
 
 
+STAIRCASE = re.compile(r"^offset_([pn])(\d+)_mv = ([-+.\deE]+)$", re.MULTILINE)
+STAIRCASE_CODES = [0, 1, 2, 3, 4, 7, 8, 15, 16, 31]
+
+
+def read_staircase(trim_runs):
+    """Trip point against signed code (p side positive) for each corner, from the trim bench's run folders."""
+    staircase = {}
+    for log in sorted(Path(trim_runs).glob("*/run.log")):
+        points = {}
+        for side, code, value in STAIRCASE.findall(log.read_text()):
+            points[int(code) if side == "p" else -int(code)] = float(value)
+        missing = [code for code in STAIRCASE_CODES for signed in {code, -code} if signed not in points]
+        if missing:
+            raise ValueError(f"{log}: no offset at codes {sorted(set(missing))}")
+        staircase[log.parent.name] = points
+    if not staircase:
+        raise ValueError(f"{trim_runs}: no trim runs")
+    return staircase
+
+
+def plot_staircase(trim_runs, out):
+    staircase = read_staircase(trim_runs)
+    figure, axis = plt.subplots(figsize=(4.0, 2.8), dpi=100)
+    for corner in [corner for corner in CORNERS if corner in staircase]:
+        codes = sorted(staircase[corner])
+        axis.plot(codes, [staircase[corner][code] for code in codes], "o-", markersize=2.5, linewidth=0.8,
+                  label=corner)
+    axis.set_xlabel("trim code (trim_p positive, trim_n negative)", fontsize=8)
+    axis.set_ylabel("trip point (mV)", fontsize=8)
+    axis.tick_params(labelsize=7)
+    axis.grid(linewidth=0.3)
+    axis.legend(fontsize=6)
+    figure.tight_layout()
+    figure.savefig(out)
+    plt.close(figure)
+
+
 def plot_column(raw, out, first_ns, last_ns):
     time, vectors = read_transient(raw, ["v(clk)", "v(cal_busy)", "v(dout)"])
     keep = (time >= first_ns * 1e-9) & (time <= last_ns * 1e-9)
@@ -81,6 +118,7 @@ def main(argv=None):
     options = parser.parse_args(argv)
     plot_offsets(options.run / "spec" / "calibration", options.out / "offset_calibration.png")
     plot_column(options.run / "spec" / "column" / "tt" / "column.raw", options.out / "column_tt.png", 880, 1080)
+    plot_staircase(options.run / "spec" / "trim", options.out / "trim_staircase.png")
     return 0
 
 

@@ -40,3 +40,42 @@ def test_offset_plot_is_written(tmp_path):
     write_run(tmp_path / "runs", "tt", 1, "offset_before_mv = 3.0\noffset_after_mv = 0.5\n")
     plots.plot_offsets(tmp_path / "runs", tmp_path / "offsets.png")
     assert (tmp_path / "offsets.png").stat().st_size > 1000
+
+
+def write_staircase(folder, corner, unit_mv, skip=None):
+    run = folder / corner
+    run.mkdir(parents=True)
+    lines = ["trim: no decision at code p1 split -0.0007"]
+    for side, sign in (("p", -1), ("n", 1)):
+        for code in plots.STAIRCASE_CODES:
+            if (side, code) != skip:
+                lines.append(f"offset_{side}{code}_mv = {sign * code * unit_mv}")
+    lines.append("trim_step_mv = 1.5")
+    (run / "run.log").write_text("\n".join(lines) + "\n")
+
+
+def test_staircase_by_corner_and_signed_code(tmp_path):
+    write_staircase(tmp_path, "tt", 1.5)
+    write_staircase(tmp_path, "ff_hot", 2.25)
+    staircase = plots.read_staircase(tmp_path)
+    assert staircase["tt"][31] == pytest.approx(-46.5)
+    assert staircase["tt"][-31] == pytest.approx(46.5)
+    assert staircase["ff_hot"][8] == pytest.approx(-18.0)
+    assert len(staircase["tt"]) == 2 * len(plots.STAIRCASE_CODES) - 1
+
+
+def test_staircase_with_a_missing_code_fails(tmp_path):
+    write_staircase(tmp_path, "tt", 1.5, skip=("n", 16))
+    with pytest.raises(ValueError, match=r"codes \[16\]"):
+        plots.read_staircase(tmp_path)
+
+
+def test_no_trim_runs_fail(tmp_path):
+    with pytest.raises(ValueError, match="no trim runs"):
+        plots.read_staircase(tmp_path)
+
+
+def test_staircase_plot_is_written(tmp_path):
+    write_staircase(tmp_path / "runs", "tt", 1.5)
+    plots.plot_staircase(tmp_path / "runs", tmp_path / "staircase.png")
+    assert (tmp_path / "staircase.png").stat().st_size > 1000
