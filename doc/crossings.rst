@@ -89,6 +89,11 @@ checkerboard, cal_cycles and input_noise hold at every corner.
 Results
 -------
 
+The table below was written by a ``make crossings`` run before the capacitive trim, the word-line enable and the
+edges bench landed, so it describes the amplifier with the current trim and a column without wl_en. The edges bench
+has not run at any crossing, the column bench at ss_hot only and the trim bench at none. A rerun is listed in
+signoff/pending (crossing_runs).
+
 .. crossing results begin
 
 .. list-table::

@@ -88,17 +88,27 @@ Raw files are read with spicelib's `RawRead`, a maintained reader of ngspice's b
 
 ## Run times
 
-Times are from the whole signoff run of .ci/run on this project's machine kind (8 cores), one ngspice thread a run and eight runs at
-once. The calibration bench reports ngspice's own CPU time. The others are the wall time of each run, which is
-close to its CPU time because each run has a core of its own.
+Times are from the whole signoff run of .ci/run on a fresh clone on this project's machine kind (8 cores), one
+ngspice thread a run and eight runs at once. The calibration bench reports ngspice's own CPU time. The others are
+the wall time of each run, which is close to its CPU time because each run has a core of its own.
 
-| Bench | Runs | Time a run |
+RUN_TIMES_TABLE
+
+The calibration deck runs its analog part at xtrtol 5 with reltol 3e-4 and a largest step of 1 ns, where ngspice
+would cut trtol to 1 because of the code models, and its search before trim approaches the trip point from one
+side only. Both were checked against the slower settings (trtol 1, reltol 1e-4, 100 ps), one sample a corner, on the
+schematic (runs of the deck written by `signoff sim signoff/letvo.toml calibration --corner C`, sample 1, with the
+search from both sides):
+
+| Corner | Slow settings: code, offset before, offset after, CPU | xtrtol 5, reltol 3e-4, 1 ns: code, offset before, offset after, CPU |
 |---|---|---|
-| column | 5 (one a corner) | 550 to 690 s |
-| calibration | 100 (20 samples at each corner) | 218 to 318 s of CPU |
-| decision | 5 | 13 to 16 s |
-| standby | 1 (ff_hot) | 29 s |
-| noise | 5 | 14 s at tt in `signoff sim`, with the read that sets its operating point |
+| tt | -3, -5.1875 mV, -0.8750 mV, 231 s | -3, -5.1562 mV, -0.8750 mV, 91 s |
+| ss_cold | -5, -4.7500 mV, -0.6562 mV, 230 s | -5, -4.7188 mV, -0.5938 mV, 93 s |
+| ff_hot | -2, -5.9062 mV, -1.7188 mV, 236 s | -2, -5.8438 mV, -1.7188 mV, 91 s |
 
-On a fresh clone with an empty HOME, .ci/run took 3620 s (60 minutes), of which the spec check took 3592 s. That is
-over the 30 minutes that CI aims at, and almost all of it is the 100 calibration runs.
+Each of these runs shared the eight cores with seven to ten other runs. Searching before trim after a 0 only
+gave the same code and offsets for tt sample 1 and took 75 s of CPU in place of 91 s. At xtrtol 7 (75 s a run),
+4 of 20 samples at sf_cold stopped with a time step too small, and at xtrtol 5 one sample in 20 at ff_hot and at
+fs_hot still did; such a run is run again at trtol 1 and says so (doc/failures/calibration_timestep.rst).
+
+CI_WALL_TIME
