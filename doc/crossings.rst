@@ -61,6 +61,9 @@ Each block runs once at each crossing in the shortest bench that holds it.
    * - precharge, colmux, sense_amp, sr_latch, column_ctrl (the read path)
      - decision
      - t_decision_ns
+   * - sense_amp trim banks and their drivers
+     - trim
+     - trim_step_mv, trim_step_max_mv, trim_range_mv
    * - column_ctrl
      - edges
      - the margins of both clock edges

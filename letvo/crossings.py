@@ -20,6 +20,7 @@ TIMEOUT_S = 60 * 60
 # blocks and the shortest bench that holds each, with the figures shown in the table
 BENCHES = [
     ("decision", "precharge, colmux, sense_amp, sr_latch, column_ctrl", ["t_decision_ns"]),
+    ("trim", "sense_amp trim banks and their drivers", ["trim_step_mv", "trim_step_max_mv", "trim_range_mv"]),
     ("edges", "column_ctrl", None),
     ("standby", "whole column, leakage", ["standby_current_na"]),
     ("noise", "sense_amp, noise", ["input_noise_mv", "t_int_ps", "dl_mid"]),
