@@ -99,8 +99,10 @@ foreach side p n
     alter vt{$side}3 dc = $&level3
     alter vt{$side}4 dc = $&level4
 
-    * a window of 4.5 mV a unit and 8 mV either side holds the trip point at every corner
-    let high = 8e-3 + c * 4.5e-3
+    * One window for every code: +-150 mV holds the full range at ff_hot (about 72 mV) and also a staircase
+    * that a wiring slip has moved off zero. A window that followed the code put such a code 0 outside it, and
+    * the bench then printed no step at all.
+    let high = 0.15
     let low = -high
     let trial = 0
     let ends = 0

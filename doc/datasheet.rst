@@ -45,7 +45,10 @@ Ports
      - Column select, 0 for column A and 1 for column B.
    * - wl[15:0]
      - input
-     - Word lines from the row decoder, high only while clk is high.
+     - Word lines from the row decoder, each the AND of its row select and wl_en.
+   * - wl_en
+     - output
+     - Word-line enable for the row decoder: rises once the precharge is off and falls with clk.
    * - dout
      - output
      - Read data, 1 when bl is above blb. Valid from 2 ns after clk falls until the next fall.
@@ -80,7 +83,7 @@ decision of the cycle that is ending.
      - high
      - off
      - selected column
-     - addressed row, from 1 ns after the rise
+     - addressed row, once the precharge is off (wl_en)
      - low
    * - Sense
      - low
@@ -101,10 +104,47 @@ decision of the cycle that is ending.
      - off
      - as a read
 
-Column control orders both edges with two long-channel inverter delays. Between the mux turning on and the
-precharge turning off there are 0.52 ns at ff_hot and 0.78 ns at ss_cold, and sense enable rises 0.24 ns (ff_hot)
-to 0.42 ns (ss_cold) after the mux turns off. These edge figures come from a scratch deck of the control block with
-its loads, which is not kept; the column bench covers the same ordering through its bit compare.
+Column control orders both edges with two long-channel inverter delays, and raises wl_en from the precharge's own
+gate, so the word line follows the precharge at every corner. The edge bench (benches/edges.sp) drives column control
+with its real loads and the row decoder of kit and2 cells, and prints the worse of a read and a write. Figures from
+the edges bench in the spec check of the same whole run (see Characteristics), on the schematic, at half supply:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Corner
+     - Mux on to precharge off (ns)
+     - Precharge off to word line on (ns)
+     - Word line off to precharge on (ns)
+     - Mux off to sense enable (ns)
+   * - tt
+     - 0.598
+     - 0.448
+     - 0.153
+     - 0.283
+   * - ss_cold
+     - 0.800
+     - 0.768
+     - 0.198
+     - 0.408
+   * - ff_hot
+     - 0.528
+     - 0.296
+     - 0.141
+     - 0.237
+   * - sf_cold
+     - 0.654
+     - 0.548
+     - 0.177
+     - 0.342
+   * - fs_hot
+     - 0.797
+     - 0.590
+     - 0.195
+     - 0.366
+
+The project's rows hold the first at 0.5 ns or more and the others above zero (signoff/letvo.toml).
 
 Calibration
 -----------
@@ -132,7 +172,8 @@ mode and kickback. The logic samples dout at each rising edge of clk.
 Characteristics
 ---------------
 
-All figures are from the spec check of a whole ``signoff run signoff/letvo.toml`` on the schematic. Corners are tt
+All figures are from the spec check of the whole ``signoff run signoff/letvo.toml`` that .ci/run made on a fresh
+clone of commit 9333e6d, on the schematic. Corners are tt
 (1.2 V, 27 C), ss_cold (1.08 V, 0 C), ff_hot (1.32 V, 85 C), sf_cold (1.08 V, 0 C) and fs_hot (1.08 V, 85 C).
 
 .. list-table::
@@ -153,36 +194,51 @@ All figures are from the spec check of a whole ``signoff run signoff/letvo.toml`
      - 150 cycles or fewer
    * - Supply current, continuous reads at 100 MHz
      - tt
-     - 22.7 uA
+     - 22.78 uA
      - 25 uA or less
-   * - Standby current
+   * - Standby current, calibrated at code +31, clock stopped high or low
      - ff_hot
-     - 199.5 nA
+     - 291.45 nA
      - 400 nA or less
    * - Decision time, sense enable to output at half supply, 30 mV input
      - ff_hot to ss_cold
-     - 0.097 to 0.224 ns
+     - 0.097 to 0.202 ns
      - 2 ns or less
    * - Input offset after calibration, worst of 20 samples
-     - tt, fs_hot
-     - 3.19 mV, 2.41 mV
-     - 4 mV or less
-   * - Input offset after calibration, worst of 20 samples
-     - ss_cold, sf_cold, ff_hot
-     - 5.56 mV, 5.66 mV, 8.88 mV (missed)
+     - tt, ss_cold, ff_hot, sf_cold, fs_hot
+     - 1.75, 0.78, 2.16, 0.97, 1.44 mV
      - 4 mV or less
    * - Input offset before trim, worst of 20 samples
-     - every corner
-     - 23.9 to 26.2 mV
+     - tt, ss_cold, ff_hot, sf_cold, fs_hot
+     - 13.5, 10.5, 18.4, 11.1, 14.0 mV
      - reported
-   * - Trim step of one unit
-     - tt
-     - 2.87 to 3.59 mV
-     - near 2.5 mV
+   * - Trim step, average over codes 0 to 31 (trim bench)
+     - tt, ss_cold, ff_hot, sf_cold, fs_hot
+     - 1.47, 0.75, 2.32, 0.90, 1.50 mV
+     - largest step 2.5 mV or less
+   * - Trim range, 31 steps (trim bench)
+     - tt, ss_cold, ff_hot, sf_cold, fs_hot
+     - 45.6, 23.4, 71.9, 28.0, 46.4 mV
+     - no limit
+   * - Smallest bitline split at sense enable, column bench
+     - ss_cold to ff_hot
+     - 1022 to 1267 mV
+     - no limit
+   * - dout valid before its sampling edge, column bench
+     - ss_cold to ff_hot
+     - 3.59 to 4.34 ns
+     - no limit
    * - Input-referred noise, estimate from .noise
      - ss_cold to ff_hot
-     - 0.31 to 0.45 mV rms
+     - 0.32 to 0.45 mV rms
      - 0.7 mV rms (stretch)
+
+The column bench's split is large because the word line drives the bitlines near full swing, so its bit compare
+says nothing about a 30 mV split; the decision bench (30 mV through precharge and mux) and the calibration bench
+(trip points found to 1/16 mV through precharge and mux) cover it.
+
+.. image:: trim_staircase.png
+   :alt: Trip point against trim code at every corner, from the trim bench
 
 .. image:: offset_calibration.png
    :alt: Offset before trim and after calibration for every mismatch sample and corner

@@ -16,7 +16,7 @@ pair. The column then reads a 30 mV bitline split at 100 MHz.
                       |   data lines dl / dlb
           +-----------+-----------+
           |                       |
-   write driver            sense amplifier, trim drivers  <-- trim_p[4:0], trim_n[4:0]
+   write driver            sense amplifier, trim banks    <-- trim_p[4:0], trim_n[4:0]
                                   |  outp / outn
                               SR latch --> dout --> calibration logic (d_cosim)
                                                           | cal_busy, trim code
@@ -27,31 +27,49 @@ pair. The column then reads a 30 mV bitline split at 100 MHz.
 ## Results
 
 Every figure below is from ngspice on the schematic, with junction areas and estimated wire loads, in the spec check
-of a whole `signoff run signoff/letvo.toml` (five corners, 20 fixed-seed mismatch samples a corner for the
-calibration bench). No block is drawn yet, so no figure comes from an extracted layout, and the Python model is not
-built yet.
+of the whole `signoff run signoff/letvo.toml` that .ci/run made on a fresh clone of commit 9333e6d (five corners, 20
+fixed-seed mismatch samples a corner for the calibration bench). That run's fault check failed, since the trim bench
+then searched each code in a window that followed the code and the fault's code 0 fell outside it; the window was
+widened afterwards, which changes no design and no other bench. No block is drawn yet, so no figure comes from an extracted
+layout, and the Python model is not built yet.
 
 | Row | Specification | Result | Bench |
 |---|---|---|---|
 | read_tt | 0 bit errors at tt | 0, met | column |
 | checkerboard | 0 bit errors at every corner | 0 at all five corners, met | column |
 | cal_cycles | 150 cycles or fewer | 92 at all five corners, met | column |
-| read_current | 25 uA or less at tt | 22.7 uA, met | column |
-| standby_current | 400 nA or less at ff_hot | 199.5 nA, met | standby |
-| decision_time | 2 ns or less | 0.097 ns (ff_hot) to 0.224 ns (ss_cold), met | decision |
-| offset_after | 4 mV or less, worst of 20 samples | 3.19 mV at tt and 2.41 mV at fs_hot, met; 5.56 mV at ss_cold, 5.66 mV at sf_cold and 8.88 mV at ff_hot, missed | calibration |
-| offset_before | reported | worst 24.7 mV (tt), 24.3 mV (ss_cold), 23.9 mV (ff_hot), 24.1 mV (sf_cold), 26.2 mV (fs_hot) | calibration |
-| input_noise (stretch) | 0.7 mV rms or less | 0.31 mV rms (ss_cold) to 0.45 mV rms (ff_hot), an estimate from .noise at the read's integration state, met (`signoff sim` of the noise bench at each corner) | noise |
+| read_current | 25 uA or less at tt | 22.78 uA, met | column |
+| standby_current | 400 nA or less at ff_hot | 291.45 nA (clock stopped low; 285.0 nA stopped high), met | standby |
+| decision_time | 2 ns or less | 0.097 ns (ff_hot) to 0.202 ns (ss_cold), met | decision |
+| offset_after | 4 mV or less, worst of 20 samples | 1.75 mV (tt), 0.78 mV (ss_cold), 2.16 mV (ff_hot), 0.97 mV (sf_cold), 1.44 mV (fs_hot), met | calibration |
+| offset_before | reported | worst 13.5 mV (tt), 10.5 mV (ss_cold), 18.4 mV (ff_hot), 11.1 mV (sf_cold), 14.0 mV (fs_hot) | calibration |
+| input_noise (stretch) | 0.7 mV rms or less | 0.32 mV rms (ss_cold) to 0.45 mV rms (ff_hot), an estimate from .noise at the read's integration state, met | noise |
 | model_code, model_residual | one step, 2.5 mV | not built | calibration |
 | calibration_yield (stretch) | 99.9% | not built | yield |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | not built | logic_bench, logic_reset |
 | route_violations, slack_slow, slack_fast | 0 violations, no negative slack | not built | flow |
 
-The calibration bench also prints the trim step of one unit, found from the offsets before and after and the final
-code: 2.87 to 3.59 mV at tt, 4.81 to 6.19 mV at ss_cold and sf_cold, 1.25 to 2.25 mV at fs_hot and -0.11 to 0.52 mV at
-ff_hot. That spread is why offset_after misses at three corners (doc/failures/trim_weight_sign.rst). The offset
-approached after a 0 and after a 1 differs by 0.0625 mV at most (hysteresis_before_mv and hysteresis_after_mv), the
-search's resolution. The noise bench gives a flicker corner of 22 MHz at tt.
+The project's own rows in signoff/letvo.toml:
+
+| Row | Limit | Result | Bench |
+|---|---|---|---|
+| trim_monotonic | smallest step 0.1 mV or more | 0.69 mV (ss_cold) to 2.07 mV (ff_hot), met | trim |
+| trim_step | largest step 2.5 mV or less | 0.78 mV (ss_cold) to 2.45 mV (ff_hot), met | trim |
+| precharge_overlap | mux on to precharge off, 0.5 ns or more | 0.528 ns (ff_hot) to 0.800 ns (ss_cold), met | edges |
+| word_line_after_precharge | precharge off to word line on, 0 or more | 0.296 ns (ff_hot) to 0.768 ns (ss_cold), met | edges |
+| precharge_after_word_line | word line off to precharge on, 0 or more | 0.141 ns (ff_hot) to 0.198 ns (ss_cold), met | edges |
+| sense_after_mux | mux off to sense enable, 0 or more | 0.237 ns (ff_hot) to 0.408 ns (ss_cold), met | edges |
+
+The trim bench finds the trip point at codes 0 to 31 on each side through precharge and mux, with no mismatch. Its
+average step is 1.47 mV at tt, 0.75 mV at ss_cold, 2.32 mV at ff_hot, 0.90 mV at sf_cold and 1.50 mV at fs_hot, and
+31 steps span 45.6, 23.4, 71.9, 28.0 and 46.4 mV. At ss_cold that range is 1.27 times the largest offset before trim
+of the 100 samples (18.4 mV, at ff_hot). The calibration bench prints the same step for each sample from its offsets
+and final code: 1.30 to 1.50 mV at tt, 0.74 to 0.88 mV at ss_cold, 1.94 to 2.18 mV at ff_hot. After calibration the
+trip point approached after a 0 and after a 1 differs by 0.0625 mV at most (hysteresis_after_mv), the search's
+resolution. The column bench's smallest bitline split at sense enable is 1022 mV (ss_cold) to 1267 mV (ff_hot), since
+the word line drives the bitlines near full swing, so its 0 bit errors say nothing about a 30 mV split; the decision
+and calibration benches cover that. dout is valid 3.59 ns (ss_cold) to 4.34 ns (ff_hot) before the edge that samples
+it.
 
 What is not met or not built yet stands in signoff/pending, which `make test` prints. The datasheet is
 doc/datasheet.rst, and doc/design_review.rst holds the review's findings and the run that covers each.
@@ -88,11 +106,20 @@ Raw files are read with spicelib's `RawRead`, a maintained reader of ngspice's b
 
 ## Run times
 
-Times are from the whole signoff run of .ci/run on a fresh clone on this project's machine kind (8 cores), one
+Times are from the whole signoff run of .ci/run on a fresh clone of commit 9333e6d on this project's machine kind (8 cores), one
 ngspice thread a run and eight runs at once. The calibration bench reports ngspice's own CPU time. The others are
 the wall time of each run, which is close to its CPU time because each run has a core of its own.
 
-RUN_TIMES_TABLE
+| Bench | Runs | Time a run |
+|---|---|---|
+| column | 5 (one a corner) | 489 to 548 s |
+| calibration | 100 (20 samples at each corner) | 67.8 to 85.0 s of CPU in 95 runs; 133.8 to 200.8 s in the 5 that were run again at trtol 1 |
+| trim | 5 | 338 to 349 s |
+| edges | 5 | 20 to 22 s |
+| decision | 5 | 9 to 10 s |
+| noise | 5 | 10 to 11 s |
+| standby | 1 (ff_hot) | 48 s |
+| fault trim_bank_wrong_node | 5 runs of the trim bench on the patched copy | about 216 s for the check |
 
 The calibration deck runs its analog part at xtrtol 5 with reltol 3e-4 and a largest step of 1 ns, where ngspice
 would cut trtol to 1 because of the code models, and its search before trim approaches the trip point from one
@@ -111,4 +138,6 @@ gave the same code and offsets for tt sample 1 and took 75 s of CPU in place of 
 4 of 20 samples at sf_cold stopped with a time step too small, and at xtrtol 5 one sample in 20 at ff_hot and at
 fs_hot still did; such a run is run again at trtol 1 and says so (doc/failures/calibration_timestep.rst).
 
-CI_WALL_TIME
+On a fresh clone of commit 9333e6d with an empty HOME, .ci/run took 1935 s (32 minutes) from its start to the end
+of the signoff run, of which the spec check took 1686 s and the fault check 216 s. The trim bench's wider window,
+added after that run, makes each trim run about a minute longer.
