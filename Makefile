@@ -59,6 +59,20 @@ test: setup build
 	@cat signoff/pending
 	signoff run signoff/letvo.toml
 
+.PHONY: layout
+
+# the drawn core, from the kit's PCells and cells; the GDS stays in build/
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+GDS := build/gds/sense_amp.gds build/gds/precharge.gds
+
+layout: $(GDS)
+
+build/gds/%.gds: layout/%.py
+	mkdir -p build/gds
+	rm -f $@
+	$(KLAYOUT) -r $< -rd out=$@
+	test -f $@
+
 .PHONY: plots
 
 # the datasheet's figures, from the last whole signoff run
