@@ -85,3 +85,13 @@ plots:
 # it rewrites the results table in doc/crossings.rst
 crossings: setup build
 	$(PYTHON) -m letvo.crossings
+
+.PHONY: kit-rules
+
+# LU.b and wide-line spacing, which the sign-off's DRC run does not judge
+PYTHON_EXE ?= /opt/eda/bin/python3
+
+kit-rules: $(GDS)
+	@status=0; for gds in $(GDS); do \
+		echo "$$gds"; $(PYTHON_EXE) layout/kit_rules.py $$gds || status=1; \
+	done; exit $$status

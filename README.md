@@ -85,6 +85,7 @@ co-simulation libraries and generate the column stimulus first.
 | `make column` | Runs the whole column at tt (calibration, checkerboard and inverse, read after standby) and prints bit_errors, cal_cycles and read_current_ua. |
 | `make test` | Runs the unit tests, then `signoff run signoff/letvo.toml`, then prints the open items. This is what `.ci/run` calls. |
 | `make crossings` | Runs each block's shortest bench at the crossings of process, supply, temperature and passives in benches/crossings.toml, outside CI, and rewrites the results table in doc/crossings.rst (about an hour on two cores). |
+| `make kit-rules` | Measures two kit rules that the sign-off's DRC run does not judge on the drawn sense amplifier and precharge (LU.b tie distance, and spacing beside wide lines on Metal1 to Metal5 and TopMetal2), and fails when one is broken. |
 
 The project needs `signoff`, the sign-off tool installed on these machines. It judges every row of
 signoff/letvo.limits.toml, which is a copy of the locked limits and is never edited here. Only a run whose last line
