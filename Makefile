@@ -53,10 +53,13 @@ build: cosim search
 column: setup build
 	signoff sim signoff/letvo.toml column --corner tt
 
-test: setup build
+test: setup build layout
 	$(PYTHON) -m pytest -q tests
+	$(MAKE) kit-rules
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
+	signoff run signoff/sense_amp.toml
+	signoff run signoff/precharge.toml
 	signoff run signoff/letvo.toml
 
 .PHONY: layout
