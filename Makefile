@@ -73,6 +73,17 @@ build/gds/%.gds: layout/%.py
 	$(KLAYOUT) -r $< -rd out=$@
 	test -f $@
 
+.PHONY: layout-plots
+
+# pictures of the drawn blocks in doc/, generated from build/gds and committed
+LAYOUT_PLOTS := doc/precharge_layout.png doc/sense_amp_layout.png
+
+layout-plots: $(LAYOUT_PLOTS)
+
+doc/%_layout.png: build/gds/%.gds layout/render.py
+	$(KLAYOUT) -r layout/render.py -rd gds=$< -rd png=$@
+	test -f $@
+
 .PHONY: plots
 
 # the datasheet's figures, from the last whole signoff run
