@@ -55,6 +55,7 @@ place("pmos", equalizer, -0.405, 0)
 place("pmos", precharge, 1.425, 0, mirror=True)
 
 # well tie on vdd
+# The tap's nBuLay is 0.48 um larger than its Activ and must be 1 um wide both ways (NBL.a).
 tap_bottom = 1.1
 tap_length = 0.6
 place("ntap1", {"w": "1u", "l": f"{tap_length}u"}, -0.5, tap_bottom)
@@ -64,6 +65,8 @@ bottom, top_edge = -0.64, tap_bottom + tap_length + 0.24
 box(NWELL, left, -0.31, right, top_edge)
 
 # gates joined below the channels
+# via_stack needs its via counts as integers. With one Via1 it fails inside the kit's code, so the bitline vias
+# below are plain shapes.
 box(GATPOLY, -1.085, -0.34, 1.085, -0.18)
 place("via_stack", {"b_layer": "GatPoly", "t_layer": "Metal1", "vn_columns": 1, "vn_rows": 1}, 0, -0.49)
 port("pre_n", METAL1, METAL1_PIN, METAL1_LABEL, left, -0.62, right, -0.36)
