@@ -1,0 +1,281 @@
+import os
+
+import pya
+
+# The cell is drawn about the vertical axis x = 0. Most geometry is given once
+# for the right half (the n side, x2) in the outward coordinate u and mirrored
+# onto the left half (the p side, x1).
+
+STDCELLS = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds")
+
+ly = pya.Layout()
+ly.dbu = 0.001
+ly.read(STDCELLS)
+top = ly.create_cell("sense_amp")
+
+ACTIV, POLY, CONT = ly.layer(1, 0), ly.layer(5, 0), ly.layer(6, 0)
+M1, M2, M3 = ly.layer(8, 0), ly.layer(10, 0), ly.layer(30, 0)
+VIA1, VIA2, NWELL, PSD = ly.layer(19, 0), ly.layer(29, 0), ly.layer(31, 0), ly.layer(14, 0)
+LABEL = {M1: ly.layer(8, 25), M2: ly.layer(10, 25)}
+
+SIDES = (-1, 1)
+
+
+# helpers
+
+def rect(layer, s, u1, y1, u2, y2):
+    top.shapes(layer).insert(pya.DBox(s * u1, y1, s * u2, y2))
+
+
+def both(layer, u1, y1, u2, y2):
+    for s in SIDES:
+        rect(layer, s, u1, y1, u2, y2)
+
+
+def vline(layer, s, u, y1, y2, width=0.16):
+    rect(layer, s, u - width / 2, y1, u + width / 2, y2)
+
+
+def hline(layer, s, y, u1, u2, width=0.3):
+    rect(layer, s, u1, y - width / 2, u2, y + width / 2)
+
+
+def via1(s, u, y, pad=True):
+    rect(VIA1, s, u - 0.095, y - 0.095, u + 0.095, y + 0.095)
+    rect(M2, s, u - 0.15, y - 0.15, u + 0.15, y + 0.15)
+    if pad:
+        rect(M1, s, u - 0.15, y - 0.15, u + 0.15, y + 0.15)
+
+
+def via2(s, u, y):
+    rect(VIA2, s, u - 0.095, y - 0.095, u + 0.095, y + 0.095)
+    rect(M2, s, u - 0.2, y - 0.2, u + 0.2, y + 0.2)
+    rect(M3, s, u - 0.15, y - 0.15, u + 0.15, y + 0.15)
+
+
+def poly_contact(s, u, y):
+    """contact on a gate bar, Metal1 end caps along y"""
+    rect(CONT, s, u - 0.08, y - 0.08, u + 0.08, y + 0.08)
+    rect(M1, s, u - 0.08, y - 0.13, u + 0.08, y + 0.13)
+
+
+def label(layer, text, x, y):
+    top.shapes(LABEL[layer]).insert(pya.DText(text, x, y))
+
+
+def place(cell, s, trans):
+    if s < 0:
+        trans = pya.DTrans.M90 * trans
+    top.insert(pya.DCellInstArray(cell.cell_index(), trans))
+
+
+pcells = {}
+
+
+def pcell(name, **params):
+    key = (name, tuple(sorted(params.items())))
+    if key not in pcells:
+        pcells[key] = ly.create_cell(name, "SG13_dev", params)
+    return pcells[key]
+
+
+def device(name, s, uc, y0, **params):
+    """a PCell with its Activ centred on u = uc and its bottom at y0; returns the Activ width"""
+    cell = pcell(name, **params)
+    box = cell.dbbox_per_layer(ACTIV)
+    place(cell, s, pya.DTrans(uc - box.center().x, y0 - box.bottom))
+    return box.width()
+
+
+def tap(name, s, u0, y0, width, length):
+    place(pcell(name, w=f"{width}u", l=f"{length}u"), s, pya.DTrans(u0, y0))
+
+
+# pair row, A B B A between dummies, sources on the tail bus at y = 1
+A, B, DUMMY = 3.3, 1.1, 5.5
+PAIR = dict(w="4u", l="0.2u", ng="2")
+
+for s in SIDES:
+    for uc in (A, B, DUMMY):
+        device("nmos", s, uc, 0.0, **PAIR)
+        rect(POLY, s, uc - 0.39, -0.48, uc + 0.39, -0.15)
+        poly_contact(s, uc, -0.33)
+
+    # gates down to inp and inn, drains up to x1 and x2
+    for uc, gate_bus, drain_bus in ((A, -1.5, 3.2), (B, -0.9, 2.6)):
+        vline(M1, s, uc, -0.33, gate_bus)
+        via1(s, uc, gate_bus)
+        vline(M1, s, uc, 2.0, drain_bus)
+        via1(s, uc, drain_bus)
+        for strip in (-0.58, 0.58):
+            via1(s, uc + strip, 1.0)
+
+    # dummy strips and gate to the tap column
+    for strip in (-0.58, 0.0, 0.58):
+        vline(M1, s, DUMMY + strip, -0.46, 0.1)
+    rect(M1, s, DUMMY - 0.66, -0.46, 6.8, -0.2)
+    tap("ptap1", s, 6.6, 0.0, 0.5, 5.0)
+    rect(M1, s, 6.68, -5.0, 7.02, 0.2)
+
+hline(M2, 1, -1.5, -A - 0.15, A + 0.15)
+hline(M2, 1, -0.9, -B - 0.15, B + 0.15)
+hline(M2, 1, 1.0, -A - 0.73, A + 0.73)
+label(M2, "inp", 0.0, -1.5)
+label(M2, "inn", 0.0, -0.9)
+
+# x1 and x2 run the same length, each out to its own bank
+X1, X2, SPINE = 3.2, 2.6, 7.7
+hline(M2, 1, X1, -SPINE - 0.15, A + 0.15)
+hline(M2, 1, X2, -A - 0.15, SPINE + 0.15)
+
+# tail, gate stacked up to sae on Metal3 along the axis
+device("nmos", 1, 0.0, -4.0, w="4u", l="0.13u", ng="2")
+rect(POLY, 1, -0.32, -4.5, 0.32, -4.15)
+poly_contact(1, 0.0, -4.35)
+via1(1, 0.0, -4.35)
+via2(1, 0.0, -4.35)
+vline(M1, 1, 0.0, -2.0, 1.0)
+via1(1, 0.0, 1.0)
+for s in SIDES:
+    vline(M1, s, 0.51, -5.0, -3.9)
+    tap("ptap1", s, 1.2, -4.0, 0.5, 2.0)
+    rect(M1, s, 1.28, -5.0, 1.62, -3.8)
+
+# latch
+LATCH = 2.0
+GATE = LATCH + 0.61
+OUTP, OUTN, SAE, VDD = 5.9, 6.5, 8.9, 9.65
+
+for s in SIDES:
+    own, other = (OUTN, OUTP) if s < 0 else (OUTP, OUTN)
+    node = X1 if s < 0 else X2
+
+    device("nmos", s, LATCH, 4.0, w="2u", l="0.26u", ng="2")
+    for strip in (-0.64, 0.64):
+        vline(M1, s, LATCH + strip, 3.5, 4.1)
+    rect(M1, s, LATCH - 0.72, 3.5, LATCH + 0.72, 3.66)
+    vline(M1, s, LATCH, node, 3.6, 0.3)
+    via1(s, LATCH, node)
+    rect(POLY, s, LATCH - 0.45, 5.15, LATCH + 0.79, 5.48)
+    poly_contact(s, LATCH + 0.64, 5.33)
+
+    device("pmos", s, LATCH, 7.4, w="1.5u", l="0.2u", ng="2")
+    rect(POLY, s, LATCH - 0.39, 6.92, LATCH + 0.73, 7.25)
+    poly_contact(s, LATCH + 0.58, 7.07)
+    for strip in (-0.58, 0.58):
+        vline(M1, s, LATCH + strip, 8.0, VDD)
+
+    # drains meet on the axis side, gates cross over to the other half
+    vline(M1, s, LATCH, 5.0, 7.4)
+    via1(s, LATCH, own)
+    rect(M1, s, GATE - 0.11, 5.2, GATE + 0.11, 7.2)
+    via1(s, GATE, other)
+
+hline(M2, 1, OUTP, -GATE - 0.15, 3.345 + 0.15)
+hline(M2, 1, OUTN, -3.345 - 0.15, GATE + 0.15)
+label(M2, "outp", 0.6, OUTP)
+label(M2, "outn", 0.6, OUTN)
+
+# reset, drains on the axis side, gate contacts above the drains
+for s in SIDES:
+    for uc, drain_bus in ((3.6, OUTN if s < 0 else OUTP), (4.8, X1 if s < 0 else X2)):
+        device("pmos", s, uc, 7.4, w="0.5u", l="0.13u", ng="1")
+        drain, source = uc - 0.255, uc + 0.255
+        rect(POLY, s, drain - 0.15, 8.05, uc + 0.065, 8.38)
+        poly_contact(s, drain, 8.23)
+        vline(M1, s, drain, 8.1, SAE)
+        via1(s, drain, SAE)
+        vline(M1, s, drain, drain_bus, 7.5)
+        via1(s, drain, drain_bus)
+        vline(M1, s, source, 7.8, VDD)
+    tap("ntap1", s, 6.0, 7.4, 1.0, 1.0)
+    rect(M1, s, 6.08, 8.3, 6.92, VDD)
+
+rect(NWELL, 1, -7.24, 6.75, 7.24, 8.8)
+rect(PSD, 1, -5.385, 7.1, 5.385, 8.45)
+hline(M2, 1, SAE, -4.545 - 0.15, 4.545 + 0.15)
+via2(1, 0.0, SAE)
+vline(M3, 1, 0.0, -4.35, SAE, 0.2)
+label(M2, "sae", 1.0, SAE)
+
+# trim drivers, one row flipped so that its ground rail faces the core
+RAIL_VSS, RAIL_VDD, EDGE = -5.0, -8.78, 20.2
+PINS = {
+    "sg13g2_buf_1": ((0.285, 1.93, 0.68, 2.26), (1.315, 2.07, 1.58, 2.945)),
+    "sg13g2_buf_2": ((1.755, 1.49, 2.14, 1.87), (0.67, 1.52, 1.235, 1.85)),
+    "sg13g2_buf_4": ((2.7, 1.475, 3.15, 1.885), (0.32, 1.525, 1.005, 1.84)),
+    "sg13g2_buf_8": ((0.57, 1.5, 1.51, 1.865), (5.52, 1.55, 5.95, 1.815)),
+}
+DRIVERS = (
+    ("sg13g2_buf_1", 17.08, True),
+    ("sg13g2_buf_1", 15.16, True),
+    ("sg13g2_buf_2", 12.76, False),
+    ("sg13g2_buf_4", 8.92, True),
+    ("sg13g2_buf_8", 2.68, False),
+)
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+LINES = []
+for s in SIDES:
+    for bit, (name, u0, flip) in enumerate(DRIVERS):
+        cell = ly.cell(name)
+        width = cell.dbbox_per_layer(ly.layer(189, 4)).width()
+        if flip:
+            trans = pya.DTrans(pya.DTrans.R180, pya.DVector(u0 + width, RAIL_VSS))
+        else:
+            trans = pya.DTrans(pya.DTrans.M0, pya.DVector(u0, RAIL_VSS))
+        place(cell, s, trans)
+        if s < 0:
+            trans = pya.DTrans.M90 * trans
+        pin_in, pin_out = (trans * pya.DBox(*box) for box in PINS[name])
+        top.shapes(M1).insert(pin_in)
+        label(M1, f"trim_{'p' if s < 0 else 'n'}{bit}", pin_in.center().x, pin_in.center().y)
+        if s > 0:
+            LINES.append((snap(pin_out.center().x), snap(pin_out.center().y)))
+
+hline(M1, 1, RAIL_VSS, -EDGE, EDGE, 0.44)
+hline(M1, 1, RAIL_VDD, -EDGE, EDGE, 0.44)
+rect(NWELL, 1, -EDGE, RAIL_VSS - 4.17, EDGE, RAIL_VSS - 1.75)
+hline(M1, 1, VDD, -EDGE, EDGE, 0.5)
+for s in SIDES:
+    vline(M2, s, 20.0, RAIL_VDD, VDD, 0.3)
+    via1(s, 20.0, RAIL_VDD)
+    via1(s, 20.0, VDD)
+label(M1, "vss", 0.0, RAIL_VSS)
+label(M1, "vdd", 0.0, VDD)
+
+# trim banks, bit k in row k with 2^k fingers of 0.15 um, rows stacked outward
+# from the drivers; each row's source and drain bar carries its line out to
+# the column of its driver's output
+BANK = 8.0
+PITCH = 0.635
+
+for s in SIDES:
+    for bit, (line, pin) in enumerate(LINES):
+        fingers = 2 ** bit
+        y0 = -4.0 + 1.3 * (4 - bit)
+        place(pcell("nmos", w=f"{0.15 * fingers:.2f}u", l="0.195u", ng=str(fingers)), s, pya.DTrans(BANK, y0))
+        last = BANK + PITCH * fingers
+        rect(POLY, s, BANK + 0.32, y0 + 0.40, last - PITCH + 0.62, y0 + 0.70)
+        for finger in range(fingers):
+            rect(CONT, s, BANK + 0.39 + PITCH * finger, y0 + 0.47, BANK + 0.55 + PITCH * finger, y0 + 0.63)
+        rect(M1, s, SPINE, y0 + 0.47, last - PITCH + 0.60, y0 + 0.63)
+        for strip in range(fingers + 1):
+            vline(M1, s, BANK + 0.15 + PITCH * strip, y0 - 0.42, y0 + 0.1)
+        rect(M1, s, BANK + 0.07, y0 - 0.42, max(last + 0.23, line + 0.15), y0 - 0.12)
+        via1(s, line, y0 - 0.27)
+        vline(M2, s, line, pin, y0 - 0.27, 0.2)
+        via1(s, line, pin, pad=False)
+    vline(M1, s, SPINE, -4.0 + 0.47, X1 + 0.15)
+    via1(s, SPINE, X1 if s < 0 else X2)
+    tap("ptap1", s, 19.1, -4.0, 0.5, 5.6)
+    rect(M1, s, 19.18, -5.0, 19.52, -3.8)
+
+options = pya.SaveLayoutOptions()
+options.select_cell(top.cell_index())
+options.write_context_info = False
+ly.write(out, options)
