@@ -27,11 +27,6 @@ def rect(layer, s, u1, y1, u2, y2):
     top.shapes(layer).insert(pya.DBox(s * u1, y1, s * u2, y2))
 
 
-def both(layer, u1, y1, u2, y2):
-    for s in SIDES:
-        rect(layer, s, u1, y1, u2, y2)
-
-
 def vline(layer, s, u, y1, y2, width=0.16):
     rect(layer, s, u - width / 2, y1, u + width / 2, y2)
 
@@ -53,8 +48,8 @@ def via2(s, u, y):
     rect(M3, s, u - 0.15, y - 0.15, u + 0.15, y + 0.15)
 
 
+# Metal1 end caps run along y
 def poly_contact(s, u, y):
-    """contact on a gate bar, Metal1 end caps along y"""
     rect(CONT, s, u - 0.08, y - 0.08, u + 0.08, y + 0.08)
     rect(M1, s, u - 0.08, y - 0.13, u + 0.08, y + 0.13)
 
@@ -79,12 +74,11 @@ def pcell(name, **params):
     return pcells[key]
 
 
+# Activ centred on u = uc, bottom at y0
 def device(name, s, uc, y0, **params):
-    """a PCell with its Activ centred on u = uc and its bottom at y0; returns the Activ width"""
     cell = pcell(name, **params)
     box = cell.dbbox_per_layer(ACTIV)
     place(cell, s, pya.DTrans(uc - box.center().x, y0 - box.bottom))
-    return box.width()
 
 
 def tap(name, s, u0, y0, width, length):
@@ -93,6 +87,7 @@ def tap(name, s, u0, y0, width, length):
 
 # pair row, A B B A between dummies, sources on the tail bus at y = 1
 A, B, DUMMY = 3.3, 1.1, 5.5
+NEAR, FAR, SPINE = 3.2, 2.6, 7.7
 PAIR = dict(w="4u", l="0.2u", ng="2")
 
 for s in SIDES:
@@ -102,7 +97,7 @@ for s in SIDES:
         poly_contact(s, uc, -0.33)
 
     # gates down to inp and inn, drains up to x1 and x2
-    for uc, gate_bus, drain_bus in ((A, -1.5, 3.2), (B, -0.9, 2.6)):
+    for uc, gate_bus, drain_bus in ((A, -1.5, NEAR if s < 0 else FAR), (B, -0.9, FAR if s < 0 else NEAR)):
         vline(M1, s, uc, -0.33, gate_bus)
         via1(s, uc, gate_bus)
         vline(M1, s, uc, 2.0, drain_bus)
@@ -123,10 +118,16 @@ hline(M2, 1, 1.0, -A - 0.73, A + 0.73)
 label(M2, "inp", 0.0, -1.5)
 label(M2, "inn", 0.0, -0.9)
 
-# x1 and x2 run the same length, each out to its own bank
-X1, X2, SPINE = 3.2, 2.6, 7.7
-hline(M2, 1, X1, -SPINE - 0.15, A + 0.15)
-hline(M2, 1, X2, -A - 0.15, SPINE + 0.15)
+# x1 and x2 change tracks on the axis, so each runs on the track near the
+# latch in its own half and on the far one in the other; x1 crosses on Metal1
+hline(M2, 1, NEAR, -SPINE - 0.15, -0.45)
+hline(M2, 1, FAR, 0.45, A + 0.15)
+via1(1, -0.6, NEAR)
+via1(1, 0.6, FAR)
+rect(M1, 1, -0.75, FAR + 0.15, 0.75, NEAR - 0.15)
+hline(M2, 1, FAR, -A - 0.15, 0.15)
+rect(M2, 1, -0.15, FAR - 0.15, 0.15, NEAR + 0.15)
+hline(M2, 1, NEAR, -0.15, SPINE + 0.15)
 
 # tail, gate stacked up to sae on Metal3 along the axis
 device("nmos", 1, 0.0, -4.0, w="4u", l="0.13u", ng="2")
@@ -141,58 +142,63 @@ for s in SIDES:
     tap("ptap1", s, 1.2, -4.0, 0.5, 2.0)
     rect(M1, s, 1.28, -5.0, 1.62, -3.8)
 
-# latch
-LATCH = 2.0
+# latch, drains straight up to the pmos, gates crossed through the two tracks
+LATCH, LATCH_Y, PMOS_Y = 2.0, 4.2, 7.6
 GATE = LATCH + 0.61
-OUTP, OUTN, SAE, VDD = 5.9, 6.5, 8.9, 9.65
+LOW, HIGH = LATCH_Y + 1.9, LATCH_Y + 2.5
+SAE, VDD = PMOS_Y + 1.5, PMOS_Y + 2.25
 
 for s in SIDES:
-    own, other = (OUTN, OUTP) if s < 0 else (OUTP, OUTN)
-    node = X1 if s < 0 else X2
-
-    device("nmos", s, LATCH, 4.0, w="2u", l="0.26u", ng="2")
+    device("nmos", s, LATCH, LATCH_Y, w="2u", l="0.26u", ng="2")
     for strip in (-0.64, 0.64):
-        vline(M1, s, LATCH + strip, 3.5, 4.1)
-    rect(M1, s, LATCH - 0.72, 3.5, LATCH + 0.72, 3.66)
-    vline(M1, s, LATCH, node, 3.6, 0.3)
-    via1(s, LATCH, node)
-    rect(POLY, s, LATCH - 0.45, 5.15, LATCH + 0.79, 5.48)
-    poly_contact(s, LATCH + 0.64, 5.33)
+        vline(M1, s, LATCH + strip, LATCH_Y - 0.5, LATCH_Y + 0.1)
+    rect(M1, s, LATCH - 0.72, LATCH_Y - 0.5, LATCH + 0.72, LATCH_Y - 0.34)
+    vline(M1, s, LATCH, NEAR, LATCH_Y - 0.4, 0.3)
+    via1(s, LATCH, NEAR)
+    rect(POLY, s, LATCH - 0.45, LATCH_Y + 1.15, LATCH + 0.79, LATCH_Y + 1.48)
+    poly_contact(s, LATCH + 0.64, LATCH_Y + 1.33)
 
-    device("pmos", s, LATCH, 7.4, w="1.5u", l="0.2u", ng="2")
-    rect(POLY, s, LATCH - 0.39, 6.92, LATCH + 0.73, 7.25)
-    poly_contact(s, LATCH + 0.58, 7.07)
+    device("pmos", s, LATCH, PMOS_Y, w="1.5u", l="0.2u", ng="2")
+    rect(POLY, s, LATCH - 0.39, PMOS_Y - 0.48, LATCH + 0.73, PMOS_Y - 0.15)
+    poly_contact(s, LATCH + 0.58, PMOS_Y - 0.33)
     for strip in (-0.58, 0.58):
-        vline(M1, s, LATCH + strip, 8.0, VDD)
+        vline(M1, s, LATCH + strip, PMOS_Y + 0.6, VDD)
 
-    # drains meet on the axis side, gates cross over to the other half
-    vline(M1, s, LATCH, 5.0, 7.4)
-    via1(s, LATCH, own)
-    rect(M1, s, GATE - 0.11, 5.2, GATE + 0.11, 7.2)
-    via1(s, GATE, other)
+    vline(M1, s, LATCH, LATCH_Y + 1.0, PMOS_Y)
+    via1(s, LATCH, HIGH)
+    rect(M1, s, GATE - 0.11, LATCH_Y + 1.2, GATE + 0.11, PMOS_Y - 0.2)
+    via1(s, GATE, LOW)
 
-hline(M2, 1, OUTP, -GATE - 0.15, 3.345 + 0.15)
-hline(M2, 1, OUTN, -3.345 - 0.15, GATE + 0.15)
-label(M2, "outp", 0.6, OUTP)
-label(M2, "outn", 0.6, OUTN)
+# outn runs high on the left and low on the right, outp the other way round;
+# outn crosses on Metal1
+hline(M2, 1, HIGH, -3.495, -0.45)
+via1(1, -0.6, HIGH)
+rect(M1, 1, -0.75, LOW + 0.15, 0.75, HIGH - 0.15)
+via1(1, 0.6, LOW)
+hline(M2, 1, LOW, 0.45, GATE + 0.15)
+hline(M2, 1, LOW, -GATE - 0.15, 0.15)
+rect(M2, 1, -0.15, LOW - 0.15, 0.15, HIGH + 0.15)
+hline(M2, 1, HIGH, -0.15, 3.495)
+label(M2, "outp", -1.2, LOW)
+label(M2, "outn", 1.2, LOW)
 
 # reset, drains on the axis side, gate contacts above the drains
 for s in SIDES:
-    for uc, drain_bus in ((3.6, OUTN if s < 0 else OUTP), (4.8, X1 if s < 0 else X2)):
-        device("pmos", s, uc, 7.4, w="0.5u", l="0.13u", ng="1")
+    for uc, drain_bus in ((3.6, HIGH), (4.8, NEAR)):
+        device("pmos", s, uc, PMOS_Y, w="0.5u", l="0.13u", ng="1")
         drain, source = uc - 0.255, uc + 0.255
-        rect(POLY, s, drain - 0.15, 8.05, uc + 0.065, 8.38)
-        poly_contact(s, drain, 8.23)
-        vline(M1, s, drain, 8.1, SAE)
+        rect(POLY, s, drain - 0.15, PMOS_Y + 0.65, uc + 0.065, PMOS_Y + 0.98)
+        poly_contact(s, drain, PMOS_Y + 0.83)
+        vline(M1, s, drain, PMOS_Y + 0.7, SAE)
         via1(s, drain, SAE)
-        vline(M1, s, drain, drain_bus, 7.5)
+        vline(M1, s, drain, drain_bus, PMOS_Y + 0.1)
         via1(s, drain, drain_bus)
-        vline(M1, s, source, 7.8, VDD)
-    tap("ntap1", s, 6.0, 7.4, 1.0, 1.0)
-    rect(M1, s, 6.08, 8.3, 6.92, VDD)
+        vline(M1, s, source, PMOS_Y + 0.4, VDD)
+    tap("ntap1", s, 6.0, PMOS_Y, 1.0, 1.0)
+    rect(M1, s, 6.08, PMOS_Y + 0.9, 6.92, VDD)
 
-rect(NWELL, 1, -7.24, 6.75, 7.24, 8.8)
-rect(PSD, 1, -5.385, 7.1, 5.385, 8.45)
+rect(NWELL, 1, -7.24, PMOS_Y - 0.65, 7.24, PMOS_Y + 1.4)
+rect(PSD, 1, -5.385, PMOS_Y - 0.3, 5.385, PMOS_Y + 1.05)
 hline(M2, 1, SAE, -4.545 - 0.15, 4.545 + 0.15)
 via2(1, 0.0, SAE)
 vline(M3, 1, 0.0, -4.35, SAE, 0.2)
@@ -248,9 +254,8 @@ for s in SIDES:
 label(M1, "vss", 0.0, RAIL_VSS)
 label(M1, "vdd", 0.0, VDD)
 
-# trim banks, bit k in row k with 2^k fingers of 0.15 um, rows stacked outward
-# from the drivers; each row's source and drain bar carries its line out to
-# the column of its driver's output
+# trim banks, bit k as one row of 2^k fingers, bit 4 next to the drivers; a
+# row's source and drain bar runs out to the column of its driver's output
 BANK = 8.0
 PITCH = 0.635
 
@@ -270,10 +275,46 @@ for s in SIDES:
         via1(s, line, y0 - 0.27)
         vline(M2, s, line, pin, y0 - 0.27, 0.2)
         via1(s, line, pin, pad=False)
-    vline(M1, s, SPINE, -4.0 + 0.47, X1 + 0.15)
-    via1(s, SPINE, X1 if s < 0 else X2)
+    vline(M1, s, SPINE, -4.0 + 0.47, NEAR)
+    via1(s, SPINE, NEAR)
     tap("ptap1", s, 19.1, -4.0, 0.5, 5.6)
     rect(M1, s, 19.18, -5.0, 19.52, -3.8)
+
+
+# latch-up and wide-line spacing, measured on the flat cell
+def region(layer):
+    return pya.Region(top.begin_shapes_rec(layer))
+
+
+def dbu(value):
+    return int(round(value / ly.dbu))
+
+
+faults = []
+well = region(NWELL)
+ntype = region(ACTIV) - region(PSD) - well
+ties = (region(ACTIV) & region(PSD)) - well
+# corners are cut, so the reach stays inside 20 um in every direction
+beyond = ntype - ties.sized(dbu(20.0), 0)
+if not beyond.is_empty():
+    faults.append(f"LU.b: N+ Activ farther than 20 um from a substrate tie at {beyond.bbox().to_dtype(ly.dbu)}")
+
+for layer, name, wide, space, run in (
+    (M1, "Metal1", 0.3, 0.22, 1.0),
+    (M1, "Metal1", 10.0, 0.6, 10.0),
+    (M2, "Metal2", 0.39, 0.24, 1.0),
+    (M2, "Metal2", 10.0, 0.6, 10.0),
+    (M3, "Metal3", 0.39, 0.24, 1.0),
+    (M3, "Metal3", 10.0, 0.6, 10.0),
+):
+    metal = region(layer).merged()
+    broad = metal.sized(-dbu(wide / 2)).sized(dbu(wide / 2)).edges()
+    for pair in metal.space_check(dbu(space), min_projection=dbu(run)).each():
+        if max((pya.Edges(edge) & broad).length() for edge in (pair.first, pair.second)) > dbu(run):
+            faults.append(f"{name} beside a line wider than {wide} um: under {space} um at {pair.bbox().to_dtype(ly.dbu)}")
+
+if faults:
+    raise RuntimeError("sense_amp: " + "; ".join(faults))
 
 options = pya.SaveLayoutOptions()
 options.select_cell(top.cell_index())
