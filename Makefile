@@ -68,7 +68,18 @@ test: setup build layout
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 GDS := build/gds/sense_amp.gds build/gds/precharge.gds
 
-layout: $(GDS)
+# Magic lumps a shared diffusion on one finger and PSP subtracts every finger's gate edge from its perimeter, so
+# the benches simulate Magic's netlist with its parallel fingers merged into one device of ng fingers
+EXTRACTED := build/extracted/sense_amp_merged.spice
+
+layout: $(GDS) $(EXTRACTED)
+
+build/magic/sense_amp.spice: build/gds/sense_amp.gds
+	signoff extract -D extracted= --to build/magic signoff/sense_amp.toml sense_amp
+
+build/extracted/sense_amp_merged.spice: build/magic/sense_amp.spice layout/merge_fingers.py
+	mkdir -p build/extracted
+	$(PYTHON) layout/merge_fingers.py $< $@
 
 build/gds/%.gds: layout/%.py
 	mkdir -p build/gds

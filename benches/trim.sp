@@ -119,7 +119,9 @@ foreach side p n
       let blb = supply - (abs(split) + split) / 2
       alter vbl dc = $&bl
       alter vblb dc = $&blb
-      tran 10p 4n
+      * A 100 ps largest step halves the run against the default of 10 ps: at tt and ff_hot every step and the
+      * range came out within 0.02 and 0.3 mV of it.
+      tran 10p 4n 0 100p
       meas tran outp_end find v(outp) at=3.9n
       meas tran outn_end find v(outn) at=3.9n
       let resolved = abs(outp_end - outn_end) gt 0.5 * supply

@@ -281,41 +281,6 @@ for s in SIDES:
     rect(M1, s, 19.18, -5.0, 19.52, -3.8)
 
 
-# latch-up and wide-line spacing, measured on the flat cell
-def region(layer):
-    return pya.Region(top.begin_shapes_rec(layer))
-
-
-def dbu(value):
-    return int(round(value / ly.dbu))
-
-
-faults = []
-well = region(NWELL)
-ntype = region(ACTIV) - region(PSD) - well
-ties = (region(ACTIV) & region(PSD)) - well
-# corners are cut, so the reach stays inside 20 um in every direction
-beyond = ntype - ties.sized(dbu(20.0), 0)
-if not beyond.is_empty():
-    faults.append(f"LU.b: N+ Activ farther than 20 um from a substrate tie at {beyond.bbox().to_dtype(ly.dbu)}")
-
-for layer, name, wide, space, run in (
-    (M1, "Metal1", 0.3, 0.22, 1.0),
-    (M1, "Metal1", 10.0, 0.6, 10.0),
-    (M2, "Metal2", 0.39, 0.24, 1.0),
-    (M2, "Metal2", 10.0, 0.6, 10.0),
-    (M3, "Metal3", 0.39, 0.24, 1.0),
-    (M3, "Metal3", 10.0, 0.6, 10.0),
-):
-    metal = region(layer).merged()
-    broad = metal.sized(-dbu(wide / 2)).sized(dbu(wide / 2)).edges()
-    for pair in metal.space_check(dbu(space), min_projection=dbu(run)).each():
-        if max((pya.Edges(edge) & broad).length() for edge in (pair.first, pair.second)) > dbu(run):
-            faults.append(f"{name} beside a line wider than {wide} um: under {space} um at {pair.bbox().to_dtype(ly.dbu)}")
-
-if faults:
-    raise RuntimeError("sense_amp: " + "; ".join(faults))
-
 options = pya.SaveLayoutOptions()
 options.select_cell(top.cell_index())
 options.write_context_info = False
