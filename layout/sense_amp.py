@@ -265,17 +265,15 @@ for s in SIDES:
         y0 = -4.0 + 1.3 * (4 - bit)
         place(pcell("nmos", w=f"{0.15 * fingers:.2f}u", l="0.195u", ng=str(fingers)), s, pya.DTrans(BANK, y0))
         last = BANK + PITCH * fingers
-        rect(POLY, s, BANK + 0.32, y0 + 0.40, last - PITCH + 0.62, y0 + 0.70)
-        for finger in range(fingers):
-            rect(CONT, s, BANK + 0.39 + PITCH * finger, y0 + 0.47, BANK + 0.55 + PITCH * finger, y0 + 0.63)
-        rect(M1, s, SPINE, y0 + 0.47, last - PITCH + 0.60, y0 + 0.63)
+        rect(POLY, s, SPINE - 0.15, y0 + 0.40, last - PITCH + 0.62, y0 + 0.70)
+        rect(CONT, s, SPINE - 0.08, y0 + 0.47, SPINE + 0.08, y0 + 0.63)
         for strip in range(fingers + 1):
             vline(M1, s, BANK + 0.15 + PITCH * strip, y0 - 0.42, y0 + 0.1)
         rect(M1, s, BANK + 0.07, y0 - 0.42, max(last + 0.23, line + 0.15), y0 - 0.12)
         via1(s, line, y0 - 0.27)
         vline(M2, s, line, pin, y0 - 0.27, 0.2)
         via1(s, line, pin, pad=False)
-    vline(M1, s, SPINE, -4.0 + 0.47, NEAR)
+    vline(M1, s, SPINE, -4.0 + 0.42, NEAR)
     via1(s, SPINE, NEAR)
     tap("ptap1", s, 19.1, -4.0, 0.5, 5.6)
     rect(M1, s, 19.18, -5.0, 19.52, -3.8)
