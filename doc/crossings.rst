@@ -99,6 +99,11 @@ stand in signoff/pending: precharge_overlap at ff_cold (0.433 ns against 0.5 ns;
 with 0 bit errors there) and trim_step at ff_hot_wcs (2.507 mV against 2.5 mV). read_current is stated at tt only,
 so its misses at ff_cold and ff_hot_wcs are information.
 
+Those two benches were run again by hand once the sense amplifier and the precharge were drawn, with both blocks
+extracted (``signoff sim benches/crossings.toml edges --corner ff_cold`` and ``... trim --corner ff_hot_wcs`` at
+commit 65457cf). precharge_overlap at ff_cold is unchanged at 0.433 ns and stays in signoff/pending. trim_step at
+ff_hot_wcs is now met: largest step 2.175 mV, average 2.063 mV, range 63.5 mV. The table is not rerun.
+
 .. crossing results begin
 
 .. list-table::
