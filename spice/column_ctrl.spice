@@ -17,10 +17,10 @@ xc1_n c1 c1_n vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u 
 xc1b_p c1b c1 vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xc1b_n c1b c1 vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
-* second delay: precharge stays on 0.5 ns or more after the mux opens, at ff_hot too
+* second delay: precharge stays on 0.5 ns or more after the mux opens, at ff and 0 C too, where it is shortest
 * only the falling output edge is timed, so the pmos is minimum
 xd2_p c2_n c1 vdd vdd sg13_lv_pmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xd2_n c2_n c1 vss vss sg13_lv_nmos w=0.15u l=2.2u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xd2_n c2_n c1 vss vss sg13_lv_nmos w=0.15u l=3.2u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xc2_p c2 c2_n vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xc2_n c2 c2_n vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
