@@ -101,8 +101,10 @@ so its misses at ff_cold and ff_hot_wcs are information.
 
 Those two benches were run again by hand once the sense amplifier and the precharge were drawn, with both blocks
 extracted (``signoff sim benches/crossings.toml edges --corner ff_cold`` and ``... trim --corner ff_hot_wcs`` at
-commit 65457cf). precharge_overlap at ff_cold is unchanged at 0.433 ns and stays in signoff/pending. trim_step at
-ff_hot_wcs is now met: largest step 2.175 mV, average 2.063 mV, range 63.5 mV. The table is not rerun.
+commit 65457cf). precharge_overlap at ff_cold was unchanged at 0.433 ns. trim_step at ff_hot_wcs is now met:
+largest step 2.175 mV, average 2.063 mV, range 63.5 mV. Column control's overlap delay was then lengthened
+(doc/failures/precharge_overlap_ff_cold.rst), and the edges bench at ff_cold gave 0.556 ns, met. Neither row stands in
+signoff/pending any longer. The table is not rerun.
 
 .. crossing results begin
 
