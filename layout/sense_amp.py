@@ -87,6 +87,7 @@ def tap(name, s, u0, y0, width, length):
 
 # pair row, A B B A between dummies, sources on the tail bus at y = 1
 A, B, DUMMY = 3.3, 1.1, 5.5
+IN_LOW, IN_HIGH, SAE_RISER = -1.5, -0.9, 4.2
 NEAR, FAR, SPINE = 3.2, 2.6, 7.7
 PAIR = dict(w="4u", l="0.2u", ng="2")
 
@@ -97,7 +98,8 @@ for s in SIDES:
         poly_contact(s, uc, -0.33)
 
     # gates down to inp and inn, drains up to x1 and x2
-    for uc, gate_bus, drain_bus in ((A, -1.5, NEAR if s < 0 else FAR), (B, -0.9, FAR if s < 0 else NEAR)):
+    for uc, gate_bus, drain_bus in ((A, IN_LOW if s < 0 else IN_HIGH, NEAR if s < 0 else FAR),
+                                    (B, IN_HIGH if s < 0 else IN_LOW, FAR if s < 0 else NEAR)):
         vline(M1, s, uc, -0.33, gate_bus)
         via1(s, uc, gate_bus)
         vline(M1, s, uc, 2.0, drain_bus)
@@ -112,11 +114,20 @@ for s in SIDES:
     tap("ptap1", s, 6.6, 0.0, 0.5, 5.0)
     rect(M1, s, 6.68, -5.0, 7.02, 0.2)
 
-hline(M2, 1, -1.5, -A - 0.15, A + 0.15)
-hline(M2, 1, -0.9, -B - 0.15, B + 0.15)
 hline(M2, 1, 1.0, -A - 0.73, A + 0.73)
-label(M2, "inp", 0.0, -1.5)
-label(M2, "inn", 0.0, -0.9)
+
+# The inputs float while the amplifier decides, so a difference in their wiring is an offset: they change tracks
+# on the axis, as x1 and x2 do. inp crosses on Metal3, over the tail riser.
+hline(M2, 1, IN_LOW, -A - 0.15, -0.45)
+via2(1, -0.6, IN_LOW)
+rect(M3, 1, -0.75, IN_LOW - 0.15, 0.75, IN_HIGH + 0.15)
+via2(1, 0.6, IN_HIGH)
+hline(M2, 1, IN_HIGH, 0.45, A + 0.15)
+hline(M2, 1, IN_HIGH, -A - 0.15, 0.15)
+rect(M2, 1, -0.15, IN_LOW - 0.15, 0.15, IN_HIGH + 0.15)
+hline(M2, 1, IN_LOW, -0.15, A + 0.15)
+label(M2, "inp", -2.0, IN_LOW)
+label(M2, "inn", -2.0, IN_HIGH)
 
 # x1 and x2 change tracks on the axis, so each runs on the track near the
 # latch in its own half and on the far one in the other; x1 crosses on Metal1
@@ -200,8 +211,13 @@ for s in SIDES:
 rect(NWELL, 1, -7.24, PMOS_Y - 0.65, 7.24, PMOS_Y + 1.4)
 rect(PSD, 1, -5.385, PMOS_Y - 0.3, 5.385, PMOS_Y + 1.05)
 hline(M2, 1, SAE, -4.545 - 0.15, 4.545 + 0.15)
-via2(1, 0.0, SAE)
-vline(M3, 1, 0.0, -4.35, SAE, 0.2)
+
+# sae rises while the inputs float, so it climbs on both sides of the core rather than along the axis, where the
+# input and x tracks change over
+hline(M3, 1, -4.35, -SAE_RISER, SAE_RISER)
+for s in SIDES:
+    vline(M3, s, SAE_RISER, -4.35, SAE, 0.3)
+    via2(s, SAE_RISER, SAE)
 label(M2, "sae", 1.0, SAE)
 
 # trim drivers, one row flipped so that its ground rail faces the core
