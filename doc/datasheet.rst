@@ -12,8 +12,9 @@ side discharges sooner. After rst_n is released, the calibration logic runs a si
 successive-approximation search on the trim code. Each step takes the majority of 15 decisions of the amplifier with
 its inputs shorted by the equalized bitlines, so calibration ends 92 cycles after the release.
 
-Every figure on this page comes from ngspice runs of the schematic, with junction areas and estimated wire loads.
-No block is drawn yet, so nothing here is from an extracted layout.
+Every figure on this page comes from ngspice. The sense amplifier and the precharge are simulated from their
+extracted layouts (see Layout), every other block from its schematic with junction areas and estimated wire loads on
+the nets between blocks.
 
 Ports
 -----
@@ -107,7 +108,8 @@ decision of the cycle that is ending.
 Column control orders both edges with two long-channel inverter delays, and raises wl_en from the precharge's own
 gate, so the word line follows the precharge at every corner. The edge bench (benches/edges.sp) drives column control
 with its real loads and the row decoder of kit and2 cells, and prints the worse of a read and a write. Figures from
-the edges bench in the spec check of the same whole run (see Characteristics), on the schematic, at half supply:
+the edges bench in the spec check of the same whole run (see Characteristics), with the drawn core extracted, at half
+supply:
 
 .. list-table::
    :header-rows: 1
@@ -119,30 +121,30 @@ the edges bench in the spec check of the same whole run (see Characteristics), o
      - Word line off to precharge on (ns)
      - Mux off to sense enable (ns)
    * - tt
-     - 0.598
-     - 0.448
-     - 0.153
-     - 0.283
+     - 0.776
+     - 0.449
+     - 0.163
+     - 0.299
    * - ss_cold
-     - 0.800
-     - 0.768
-     - 0.198
-     - 0.408
+     - 1.040
+     - 0.771
+     - 0.216
+     - 0.434
    * - ff_hot
-     - 0.528
+     - 0.691
      - 0.296
-     - 0.141
-     - 0.237
+     - 0.151
+     - 0.250
    * - sf_cold
-     - 0.654
-     - 0.548
-     - 0.177
-     - 0.342
+     - 0.846
+     - 0.549
+     - 0.190
+     - 0.361
    * - fs_hot
-     - 0.797
-     - 0.590
-     - 0.195
-     - 0.366
+     - 1.057
+     - 0.591
+     - 0.210
+     - 0.389
 
 The project's rows hold the first at 0.5 ns or more and the others above zero (signoff/letvo.toml).
 
@@ -173,7 +175,7 @@ Characteristics
 ---------------
 
 All figures are from the spec check of the whole ``signoff run signoff/letvo.toml`` that .ci/run made on a fresh
-clone of commit 9333e6d, on the schematic. Corners are tt
+clone of commit 06b54e1, with the sense amplifier and the precharge extracted. Corners are tt
 (1.2 V, 27 C), ss_cold (1.08 V, 0 C), ff_hot (1.32 V, 85 C), sf_cold (1.08 V, 0 C) and fs_hot (1.08 V, 85 C).
 
 .. list-table::
@@ -194,43 +196,51 @@ clone of commit 9333e6d, on the schematic. Corners are tt
      - 150 cycles or fewer
    * - Supply current, continuous reads at 100 MHz
      - tt
-     - 22.78 uA
+     - 23.10 uA
      - 25 uA or less
    * - Standby current, calibrated at code +31, clock stopped high or low
      - ff_hot
-     - 291.45 nA
+     - 289.32 nA
      - 400 nA or less
    * - Decision time, sense enable to output at half supply, 30 mV input
      - ff_hot to ss_cold
-     - 0.097 to 0.202 ns
+     - 0.095 to 0.206 ns
      - 2 ns or less
    * - Input offset after calibration, worst of 20 samples
      - tt, ss_cold, ff_hot, sf_cold, fs_hot
-     - 1.75, 0.78, 2.16, 0.97, 1.44 mV
+     - 1.56, 0.84, 1.97, 0.78, 1.22 mV
      - 4 mV or less
    * - Input offset before trim, worst of 20 samples
      - tt, ss_cold, ff_hot, sf_cold, fs_hot
-     - 13.5, 10.5, 18.4, 11.1, 14.0 mV
+     - 16.5, 13.5, 21.5, 14.2, 16.7 mV
      - reported
    * - Trim step, average over codes 0 to 31 (trim bench)
      - tt, ss_cold, ff_hot, sf_cold, fs_hot
-     - 1.47, 0.75, 2.32, 0.90, 1.50 mV
+     - 1.32, 0.75, 1.99, 0.88, 1.29 mV
      - largest step 2.5 mV or less
    * - Trim range, 31 steps (trim bench)
      - tt, ss_cold, ff_hot, sf_cold, fs_hot
-     - 45.6, 23.4, 71.9, 28.0, 46.4 mV
+     - 40.8, 23.2, 61.2, 27.1, 39.7 mV
      - no limit
    * - Smallest bitline split at sense enable, column bench
      - ss_cold to ff_hot
-     - 1022 to 1267 mV
+     - 1019 to 1238 mV
      - no limit
    * - dout valid before its sampling edge, column bench
      - ss_cold to ff_hot
      - 3.59 to 4.34 ns
      - no limit
+   * - Trip point shift of a read of column B against column A, 20 samples (column_b bench)
+     - tt
+     - 0.02 to 1.43 mV
+     - 1.8 mV or less (project's row)
+   * - Systematic offset at code zero, no mismatch (trim bench)
+     - tt, ss_cold, ff_hot
+     - -5.2, -5.4, -4.7 mV
+     - no limit
    * - Input-referred noise, estimate from .noise
      - ss_cold to ff_hot
-     - 0.32 to 0.45 mV rms
+     - 0.30 to 0.46 mV rms
      - 0.7 mV rms (stretch)
 
 The column bench's split is large because the word line drives the bitlines near full swing, so its bit compare
@@ -248,6 +258,54 @@ says nothing about a 30 mV split; the decision bench (30 mV through precharge an
 
 The figures are drawn by doc/plots.py (``make plots``) from the run named in the table.
 
+Layout
+------
+
+The sense amplifier with its trim banks and drivers, and the precharge, are drawn from the kit's PCells and standard
+cells by layout/sense_amp.py and layout/precharge.py. The input pair is split into two halves a side, placed A B B A
+with a dummy at each end, and x1 and x2 change tracks on the axis, as outp and outn do, so that both nodes see the
+same wiring. The input tracks change over on the axis too, and sae climbs on both sides of the core rather than
+along it, because the inputs float while the amplifier decides. The two trim banks mirror each other about the same
+axis, bit 4 nearest the drivers, and each bit is 2^k fingers of one unit (0.15 um by 0.195 um) on one poly bar.
+Every other block of the column is simulated from its schematic with estimated wire loads on the nets between
+blocks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Item (CI run of commit 06b54e1)
+     - Sense amplifier
+     - Precharge
+   * - Size
+     - 40.40 um by 19.27 um (778.5 um2)
+     - 3.47 um by 2.58 um (8.95 um2)
+   * - DRC (kit deck), LVS (Magic and netgen)
+     - clean, 61 devices and 17 ports match
+     - clean, 3 devices and 4 ports match
+   * - Wiring capacitance, extracted
+     - 77.6 fF in all; x1 9.28 fF, x2 9.16 fF, outp 3.31 fF, outn 3.39 fF, inp 2.69 fF, inn 2.66 fF
+     - 1.88 fF in all; bl and blb 0.59 fF each
+   * - LU.b, largest distance of N+ outside a well to a substrate tie (layout/kit_rules.py)
+     - 5.39 um (limit 20 um)
+     - no N+ outside a well
+   * - Spacing beside wide lines (layout/kit_rules.py)
+     - 0 violations
+     - 0 violations
+
+Both blocks are extracted with capacitance only. Magic lumps a diffusion shared by several fingers on one finger,
+and the kit's PSP model subtracts each finger's gate edge from its perimeter, so the sense amplifier's netlist is
+simulated with its parallel fingers merged into one device of ng fingers with their summed junctions
+(layout/merge_fingers.py); every capacitor is kept (doc/failures/extracted_trim_step.rst).
+
+.. image:: sense_amp_layout.png
+   :alt: Layout of the sense amplifier, trim banks and trim line drivers
+
+.. image:: precharge_layout.png
+   :alt: Layout of the bitline precharge and equalizer
+
+The pictures are generated by layout/render.py (``make layout-plots``).
+
 Limitations
 -----------
 
@@ -259,7 +317,13 @@ The calibration logic runs in d_cosim and draws no current in the transistor run
 calibration, but the remaining clock stub and its leakage are not yet in the read and standby figures.
 
 Calibration trims the offset seen through column A's mux and precharge. A read of column B passes the other
-transmission gate and precharge, whose charge injection has not been measured yet.
+transmission gate and precharge, whose mismatch shifts the trip point by up to 1.43 mV over 20 samples at tt
+(column_b bench); it is measured at tt only.
+
+The extracted amplifier keeps a systematic offset of about -5 mV from its input wiring, which the inputs see because
+they float while the amplifier decides (doc/failures/input_wiring_offset.rst). The trim absorbs it, at the cost of
+part of its range: 31 steps at ss_cold span 23.2 mV against 21.5 mV, the largest offset before trim of the 100
+samples.
 
 Noise is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in
 transient. The noise bench runs a read, holds a second amplifier at the state halfway through that read's

@@ -26,50 +26,66 @@ pair. The column then reads a 30 mV bitline split at 100 MHz.
 
 ## Results
 
-Every figure below is from ngspice on the schematic, with junction areas and estimated wire loads, in the spec check
-of the whole `signoff run signoff/letvo.toml` that .ci/run made on a fresh clone of commit 9333e6d (five corners, 20
-fixed-seed mismatch samples a corner for the calibration bench). That run's fault check failed, since the trim bench
-then searched each code in a window that followed the code and the fault's code 0 fell outside it; the window was
-widened afterwards, which changes no design and no other bench. No block is drawn yet, so no figure comes from an extracted
-layout, and the Python model is not built yet.
+Every figure below is from ngspice in the spec checks of the `signoff run` commands that .ci/run made on a fresh clone
+of commit 06b54e1 (five corners, 20 fixed-seed mismatch samples a corner for the calibration bench). The sense
+amplifier and the precharge are drawn (layout/) and every bench simulates them extracted, with capacitance only and
+the amplifier's parallel fingers merged; every other block is simulated from its schematic, with junction areas and
+estimated wire loads on the nets between blocks (bitlines, data lines, sae, pre_n and word lines). None of those wire
+loads belonged to the two drawn blocks, so none left the decks. Since most blocks of the column are still schematic,
+signoff labels these rows "on the schematic". The Python model is not built yet.
 
-| Row | Specification | Result | Bench |
+| Row | Specification | Result (extracted core) | Bench |
 |---|---|---|---|
 | read_tt | 0 bit errors at tt | 0, met | column |
 | checkerboard | 0 bit errors at every corner | 0 at all five corners, met | column |
 | cal_cycles | 150 cycles or fewer | 92 at all five corners, met | column |
-| read_current | 25 uA or less at tt | 22.78 uA, met | column |
-| standby_current | 400 nA or less at ff_hot | 291.45 nA (clock stopped low; 285.0 nA stopped high), met | standby |
-| decision_time | 2 ns or less | 0.097 ns (ff_hot) to 0.202 ns (ss_cold), met | decision |
-| offset_after | 4 mV or less, worst of 20 samples | 1.75 mV (tt), 0.78 mV (ss_cold), 2.16 mV (ff_hot), 0.97 mV (sf_cold), 1.44 mV (fs_hot), met | calibration |
-| offset_before | reported | worst 13.5 mV (tt), 10.5 mV (ss_cold), 18.4 mV (ff_hot), 11.1 mV (sf_cold), 14.0 mV (fs_hot) | calibration |
-| input_noise (stretch) | 0.7 mV rms or less | 0.32 mV rms (ss_cold) to 0.45 mV rms (ff_hot), an estimate from .noise at the read's integration state, met | noise |
+| read_current | 25 uA or less at tt | 23.10 uA, met | column |
+| standby_current | 400 nA or less at ff_hot | 289.32 nA (clock stopped low; 285.63 nA stopped high), met | standby |
+| decision_time | 2 ns or less | 0.095 ns (ff_hot) to 0.206 ns (ss_cold), met | decision |
+| offset_after | 4 mV or less, worst of 20 samples | 1.56 mV (tt), 0.84 mV (ss_cold), 1.97 mV (ff_hot), 0.78 mV (sf_cold), 1.22 mV (fs_hot), met | calibration |
+| offset_before | reported | worst 16.5 mV (tt), 13.5 mV (ss_cold), 21.5 mV (ff_hot), 14.2 mV (sf_cold), 16.7 mV (fs_hot) | calibration |
+| input_noise (stretch) | 0.7 mV rms or less | 0.30 mV rms (ss_cold) to 0.46 mV rms (ff_hot), an estimate from .noise at the read's integration state, met | noise |
 | model_code, model_residual | one step, 2.5 mV | not built | calibration |
 | calibration_yield (stretch) | 99.9% | not built | yield |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | not built | logic_bench, logic_reset |
 | route_violations, slack_slow, slack_fast | 0 violations, no negative slack | not built | flow |
 
-The project's own rows in signoff/letvo.toml:
+The project's own rows in signoff/letvo.toml, on the same run:
 
-| Row | Limit | Result | Bench |
+| Row | Limit | Result (extracted core) | Bench |
 |---|---|---|---|
-| trim_monotonic | smallest step 0.1 mV or more | 0.69 mV (ss_cold) to 2.07 mV (ff_hot), met | trim |
-| trim_step | largest step 2.5 mV or less | 0.78 mV (ss_cold) to 2.45 mV (ff_hot), met | trim |
-| precharge_overlap | mux on to precharge off, 0.5 ns or more | 0.528 ns (ff_hot) to 0.800 ns (ss_cold), met | edges |
-| word_line_after_precharge | precharge off to word line on, 0 or more | 0.296 ns (ff_hot) to 0.768 ns (ss_cold), met | edges |
-| precharge_after_word_line | word line off to precharge on, 0 or more | 0.141 ns (ff_hot) to 0.198 ns (ss_cold), met | edges |
-| sense_after_mux | mux off to sense enable, 0 or more | 0.237 ns (ff_hot) to 0.408 ns (ss_cold), met | edges |
+| trim_monotonic | smallest step 0.1 mV or more | 0.70 mV (ss_cold) to 1.79 mV (ff_hot), met | trim |
+| trim_step | largest step 2.5 mV or less | 0.79 mV (ss_cold) to 2.09 mV (ff_hot), met | trim |
+| precharge_overlap | mux on to precharge off, 0.5 ns or more | 0.691 ns (ff_hot) to 1.057 ns (fs_hot), met | edges |
+| word_line_after_precharge | precharge off to word line on, 0 or more | 0.296 ns (ff_hot) to 0.771 ns (ss_cold), met | edges |
+| precharge_after_word_line | word line off to precharge on, 0 or more | 0.151 ns (ff_hot) to 0.216 ns (ss_cold), met | edges |
+| sense_after_mux | mux off to sense enable, 0 or more | 0.250 ns (ff_hot) to 0.434 ns (ss_cold), met | edges |
+| column_b_shift | 1.8 mV or less, 20 samples at tt | 0.02 to 1.43 mV, met | column_b |
+
+The drawn blocks' own configurations, of kind analog, judge each block alone at tt, ss_cold and ff_hot, extracted:
+
+| Configuration | Checks | Row | Result |
+|---|---|---|---|
+| signoff/sense_amp.toml | DRC, LVS (61 devices, 17 ports), extraction | decision_time: 30 mV split into the SR latch's input inverters, 2 ns or less | met, 0.085 ns (ff_hot) to 0.169 ns (ss_cold) |
+| signoff/precharge.toml | DRC, LVS (3 devices, 4 ports), extraction | bitline_restore: a fully discharged bitline back within 3 mV of its pair and 5% of supply, 2 ns or less | met, 0.124 ns (ff_hot) to 0.281 ns (ss_cold) |
 
 The trim bench finds the trip point at codes 0 to 31 on each side through precharge and mux, with no mismatch. Its
-average step is 1.47 mV at tt, 0.75 mV at ss_cold, 2.32 mV at ff_hot, 0.90 mV at sf_cold and 1.50 mV at fs_hot, and
-31 steps span 45.6, 23.4, 71.9, 28.0 and 46.4 mV. At ss_cold that range is 1.27 times the largest offset before trim
-of the 100 samples (18.4 mV, at ff_hot). The calibration bench prints the same step for each sample from its offsets
-and final code: 1.30 to 1.50 mV at tt, 0.74 to 0.88 mV at ss_cold, 1.94 to 2.18 mV at ff_hot. After calibration the
-trip point approached after a 0 and after a 1 differs by 0.0625 mV at most (hysteresis_after_mv), the search's
-resolution. The column bench's smallest bitline split at sense enable is 1022 mV (ss_cold) to 1267 mV (ff_hot), since
-the word line drives the bitlines near full swing, so its 0 bit errors say nothing about a 30 mV split; the decision
-and calibration benches cover that. dout is valid 3.59 ns (ss_cold) to 4.34 ns (ff_hot) before the edge that samples
-it.
+average step is 1.32 mV at tt, 0.75 mV at ss_cold, 1.99 mV at ff_hot, 0.88 mV at sf_cold and 1.29 mV at fs_hot, and
+31 steps span 40.8, 23.2, 61.2, 27.1 and 39.7 mV. At ss_cold that range is 1.08 times the largest offset before trim
+of the 100 samples (21.5 mV, at ff_hot), short of the quarter of margin that the plan asks for, and 1.7 times the
+largest at ss_cold. At code zero the extracted amplifier has a systematic offset of -5.2 mV at tt (-5.4 mV at
+ss_cold, -4.7 mV at ff_hot) from its input wiring (doc/failures/input_wiring_offset.rst), which the trim absorbs.
+After calibration the trip point approached after a 0 and after a 1 differs by 0.0625 mV at most
+(hysteresis_after_mv), the search's resolution. The column bench's smallest bitline split at sense enable is 1019 mV
+(fs_hot) to 1238 mV (ff_hot), since the word line drives the bitlines near full swing, so its 0 bit errors say nothing
+about a 30 mV split; the decision and calibration benches cover that. dout is valid 3.59 ns (ss_cold) to 4.34 ns
+(ff_hot) before the edge that samples it. A read of column B shifts the trip point by up to 1.43 mV against column A
+over 20 samples at tt (column_b bench), so with the worst offset after calibration (1.97 mV) a read of either column
+stays within 4 mV.
+
+The drawn core passes the project's own check of two kit rules that the DRC deck does not judge (layout/kit_rules.py,
+`make kit-rules`): every N+ area outside a well lies within 5.39 um of a substrate tie (LU.b allows 20 um), and no
+line is closer than the wide-line spacing to a wide line.
 
 What is not met or not built yet stands in signoff/pending, which `make test` prints. The datasheet is
 doc/datasheet.rst, and doc/design_review.rst holds the review's findings and the run that covers each.
@@ -83,7 +99,9 @@ co-simulation libraries and generate the column stimulus first.
 | Command | What it does |
 |---|---|
 | `make column` | Runs the whole column at tt (calibration, checkerboard and inverse, read after standby) and prints bit_errors, cal_cycles and read_current_ua. |
-| `make test` | Runs the unit tests, then `signoff run signoff/letvo.toml`, then prints the open items. This is what `.ci/run` calls. |
+| `make test` | Draws and extracts the core, runs the unit tests and the kit-rule check, prints the open items, then runs `signoff run` on signoff/sense_amp.toml, signoff/precharge.toml and signoff/letvo.toml, in that order. This is what `.ci/run` calls. |
+| `make layout` | Draws the sense amplifier and the precharge into build/gds, extracts the sense amplifier with `signoff extract` and merges its parallel fingers into build/extracted/sense_amp_merged.spice, the netlist that the benches simulate. |
+| `make layout-plots` | Redraws the layout pictures in doc/ from build/gds. |
 | `make crossings` | Runs each block's shortest bench at the crossings of process, supply, temperature and passives in benches/crossings.toml, outside CI, and rewrites the results table in doc/crossings.rst (about an hour on two cores). |
 | `make kit-rules` | Measures two kit rules that the sign-off's DRC run does not judge on the drawn sense amplifier and precharge (LU.b tie distance, and spacing beside wide lines on Metal1 to Metal5 and TopMetal2), and fails when one is broken. |
 
@@ -102,26 +120,34 @@ Raw files are read with spicelib's `RawRead`, a maintained reader of ngspice's b
 | benches/ | ngspice decks, the column stimulus generator and its generated files, and the offset search of the calibration bench. |
 | letvo/ | Python: raw-file reading, measurements, the column's post script and the calibration bench. |
 | tests/ | pytest tests; tests/cases holds inputs written here. |
-| signoff/ | The sign-off configuration, the locked limits and the list of open items. |
-| layout/ | KLayout scripts that draw the precharge and the sense amplifier from the kit's PCells into build/gds, and layout/render.py, which draws a GDS file as a picture. |
+| signoff/ | The sign-off configurations (the column, and the two drawn blocks alone), the locked limits and the list of open items. |
+| layout/ | KLayout scripts that draw the precharge and the sense amplifier from the kit's PCells into build/gds; kit_rules.py, which measures two kit rules on a GDS file; merge_fingers.py, which merges the parallel fingers of an extracted netlist; render.py, which draws a GDS file as a picture. |
 | doc/ | Datasheet, design review, one note for each design failure met, the datasheet figures with doc/plots.py, which generates them (`make plots`), and the layout pictures, generated by layout/render.py (`make layout-plots`). |
 
 ## Run times
 
-Times are from the whole signoff run of .ci/run on a fresh clone of commit 9333e6d on this project's machine kind (8 cores), one
-ngspice thread a run and eight runs at once. The calibration bench reports ngspice's own CPU time. The others are
-the wall time of each run, which is close to its CPU time because each run has a core of its own.
+Times are from the whole signoff run of .ci/run on a fresh clone of commit 06b54e1 on this project's machine kind (8
+cores), one ngspice thread a run and eight runs at once, with the drawn core extracted. The calibration bench reports
+ngspice's own CPU time. The others are the wall time of each run, which is close to its CPU time because each run has
+a core of its own.
 
 | Bench | Runs | Time a run |
 |---|---|---|
-| column | 5 (one a corner) | 489 to 548 s |
-| calibration | 100 (20 samples at each corner) | 67.8 to 85.0 s of CPU in 95 runs; 133.8 to 200.8 s in the 5 that were run again at trtol 1 |
-| trim | 5 | 338 to 349 s |
-| edges | 5 | 20 to 22 s |
-| decision | 5 | 9 to 10 s |
-| noise | 5 | 10 to 11 s |
-| standby | 1 (ff_hot) | 48 s |
-| fault trim_bank_wrong_node | 5 runs of the trim bench on the patched copy | about 216 s for the check |
+| column | 5 (one a corner) | 560 to 598 s |
+| calibration | 100 (20 samples at each corner) | 71.9 to 102.2 s of CPU; 4 runs took over 90 s, none was run again at trtol 1 |
+| trim | 5 | 229 to 248 s |
+| edges | 5 | 22 to 27 s |
+| decision | 5 | 11 to 12 s |
+| noise | 5 | 11 to 12 s |
+| standby | 1 (ff_hot) | 60 s |
+| column_b | 20 (samples at tt) | 18 to 21 s |
+| fault trim_bank_wrong_node | the core drawn again and 5 runs of the trim bench on the patched copy | 299 s for the check |
+| signoff/sense_amp.toml, signoff/precharge.toml | DRC, LVS, extraction, 3 short runs and the layout fault | about 20 s each |
+
+The trim bench runs each decision at a largest time step of 100 ps, which halved it against ngspice's default of
+10 ps; at tt and ff_hot on the schematic every step and the range came out within 0.02 and 0.3 mV of the default. Magic's netlist of the
+sense amplifier, with every finger a device of its own, took 117 s of CPU for a calibration sample at tt; the merged
+netlist takes about 78 s (doc/failures/extracted_trim_step.rst).
 
 The calibration deck runs its analog part at xtrtol 5 with reltol 3e-4 and a largest step of 1 ns, where ngspice
 would cut trtol to 1 because of the code models, and its search before trim approaches the trip point from one
@@ -140,6 +166,5 @@ gave the same code and offsets for tt sample 1 and took 75 s of CPU in place of 
 4 of 20 samples at sf_cold stopped with a time step too small, and at xtrtol 5 one sample in 20 at ff_hot and at
 fs_hot still did; such a run is run again at trtol 1 and says so (doc/failures/calibration_timestep.rst).
 
-On a fresh clone of commit 9333e6d with an empty HOME, .ci/run took 1935 s (32 minutes) from its start to the end
-of the signoff run, of which the spec check took 1686 s and the fault check 216 s. The trim bench's wider window,
-added after that run, makes each trim run about a minute longer.
+On a fresh clone of commit 06b54e1 with an empty HOME, .ci/run took 2010 s (34 minutes) from its start to the end of
+the last signoff run: the spec check of signoff/letvo.toml took 1644 s and its fault check 299 s.
