@@ -242,8 +242,9 @@ changed the plan, so it was reviewed by a reviewer who had only the specificatio
        transmission gate and the other precharge, whose charge injection at release is not the one that was
        trimmed.
      - costs margin on offset_after in reads of column B
-     - None yet; the difference is to be measured.
-     - column_b_injection in signoff/pending
+     - Measured: the trip point through column B against column A on the same sample, at code zero. Up to 1.43 mV
+       over 20 samples at tt, within the 1.8 mV left by the worst offset_after.
+     - benches/column_b.sp, project row column_b_shift (20 samples at tt)
    * - A calibration run at the slowest corner over 90 s of CPU leaves CI above 45 minutes once the extracted core
        is added.
      - costs CI time
@@ -258,4 +259,5 @@ changed the plan, so it was reviewed by a reviewer who had only the specificatio
      - costs margin
      - make crossings runs each block's shortest bench at ss and 85 C, outside CI.
      - doc/crossings.rst: every block at ss_hot met its rows (trim step 0.95 to 1.07 mV, decision 0.202 ns, 0 bit
-       errors); the two misses at other crossings stand in signoff/pending
+       errors). The two misses at other crossings were mended later: trim_step at ff_hot_wcs is met with the
+       drawn core (2.175 mV) and precharge_overlap at ff_cold after the longer overlap delay (0.556 ns)
