@@ -50,7 +50,7 @@ setup:
 build: cosim search
 	$(PYTHON) benches/column_stimulus.py
 
-column: setup build
+column: setup build layout
 	signoff sim signoff/letvo.toml column --corner tt
 
 test: setup build layout
@@ -108,7 +108,7 @@ plots:
 
 # each block's shortest bench at the crossings of benches/crossings.toml, outside CI;
 # it rewrites the results table in doc/crossings.rst
-crossings: setup build
+crossings: setup build layout
 	$(PYTHON) -m letvo.crossings
 
 .PHONY: kit-rules
