@@ -92,9 +92,9 @@ doc/datasheet.rst, and doc/design_review.rst holds the review's findings and the
 
 ## Running it
 
-Two commands do all of the set-up on a fresh machine of this project's kind (Debian with ngspice 45, Verilator,
+Two commands do all of the set-up on a fresh machine of this project's kind (Debian with ngspice 45, Verilator, KLayout,
 Icarus, the IHP SG13G2 kit under `PDK_ROOT` and `signoff` on the path). Both install the Python packages, build the
-co-simulation libraries and generate the column stimulus first.
+co-simulation libraries, generate the column stimulus and draw and extract the core first.
 
 | Command | What it does |
 |---|---|
