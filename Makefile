@@ -74,7 +74,7 @@ EXTRACTED := build/extracted/sense_amp_merged.spice
 
 layout: $(GDS) $(EXTRACTED)
 
-build/magic/sense_amp.spice: build/gds/sense_amp.gds
+build/magic/sense_amp.spice: build/gds/sense_amp.gds spice/sense_amp.spice
 	signoff extract -D extracted= --to build/magic signoff/sense_amp.toml sense_amp
 
 build/extracted/sense_amp_merged.spice: build/magic/sense_amp.spice layout/merge_fingers.py

@@ -53,9 +53,9 @@ def parse_device(line):
     return dict(name=name, drain=drain, gate=gate, source=source, bulk=bulk, model=model, params=params, line=line)
 
 
-# fingers in parallel share model, gate, bulk, length and the pair of diffusion nets in either order
+# fingers in parallel share model, gate, bulk, length, multiplier and the pair of diffusion nets in either order
 def group_key(device):
-    others = tuple(sorted((k, v) for k, v in device["params"].items() if k not in ("w", "ad", "as", "pd", "ps", "ng", "m")))
+    others = tuple(sorted((k, v) for k, v in device["params"].items() if k not in ("w", "ad", "as", "pd", "ps", "ng")))
     diffusion = tuple(sorted((device["drain"], device["source"])))
     return device["model"], device["gate"], device["bulk"], diffusion, value(device["params"]["l"]), others
 

@@ -140,7 +140,7 @@ hline(M2, 1, FAR, -A - 0.15, 0.15)
 rect(M2, 1, -0.15, FAR - 0.15, 0.15, NEAR + 0.15)
 hline(M2, 1, NEAR, -0.15, SPINE + 0.15)
 
-# tail, gate stacked up to sae on Metal3 along the axis
+# tail, gate stacked up to the sae line on Metal3
 device("nmos", 1, 0.0, -4.0, w="4u", l="0.13u", ng="2")
 rect(POLY, 1, -0.32, -4.5, 0.32, -4.15)
 poly_contact(1, 0.0, -4.35)

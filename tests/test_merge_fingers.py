@@ -58,6 +58,14 @@ def test_a_different_gate_is_not_merged():
     assert "X1" in result
 
 
+def test_fingers_of_another_multiplier_are_not_merged():
+    text = CASE.read_text().replace("w=2u l=0.2u pre_layout=0\nX1", "w=2u l=0.2u m=2 pre_layout=0\nX1")
+    result = devices(merge(text))
+    assert result["X0"][1]["m"] == "2"
+    assert float(result["X0"][1]["w"].rstrip("u")) == pytest.approx(2)
+    assert "X1" in result
+
+
 def test_an_unparsed_line_fails():
     text = CASE.read_text().replace("Cw1 x1 line 0.25f", "R1 x1 line 10")
     with pytest.raises(NetlistError, match="unparsed"):
