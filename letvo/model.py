@@ -1,0 +1,143 @@
+import math
+
+import numpy as np
+from scipy import optimize, special
+
+TRIM_BITS = 5
+FULL_SCALE = 2**TRIM_BITS - 1
+VOTES = 15
+BOLTZMANN = 1.380649e-23
+
+
+class ModelError(Exception):
+    pass
+
+
+# offset against trim code
+
+def binary_weights(unit_mv, bits=TRIM_BITS):
+    """Bit weights of a bank whose bit k is 2^k units of one size."""
+    return unit_mv * 2.0 ** np.arange(bits)
+
+
+def trim_mv(magnitude, weights):
+    """Sum of the weights of the bits set in magnitude (an integer or an array of them)."""
+    magnitude = np.asarray(magnitude)
+    weights = np.asarray(weights, dtype=float)
+    bits = (magnitude[..., None] >> np.arange(weights.size)) & 1
+    return bits @ weights
+
+
+def offset_mv(code, offset_before, weights_p, weights_n):
+    """Offset at a signed trim code: p bits (code > 0) pull a positive offset down, n bits pull it up."""
+    code = np.asarray(code)
+    magnitude = np.abs(code)
+    trim = np.where(code > 0, trim_mv(magnitude, weights_p), -trim_mv(magnitude, weights_n))
+    return offset_before - trim
+
+
+# decision time
+
+def decision_time(split, t_int, tau, gain, v_swing):
+    """Integration until the latch turns on, then regeneration from gain * split to v_swing."""
+    split = np.abs(np.asarray(split, dtype=float))
+    return t_int + tau * np.log(v_swing / (gain * split))
+
+
+def fit_decision_time(split, time, t_int, v_swing):
+    """tau, gain and the input offset from decision times at signed splits.
+
+    The amplifier sees split - offset, so times at both signs of a split give the offset,
+    and the slope against the log of the effective input gives tau.
+    """
+    split = np.asarray(split, dtype=float)
+    time = np.asarray(time, dtype=float)
+    if split.size < 3 or split.shape != time.shape:
+        raise ModelError("the fit needs three or more decision times, one for each split")
+    if not (np.any(split > 0) and np.any(split < 0)):
+        raise ModelError("the fit needs splits of both signs")
+
+    def residual(parameters):
+        tau, log_gain, offset = parameters
+        effective = np.abs(split - offset)
+        return t_int + tau * (np.log(v_swing / effective) - log_gain) - time
+
+    smallest = np.min(np.abs(split))
+    slope = -np.polyfit(np.log(np.abs(split)), time, 1)[0]
+    start = [max(slope, 1e-12), 0.0, 0.0]
+    bounds = ([1e-13, -20.0, -0.9 * smallest], [1e-9, 20.0, 0.9 * smallest])
+    result = optimize.least_squares(residual, start, bounds=bounds, x_scale=[1e-11, 1.0, 1e-3])
+    if not result.success:
+        raise ModelError(f"decision time fit failed: {result.message}")
+    tau, log_gain, offset = result.x
+    return tau, math.exp(log_gain), offset
+
+
+# input-referred noise
+
+def input_noise(white_density, flicker_corner, f_low, f_high):
+    """Rms input noise of a white floor with a 1/f corner, integrated over the band."""
+    if not 0 < f_low < f_high:
+        raise ModelError(f"band {f_low} to {f_high} Hz is empty")
+    return white_density * math.sqrt((f_high - f_low) + flicker_corner * math.log(f_high / f_low))
+
+
+def thermal_density(gm, gamma, temperature_k):
+    """Input-referred thermal density of one input device, 4kT gamma / gm, in V/rtHz."""
+    return math.sqrt(4 * BOLTZMANN * temperature_k * gamma / gm)
+
+
+# calibration
+
+def vote_probability(residual, sigma):
+    """Chance that one decision is 1: the amplifier reads a negative offset."""
+    residual = np.asarray(residual, dtype=float)
+    if sigma <= 0:
+        return (residual < 0).astype(float)
+    return 0.5 * special.erfc(residual / (sigma * math.sqrt(2)))
+
+
+def search(offset_before, weights_p, weights_n, sigma=0.0, votes=VOTES, rng=None):
+    """Final signed trim codes of the six-step search, for an array of offsets before trim.
+
+    The first step sets the sign against the majority at code zero (a majority of ones
+    trims the n side), and each later step sets one magnitude bit from the largest and
+    clears it where the majority has turned.
+    """
+    offset_before = np.atleast_1d(np.asarray(offset_before, dtype=float))
+    if sigma > 0 and rng is None:
+        raise ModelError("a noisy search needs a seeded generator")
+    needed = votes // 2 + 1
+
+    def majority(code):
+        chance = vote_probability(offset_mv(code, offset_before, weights_p, weights_n), sigma)
+        if sigma <= 0:
+            return chance > 0.5
+        return rng.binomial(votes, chance) >= needed
+
+    zero = np.zeros(offset_before.shape, dtype=int)
+    sign_n = majority(zero)
+    magnitude = zero.copy()
+    for bit in reversed(range(TRIM_BITS)):
+        magnitude = magnitude | (1 << bit)
+        code = np.where(sign_n, -magnitude, magnitude)
+        turned = majority(code) != sign_n
+        magnitude = np.where(turned, magnitude & ~(1 << bit), magnitude)
+    return np.where(sign_n, -magnitude, magnitude)
+
+
+def null_code(offset_before, offset_at_code, code, weights_p, weights_n):
+    """Signed code, to a fraction of a step, at which the offset would be zero.
+
+    It is the final code plus its remaining offset in units of that side's mean step.
+    """
+    step = np.where(np.asarray(code) < 0, np.mean(weights_n / 2.0 ** np.arange(TRIM_BITS)),
+                    np.mean(weights_p / 2.0 ** np.arange(TRIM_BITS)))
+    return np.asarray(code) + np.asarray(offset_at_code) / step
+
+
+def calibration_yield(offset_before, weights_p, weights_n, sigma, limit_mv, votes=VOTES, rng=None):
+    """Share of calibrations whose offset plus three sigma of noise stays under limit_mv."""
+    code = search(offset_before, weights_p, weights_n, sigma=sigma, votes=votes, rng=rng)
+    residual = offset_mv(code, offset_before, weights_p, weights_n)
+    return float(np.mean(np.abs(residual) + 3 * sigma < limit_mv)), code, residual
