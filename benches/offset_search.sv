@@ -9,6 +9,8 @@ module offset_search (
     output logic               en,
     output logic               trial,
     output logic               side,
+    output logic               force_p,
+    output logic               force_n,
     output logic               finished
 );
 
@@ -16,21 +18,30 @@ module offset_search (
     // 100 samples, and +-16 mV after it, four times the offset_after limit. An offset outside fails the bench.
     // Before trim the trip point is approached after a 0 only: the offset before trim is reported, and the
     // amplifier's memory shows in the two searches after calibration.
+    // Last, full scale is forced on the side that the offset before trim calls for, between the logic's code and its
+    // output bridges, and its trip point is found after a 0, to 0.25 mV within 80 mV of the offset before trim on
+    // that side, which holds full scale at ff_hot: the model's step for this sample.
     localparam logic signed [11:0] CONDITION = 12'sd1536;
     localparam logic signed [12:0] RANGE_BEFORE = 13'sd512;
     localparam logic signed [12:0] RANGE_AFTER = 13'sd256;
+    localparam logic signed [12:0] RANGE_FULL = 13'sd1280;
+    localparam logic signed [12:0] WIDTH_FULL = 13'sd4;
 
     localparam logic [2:0] BEFORE_ZERO = 3'd0;
     localparam logic [2:0] CALIBRATE = 3'd2;
     localparam logic [2:0] AFTER_ZERO = 3'd3;
     localparam logic [2:0] AFTER_ONE = 3'd4;
-    localparam logic [2:0] DONE = 3'd5;
+    localparam logic [2:0] FULL_SCALE = 3'd5;
+    localparam logic [2:0] DONE = 3'd6;
 
     logic [2:0]         stage;
     logic signed [12:0] low;
     logic signed [12:0] high;
     logic               primed;
     logic               busy_seen;
+    logic               before_positive;
+    logic signed [12:0] before_center;
+    logic signed [12:0] width;
 
     logic signed [12:0] low_next;
     logic signed [12:0] high_next;
@@ -45,16 +56,20 @@ module offset_search (
         high = RANGE_BEFORE;
         primed = 1'b0;
         busy_seen = 1'b0;
+        before_positive = 1'b0;
+        before_center = '0;
         split = '0;
         rst_n = 1'b0;
         en = 1'b1;
         trial = 1'b0;
         side = 1'b0;
+        force_p = 1'b0;
+        force_n = 1'b0;
         finished = 1'b0;
     end
 
     assign searching = stage == BEFORE_ZERO
-                    || stage == AFTER_ZERO || stage == AFTER_ONE;
+                    || stage == AFTER_ZERO || stage == AFTER_ONE || stage == FULL_SCALE;
 
     // bracket after the decision that dout holds now
     always_comb begin
@@ -69,18 +84,23 @@ module offset_search (
         middle_next = (low_next + high_next) >>> 1;
     end
 
+    assign width = stage == FULL_SCALE ? WIDTH_FULL : 13'sd1;
+
     // a trial needs a previous decision of this search that equals side
     assign forced = primed && dout == side;
 
     always_ff @(posedge clk) begin
         if (searching) begin
-            if (high_next - low_next <= 13'sd1) begin
+            if (high_next - low_next <= width) begin
                 trial <= 1'b0;
                 split <= '0;
                 case (stage)
                     BEFORE_ZERO: begin
                         stage <= CALIBRATE;
                         primed <= 1'b0;
+                        // a positive offset is trimmed on the p side; zero goes there too, as the logic's does
+                        before_positive <= low_next + high_next >= 0;
+                        before_center <= (low_next + high_next) >>> 1;
                     end
                     AFTER_ZERO: begin
                         stage <= AFTER_ONE;
@@ -88,6 +108,15 @@ module offset_search (
                         low <= -RANGE_AFTER;
                         high <= RANGE_AFTER;
                         split <= CONDITION;
+                    end
+                    AFTER_ONE: begin
+                        stage <= FULL_SCALE;
+                        side <= 1'b0;
+                        low <= before_positive ? before_center - RANGE_FULL : before_center;
+                        high <= before_positive ? before_center : before_center + RANGE_FULL;
+                        split <= -CONDITION;
+                        force_p <= before_positive;
+                        force_n <= !before_positive;
                     end
                     default: begin
                         stage <= DONE;

@@ -8,13 +8,14 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from letvo import measure
+from letvo import measure, model
 from letvo.raw import RawFileError, read_transient
 
 ROOT = Path(__file__).resolve().parents[1]
 SEARCH_LIBRARY = ROOT / "build" / "search" / "offset_search_cosim.so"
 LOGIC_LIBRARY = ROOT / "build" / "cosim" / "letvo_cal_cosim.so"
 LOGIC_SUBCIRCUIT = ROOT / "spice" / "letvo_cal.spice"
+FORCED_LOGIC = "letvo_cal_forced"
 KIT_CELLS = Path("ihp-sg13g2") / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
 
 DECK_NAME = "calibration.sp"
@@ -25,6 +26,7 @@ CYCLE_NS = 10.0
 FIRST_RISE_NS = 1.0
 MAX_CYCLES = 200
 RESOLUTION_MV = 0.1
+FULL_SCALE_RESOLUTION_MV = 0.25
 SPLIT_STEP_MV = 1 / 16
 SPLIT_BITS = 12
 BENCH_CELLS = ["sg13g2_buf_1", "sg13g2_buf_2", "sg13g2_inv_1", "sg13g2_and2_1"]
@@ -37,7 +39,9 @@ DECISION_BEFORE_RISE_NS = 0.5
 
 TRIM_BITS = [f"trim_{side}{bit}" for side in "pn" for bit in range(5)]
 SPLIT_NODES = [f"split{bit}" for bit in range(SPLIT_BITS)]
-SAVED = ["clk", "dout", "rst_n", "en", "cal_busy", "ctrl_busy", "split", "trial", "side", "finished"] + TRIM_BITS
+FORCE_MARKS = ["force_p", "force_n"]
+SAVED = ["clk", "dout", "rst_n", "en", "cal_busy", "ctrl_busy", "split", "trial", "side"] + FORCE_MARKS + [
+    "finished"] + TRIM_BITS
 VECTORS = [f"v({name})" for name in SAVED]
 
 # ngspice reports these and can still exit with status 0
@@ -70,6 +74,7 @@ class Cycle:
     split_mv: float
     decision: int
     code: int
+    forced: int = 0
 
 
 @dataclass(frozen=True)
@@ -99,7 +104,7 @@ def deck_text(header, netlist, extra_cells, logic, library):
     split_msb_first = [f"split{bit}" for bit in reversed(range(SPLIT_BITS))]
     weights = " + ".join(f"{2**bit}*v(split{bit})" for bit in range(SPLIT_BITS - 1))
     sign_weight = 2 ** (SPLIT_BITS - 1)
-    marks = split_msb_first + ["trial", "side", "finished"]
+    marks = split_msb_first + ["trial", "side", "force_p", "force_n", "finished"]
     trims = " ".join(TRIM_BITS)
     includes = [header, netlist] + ([extra_cells] if extra_cells else []) + [logic]
     t_stop = FIRST_RISE_NS + MAX_CYCLES * CYCLE_NS
@@ -128,7 +133,7 @@ def deck_text(header, netlist, extra_cells, logic, library):
         "+ rise_delay=10p fall_delay=10p",
         "asearch [cal_busy_d dout_d clk_d]",
         f"+ [{_bus('', [name + '_d' for name in split_msb_first])}",
-        "+ rst_n_d en_d trial_d side_d finished_d] search",
+        "+ rst_n_d en_d trial_d side_d force_p_d force_n_d finished_d] search",
         "* Each d_cosim instance needs its own irreversible place; two on the default crash ngspice.",
         f'.model search d_cosim simulation="{library}" delay=100p irreversible=2',
         "asearch_drive [rst_n_d en_d] [rst_n_src en_src] search_drive",
@@ -160,7 +165,7 @@ def deck_text(header, netlist, extra_cells, logic, library):
         f"xsense dl dlb sae outp outn {trims} vdd 0 sense_amp",
         "xlatch outp outn q vdd 0 sr_latch",
         "xdout dout q vdd 0 sg13g2_buf_1",
-        f"xcal clk rst_n dout cal_busy {trims} vdd 0 letvo_cal",
+        f"xcal clk rst_n dout cal_busy {trims} vdd 0 force_p_d force_n_d {FORCED_LOGIC}",
         "",
         "* wire loads of the column",
         "xw_bl_a bl_a 0 cparasitic c=8f",
@@ -212,6 +217,56 @@ def kit_subcircuits(kit_text, names):
     return "\n\n".join(found[name] for name in names) + "\n"
 
 
+def _statement(lines, start):
+    """Index one past the last line of the statement that begins at start (its + lines)."""
+    end = start + 1
+    while end < len(lines) and lines[end].lstrip().startswith("+"):
+        end += 1
+    return end
+
+
+def forced_logic(text):
+    """The logic's subcircuit with a full-scale override between its code and its output bridges.
+
+    The bench's search drives force_p_d and force_n_d, digital nodes, as two more ports. With
+    both low the logic's own code passes unchanged.
+    """
+    lines = text.split("\n")
+    heads = [index for index, line in enumerate(lines) if re.match(r"(?i)\s*\.subckt\s+letvo_cal\s", line)]
+    bridges = [index for index, line in enumerate(lines) if re.match(r"(?i)\s*aout\s", line)]
+    ends = [index for index, line in enumerate(lines) if re.match(r"(?i)\s*\.ends\b", line)]
+    if len(heads) != 1 or len(bridges) != 1 or len(ends) != 1:
+        raise BenchError("the logic's subcircuit has no single .subckt letvo_cal, aout bridge and .ends")
+
+    head_end = _statement(lines, heads[0])
+    lines[heads[0]] = re.sub(r"(?i)letvo_cal", FORCED_LOGIC, lines[heads[0]], count=1)
+    lines[head_end - 1] += " force_p_d force_n_d"
+
+    bridge_end = _statement(lines, bridges[0])
+    inputs = " ".join(lines[bridges[0]:bridge_end])
+    inputs = inputs[inputs.index("["):inputs.index("]") + 1]
+    renamed = 0
+    for index in range(bridges[0], bridge_end):
+        lines[index], count = re.subn(r"\btrim_([pn][0-4])_d\b", r"trim_\1_o", lines[index])
+        renamed += count
+    if renamed != 10 or "trim_p0_d" not in inputs:
+        raise BenchError(f"the logic's output bridge names {renamed} of its 10 trim bits")
+
+    gates = [
+        "* bench override: full scale on one side while the search asks for it",
+        "ahold [force_p_d force_n_d] hold_d force_nor",
+    ]
+    for side in "pn":
+        for bit in range(5):
+            gates.append(f"akeep_{side}{bit} [trim_{side}{bit}_d hold_d] trim_{side}{bit}_k force_and")
+            gates.append(f"aforce_{side}{bit} [trim_{side}{bit}_k force_{side}_d] trim_{side}{bit}_o force_or")
+    for name, kind in (("force_nor", "d_nor"), ("force_and", "d_and"), ("force_or", "d_or")):
+        gates.append(f".model {name} {kind} rise_delay=10p fall_delay=10p input_load=1f")
+    lines[ends[0]:ends[0]] = gates
+    lines[ends[0] + len(gates)] = re.sub(r"(?i)letvo_cal\b", FORCED_LOGIC, lines[ends[0] + len(gates)])
+    return "\n".join(lines)
+
+
 def _require_library(library, sources):
     if not library.is_file():
         raise BenchError(f"{library} is missing (make cosim search)")
@@ -247,7 +302,7 @@ def prepare(folder, header, netlist, pdk_root):
         extra.write_text(kit_subcircuits(kit.read_text(), needed))
 
     logic = folder / "letvo_cal.spice"
-    logic.write_text(LOGIC_SUBCIRCUIT.read_text().replace("$ROOT", str(ROOT)))
+    logic.write_text(forced_logic(LOGIC_SUBCIRCUIT.read_text().replace("$ROOT", str(ROOT))))
     deck = folder / DECK_NAME
     deck.write_text(deck_text(header.resolve(), netlist.resolve(), extra, logic, SEARCH_LIBRARY))
     return deck
@@ -368,6 +423,7 @@ def read_cycles(time, vectors, supply):
                 split_mv=float(measure.sample(time, vectors["v(split)"], sense)[0]) * 1e3,
                 decision=_level(time, vectors["v(dout)"], end - DECISION_BEFORE_RISE_NS * 1e-9, supply),
                 code=decode_code(levels),
+                forced=max(_level(time, vectors[f"v({name})"], state, 1.0) for name in FORCE_MARKS),
             ))
         except measure.MeasureError as error:
             raise BenchError(f"cycle from {start * 1e9:.2f} ns: {error}") from None
@@ -376,7 +432,7 @@ def read_cycles(time, vectors, supply):
 
 # searches
 
-def bracket(trials, side):
+def bracket(trials, side, resolution_mv=RESOLUTION_MV):
     """The split interval, in mV, that holds the trip point of one search.
 
     Every trial must follow a decision equal to side, all splits decided 0 must
@@ -395,8 +451,8 @@ def bracket(trials, side):
     low, high = max(zeros), min(ones)
     if not low < high:
         raise BenchError(f"decisions after a {side} are not monotonic: 0 at {low:.4f} mV, 1 at {high:.4f} mV")
-    if high - low > RESOLUTION_MV + 1e-6:
-        raise BenchError(f"search after a {side} ended {high - low:.4f} mV wide, wider than {RESOLUTION_MV} mV")
+    if high - low > resolution_mv + 1e-6:
+        raise BenchError(f"search after a {side} ended {high - low:.4f} mV wide, wider than {resolution_mv} mV")
     return Search(low, high)
 
 
@@ -463,14 +519,20 @@ def analyse(raw_path, supply):
     cycles = read_cycles(time, vectors, supply)
 
     before = [cycle for cycle in cycles if not cycle.rst_n and cycle.en]
-    after = [cycle for cycle in cycles if cycle.rst_n and cycle.en]
-    if not before or not after:
-        raise BenchError("no read cycles before or after calibration")
-    if any(cycle.ctrl_busy for cycle in before + after) or any(cycle.cal_busy for cycle in after):
+    after = [cycle for cycle in cycles if cycle.rst_n and cycle.en and not cycle.forced]
+    full = [cycle for cycle in cycles if cycle.rst_n and cycle.en and cycle.forced]
+    if not before or not after or not full:
+        raise BenchError("no read cycles before calibration, after it or at full scale")
+    if any(cycle.forced for cycle in cycles if not (cycle.rst_n and cycle.en)):
+        raise BenchError("full scale is forced outside the reads after calibration")
+    if any(cycle.ctrl_busy for cycle in before + after + full) or any(cycle.cal_busy for cycle in after + full):
         raise BenchError("cal_busy is high in a read cycle of the search")
     if constant_code(before, "before calibration") != 0:
         raise BenchError("trim code is not zero before calibration")
     code = constant_code(after, "after calibration")
+    full_code = constant_code(full, "at full scale")
+    if abs(full_code) != model.FULL_SCALE:
+        raise BenchError(f"the forced code is {full_code}, not full scale")
 
     # before trim the trip point is approached after a 0 only; after calibration from both sides
     reads = [cycle for cycle in cycles if cycle.en]
@@ -478,9 +540,13 @@ def analyse(raw_path, supply):
     if found[1]:
         raise BenchError("the search before trim has trials after a 1; it approaches after a 0 only")
     offset_before = bracket(found[0], 0).trip_mv
-    found = trials_of(reads, lambda cycle: cycle.rst_n)
+    found = trials_of(reads, lambda cycle: cycle.rst_n and not cycle.forced)
     offset_after, hysteresis_after = offsets({side: bracket(found[side], side).trip_mv for side in (0, 1)})
     check_sign(offset_before, hysteresis_after, code)
+    found = trials_of(reads, lambda cycle: cycle.forced)
+    if found[1]:
+        raise BenchError("the search at full scale has trials after a 1; it approaches after a 0 only")
+    offset_full = bracket(found[0], 0, FULL_SCALE_RESOLUTION_MV).trip_mv
 
     figures = {}
     figures["offset_before_mv"] = abs(offset_before)
@@ -491,7 +557,35 @@ def analyse(raw_path, supply):
         figures["trim_step_mv"] = step
     figures["final_code"] = code
     figures["cal_cycles"] = cal_cycles(time, vectors, supply)
-    return figures, {"offset_before": offset_before, "offset_after": offset_after}
+    figures.update(model_figures(offset_before, offset_after, code, offset_full, full_code))
+    return figures, {"offset_before": offset_before, "offset_after": offset_after, "offset_full": offset_full}
+
+
+def model_figures(offset_before, offset_after, code, offset_full, full_code):
+    """The model's noise-free search on this sample's offset before trim and full-scale step.
+
+    The model takes binary weights of one unit, the mean step from code zero to the forced full
+    scale, on both sides. Codes are compared where each search leaves zero offset, its final code
+    plus its remaining offset in steps, which stays analog where both land on one code.
+    """
+    side = 1 if full_code > 0 else -1
+    unit = side * (offset_before - offset_full) / model.FULL_SCALE
+    if not unit > 0:
+        raise BenchError(f"full scale on the {'p' if side > 0 else 'n'} side moves the offset the wrong way "
+                         f"({offset_before:.4f} to {offset_full:.4f} mV)")
+    weights = model.binary_weights(unit)
+    model_code = int(model.search(offset_before, weights, weights)[0])
+    model_residual = float(model.offset_mv(model_code, offset_before, weights, weights))
+    model_null = model_code + model_residual / unit
+    transistor_null = code + offset_after / unit
+    return {
+        "model_code_error_steps": abs(model_null - transistor_null),
+        "model_residual_error_mv": abs(model_residual - offset_after),
+        "model_code_difference": abs(model_code - code),
+        "model_final_code": model_code,
+        "model_step_mv": unit,
+        "offset_full_scale_mv": abs(offset_full),
+    }
 
 
 def format_figures(figures):

@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 import numpy as np
 import pytest
@@ -6,6 +7,7 @@ from letvo import calibration
 from letvo.calibration import BenchError, Trial
 
 SUPPLY = 1.2
+ROOT = Path(__file__).resolve().parents[1]
 
 
 # bisection result from a logged sequence
@@ -343,3 +345,61 @@ def test_slow_deck_drops_only_the_xtrtol_line():
     assert len(slow.splitlines()) == len(deck.splitlines()) - 1
     with pytest.raises(BenchError, match="no single"):
         calibration.slow_deck(slow)
+
+
+# full-scale override and the model's figures
+
+def test_forced_logic_renames_only_the_bridge_inputs():
+    text = (ROOT / "spice" / "letvo_cal.spice").read_text()
+    forced = calibration.forced_logic(text)
+    head = forced.split("\n* input bridges")[0]
+    assert ".subckt letvo_cal_forced" in head and head.rstrip().endswith("vss force_p_d force_n_d")
+    bridge = forced[forced.index("aout"):forced.index("cal_out")]
+    assert "trim_p0_d" not in bridge and "trim_n4_o" in bridge and "cal_busy_d" in bridge
+    # the logic still drives its own code nodes, which now feed the override
+    cosim = forced[forced.index("acal"):forced.index("cal_logic")]
+    assert "trim_p0_d" in cosim and "trim_p0_o" not in cosim
+    assert forced.count("force_and") == 11 and forced.count("force_or") == 11
+    assert "akeep_n3 [trim_n3_d hold_d] trim_n3_k force_and" in forced
+    assert "aforce_n3 [trim_n3_k force_n_d] trim_n3_o force_or" in forced
+    assert re.search(r"(?m)^\.ends letvo_cal_forced", forced)
+
+
+def test_forced_logic_fails_without_its_bridge():
+    text = (ROOT / "spice" / "letvo_cal.spice").read_text()
+    with pytest.raises(BenchError, match="single"):
+        calibration.forced_logic(text.replace("aout ", "anokit "))
+    with pytest.raises(BenchError, match="10 trim bits"):
+        calibration.forced_logic(text.replace("trim_n4_d]", "trim_n4_x]"))
+
+
+def test_model_figures_on_a_linear_sample():
+    # 1 mV steps, 13.4 mV before trim: full scale on the p side reads 13.4 - 31 mV
+    figures = calibration.model_figures(13.4, 0.4, 13, 13.4 - 31, 31)
+    assert figures["model_step_mv"] == pytest.approx(1.0)
+    assert figures["model_final_code"] == 13
+    assert figures["model_code_error_steps"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["model_residual_error_mv"] == pytest.approx(0.0, abs=1e-9)
+    # the same on the n side
+    figures = calibration.model_figures(-13.4, -0.4, -13, -13.4 + 31, -31)
+    assert figures["model_final_code"] == -13
+    assert figures["model_residual_error_mv"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_model_figures_catch_a_code_off_and_a_swapped_side():
+    # transistors stopped one code short: 1.4 mV left, the model 0.4 mV
+    figures = calibration.model_figures(13.4, 1.4, 12, 13.4 - 31, 31)
+    assert figures["model_code_difference"] == 1
+    assert figures["model_residual_error_mv"] == pytest.approx(1.0)
+    assert figures["model_code_error_steps"] == pytest.approx(0.0, abs=1e-9)
+    # a transistor code on the wrong side shows as 26 steps
+    figures = calibration.model_figures(13.4, 0.4, -13, 13.4 - 31, 31)
+    assert figures["model_code_error_steps"] == pytest.approx(26.0)
+    # a step twice as large halves the model's code
+    figures = calibration.model_figures(13.4, 0.4, 13, 13.4 - 62, 31)
+    assert figures["model_final_code"] == 6
+
+
+def test_model_figures_reject_full_scale_the_wrong_way():
+    with pytest.raises(BenchError, match="wrong way"):
+        calibration.model_figures(13.4, 0.4, 13, 13.4 + 31, 31)
