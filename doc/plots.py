@@ -111,6 +111,45 @@ def plot_column(raw, out, first_ns, last_ns):
     plt.close(figure)
 
 
+YIELD_VOTES = re.compile(r"^(yield|residual_999)_votes_(\d+)_(?:pct|mv) = ([-+.\deE]+)$", re.MULTILINE)
+
+
+def read_yield(yield_runs):
+    """Yield and the 99.9th percentile residual against votes a step, from the yield bench's one run."""
+    logs = sorted(Path(yield_runs).glob("*/command.log"))
+    if len(logs) != 1:
+        raise ValueError(f"{yield_runs}: {len(logs)} yield runs, not one")
+    found = defaultdict(dict)
+    for name, votes, value in YIELD_VOTES.findall(logs[0].read_text()):
+        found[name][int(votes)] = float(value)
+    if not found["yield"] or set(found["yield"]) != set(found["residual_999"]):
+        raise ValueError(f"{logs[0]}: no yield and residual at the same vote counts")
+    return logs[0].parent.name, found["yield"], found["residual_999"]
+
+
+def plot_yield(yield_runs, out):
+    corner, shares, residuals = read_yield(yield_runs)
+    votes = sorted(shares)
+    figure, (left, right) = plt.subplots(1, 2, figsize=(5.6, 2.4), dpi=100)
+    left.plot(votes, [shares[count] for count in votes], "o-", markersize=3, linewidth=0.8)
+    left.axhline(99.9, color="tab:red", linewidth=0.8)
+    left.set_ylabel("yield (%)", fontsize=8)
+    left.set_ylim(99.0, 100.1)
+    right.plot(votes, [residuals[count] for count in votes], "o-", markersize=3, linewidth=0.8)
+    right.set_ylabel("99.9th percentile |offset| (mV)", fontsize=8)
+    right.set_ylim(bottom=0)
+    for axis in (left, right):
+        axis.set_xlabel("votes a step", fontsize=8)
+        axis.set_xticks(votes)
+        axis.tick_params(labelsize=7)
+        axis.grid(linewidth=0.3)
+    figure.suptitle(f"model, 10,000 calibrations, {corner.replace('_temp_', ' at ').replace('.0', ' C')}",
+                    fontsize=8)
+    figure.tight_layout()
+    figure.savefig(out)
+    plt.close(figure)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", type=Path, help="signoff output folder, such as build/signoff/letvo")
@@ -119,6 +158,7 @@ def main(argv=None):
     plot_offsets(options.run / "spec" / "calibration", options.out / "offset_calibration.png")
     plot_column(options.run / "spec" / "column" / "tt" / "column.raw", options.out / "column_tt.png", 880, 1080)
     plot_staircase(options.run / "spec" / "trim", options.out / "trim_staircase.png")
+    plot_yield(options.run / "spec" / "yield", options.out / "yield_votes.png")
     return 0
 
 

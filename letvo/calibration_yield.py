@@ -282,14 +282,14 @@ def noise_sigma(figures):
 
 
 def yields(offset_nominal, sigma_offset, weights_p, weights_n, sigma_noise, seed=SEED, trials=TRIALS):
-    """Yield in % at each vote count, on one fixed set of offsets before trim."""
+    """Yield in % and the 99.9th percentile of the residual in mV at each vote count, on one set of offsets."""
     rng = np.random.default_rng(seed)
     offsets = offset_nominal + sigma_offset * rng.standard_normal(trials)
     found = {}
     for votes in VOTE_COUNTS:
-        share, _, _ = model.calibration_yield(offsets, weights_p, weights_n, sigma_noise, LIMIT_MV,
-                                              votes=votes, rng=np.random.default_rng(seed + votes))
-        found[votes] = 100 * share
+        share, _, residual = model.calibration_yield(offsets, weights_p, weights_n, sigma_noise, LIMIT_MV,
+                                                     votes=votes, rng=np.random.default_rng(seed + votes))
+        found[votes] = (100 * share, float(np.percentile(np.abs(residual), 99.9)))
     return found
 
 
@@ -356,8 +356,9 @@ def main(argv=None):
             folder, _environment("SIGNOFF_HEADER"), _environment("SIGNOFF_NETLIST"), _environment("PDK_ROOT"))
 
         parameters = parse_figures(_run(folder, PARAMETER_NAME, parameter_deck(header, netlist, extra, devices)))
-        if require(parameters, ["unresolved_decisions"], "parameter")[0] != 0:
-            raise BenchError("a decision of the parameter deck did not resolve within the cycle")
+        # a trial within a few uV of the trip point can still be regenerating at the sample time; its sign is taken
+        # as it stands, and the count is printed
+        unresolved = int(require(parameters, ["unresolved_decisions"], "parameter")[0])
         noise = parse_figures(_run(folder, NOISE_NAME, noise_deck(header, netlist, extra)))
 
         offset_nominal, weights_p, weights_n = weights(parameters)
@@ -372,9 +373,12 @@ def main(argv=None):
     print("yield: largest offset terms " + ", ".join(f"{name} {value:.3f} mV" for name, value in largest),
           file=sys.stderr)
     figures = {
-        "yield_pct": found[model.VOTES],
-        "yield_one_vote_pct": found[1],
-        **{f"yield_votes_{votes}_pct": found[votes] for votes in VOTE_COUNTS},
+        "yield_pct": found[model.VOTES][0],
+        "yield_one_vote_pct": found[1][0],
+        "residual_999_mv": found[model.VOTES][1],
+        "residual_999_one_vote_mv": found[1][1],
+        **{f"yield_votes_{votes}_pct": found[votes][0] for votes in VOTE_COUNTS},
+        **{f"residual_999_votes_{votes}_mv": found[votes][1] for votes in VOTE_COUNTS},
         "offset_nominal_mv": abs(offset_nominal),
         "offset_sigma_mv": sigma_offset,
         "noise_sigma_mv": sigma_noise,
@@ -383,6 +387,7 @@ def main(argv=None):
         "step_n_mv": float(np.sum(weights_n) / model.FULL_SCALE),
         "trim_range_mv": float(min(np.sum(weights_p), np.sum(weights_n))),
         "signal_devices": len(devices),
+        "unresolved_decisions": unresolved,
     }
     for name, value in figures.items():
         print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.4f}")

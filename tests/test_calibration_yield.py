@@ -117,11 +117,13 @@ def test_yields_rise_with_votes_and_repeat():
     first = bench.yields(-5.0, 6.0, weights, weights, 1.5, trials=2000)
     second = bench.yields(-5.0, 6.0, weights, weights, 1.5, trials=2000)
     assert first == second
-    assert first[15] > first[1]
+    assert first[15][0] > first[1][0]
+    assert first[15][1] < first[1][1]
     # noise-free with the offsets inside the range: every residual is under one step
-    assert bench.yields(0.0, 3.0, weights, weights, 0.0, trials=2000)[15] == 100.0
+    share, residual = bench.yields(0.0, 3.0, weights, weights, 0.0, trials=2000)[15]
+    assert share == 100.0 and residual < 2.0
     # beyond the range the residual grows past the limit
-    assert bench.yields(80.0, 1.0, weights, weights, 0.0, trials=200)[15] == 0.0
+    assert bench.yields(80.0, 1.0, weights, weights, 0.0, trials=200)[15][0] == 0.0
 
 
 def test_parameter_control_alters_each_device_and_restores_it():

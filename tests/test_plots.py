@@ -79,3 +79,28 @@ def test_staircase_plot_is_written(tmp_path):
     write_staircase(tmp_path / "runs", "tt", 1.5)
     plots.plot_staircase(tmp_path / "runs", tmp_path / "staircase.png")
     assert (tmp_path / "staircase.png").stat().st_size > 1000
+
+
+def write_yield(folder, text, corner="ss_cold_temp_85.0"):
+    run = folder / corner
+    run.mkdir(parents=True)
+    (run / "command.log").write_text(text)
+
+
+def test_yield_against_votes(tmp_path):
+    write_yield(tmp_path, "yield_pct = 99.95\nyield_votes_15_pct = 99.95\nyield_votes_1_pct = 98.5\n"
+                          "residual_999_votes_1_mv = 2.0\nresidual_999_votes_15_mv = 1.2\n")
+    corner, shares, residuals = plots.read_yield(tmp_path)
+    assert corner == "ss_cold_temp_85.0"
+    assert shares == {1: 98.5, 15: 99.95}
+    assert residuals == {1: 2.0, 15: 1.2}
+    plots.plot_yield(tmp_path, tmp_path / "yield.png")
+    assert (tmp_path / "yield.png").stat().st_size > 0
+
+
+def test_yield_without_residuals_fails(tmp_path):
+    write_yield(tmp_path, "yield_votes_15_pct = 99.95\nyield_votes_1_pct = 98.5\nresidual_999_votes_1_mv = 2.0\n")
+    with pytest.raises(ValueError, match="same vote counts"):
+        plots.read_yield(tmp_path)
+    with pytest.raises(ValueError, match="0 yield runs"):
+        plots.read_yield(tmp_path / "nokit")
