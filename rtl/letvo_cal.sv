@@ -13,7 +13,7 @@ module letvo_cal (
     localparam logic [3:0] MAJORITY = 4'd8;
     localparam logic [4:0] TOP_BIT = 5'b10000;
 
-    logic       enable_latched;
+    logic       stopped;
     logic       gated_clk;
     logic [1:0] release_sync;
     logic [3:0] vote;
@@ -33,13 +33,16 @@ module letvo_cal (
     logic       done_next;
 
     // clock gate
-    // Reset clears done, which reopens the gate at the next low phase.
-    always_latch begin
-        if (!clk)
-            enable_latched = !done;
+    // done is taken at the falling edge, with clk low, so the AND closes without a runt pulse and nothing but its own
+    // input sees clk after calibration; a latch on clk drew more than the rest of the gated logic. Reset reopens it.
+    always_ff @(negedge gated_clk or negedge rst_n) begin
+        if (!rst_n)
+            stopped <= 1'b0;
+        else
+            stopped <= done;
     end
 
-    assign gated_clk = clk & enable_latched;
+    assign gated_clk = clk & !stopped;
 
     // reset release
     always_ff @(posedge gated_clk or negedge rst_n) begin

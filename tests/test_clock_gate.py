@@ -51,9 +51,9 @@ def test_gate_stops_clock_after_done_and_reset_reopens_it(tmp_path):
 
 
 def test_bench_sees_an_open_gate(tmp_path):
-    # A deliberate test bug on a copy of the logic: the gate's enable is tied
-    # high, so the registers keep their clock after the code is final.
-    text, count = re.subn(r"enable_latched = !done;", "enable_latched = 1'b1;", LOGIC.read_text())
+    # A deliberate test bug on a copy of the logic: the gate never shuts, so
+    # the registers keep their clock after the code is final.
+    text, count = re.subn(r"stopped <= done;", "stopped <= 1'b0;", LOGIC.read_text())
     assert count == 1
     figures = run_bench(tmp_path, text)
     assert figures["first_gated_edges_after_done"] == 50
@@ -61,15 +61,16 @@ def test_bench_sees_an_open_gate(tmp_path):
 
 def test_bench_sees_a_reset_that_leaves_the_gate_shut(tmp_path):
     # A deliberate test bug on a copy of the logic: reset no longer clears
-    # done, which starts at zero once, so a reset after calibration leaves the
-    # gate shut and the second calibration never ends.
+    # done, which starts at zero once, so after a reset the gate shuts again at
+    # the first falling edge and the second calibration ends after one cycle.
     text = LOGIC.read_text()
     text, count = re.subn(r"            done <= 1'b0;\n", "", text)
     assert count == 1
     text, count = re.subn(r"    logic       done;", "    logic       done = 1'b0;", text)
     assert count == 1
-    with pytest.raises(AssertionError, match="unparsed figure line: 'second_cal_cycles = timeout'"):
-        run_bench(tmp_path, text)
+    figures = run_bench(tmp_path, text)
+    assert figures["first_cal_cycles"] == 92
+    assert figures["second_cal_cycles"] == 1
 
 
 def test_parse_rejects_truncated_output():
