@@ -39,7 +39,7 @@ $(SEARCH_LIB): $(SEARCH_SOURCES)
 clean:
 	rm -rf build
 
-.PHONY: setup build column test
+.PHONY: setup build column test flow
 
 PYTHON ?= python3
 PYTHON_PACKAGES := numpy scipy pytest spicelib matplotlib
@@ -50,10 +50,10 @@ setup:
 build: cosim search
 	$(PYTHON) benches/column_stimulus.py
 
-column: setup build layout
+column: setup build layout flow
 	signoff sim signoff/letvo.toml column --corner tt
 
-test: setup build layout
+test: setup build layout flow
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) kit-rules
 	@echo "open items (signoff/pending):"
@@ -63,6 +63,14 @@ test: setup build layout
 	signoff run signoff/letvo.toml
 
 .PHONY: layout
+
+# the calibration logic through the kit's OpenROAD flow, with its power reports, in build/flow
+FLOW_REPORT := build/flow/power_typ.rpt
+
+flow: $(FLOW_REPORT)
+
+$(FLOW_REPORT): rtl/letvo_cal.sv $(wildcard flow/*) letvo/flow.py
+	$(PYTHON) -m letvo.flow run
 
 # the drawn core, from the kit's PCells and cells; the GDS stays in build/
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz

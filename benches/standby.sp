@@ -79,6 +79,6 @@ xbusy_load busy_next cal_busy vbench 0 sg13g2_inv_1
 .meas tran low_current avg i(vcolumn) from=712n to=812n
 .meas tran standby_high_na param='-high_current*1e9'
 .meas tran standby_low_na param='-low_current*1e9'
-.meas tran standby_current_na param='max(standby_high_na, standby_low_na)'
+.meas tran standby_current_column_na param='max(standby_high_na, standby_low_na)'
 .save i(vcolumn) v(clk) v(xcolumn.sae) v(xcolumn.pre_n) v(xcolumn.mux_a) v(wl3) v(xcolumn.dl) v(xcolumn.dlb)
 .end

@@ -1,0 +1,67 @@
+# pins that still toggle once the gate is closed: clk up to the gate's latch and
+# AND, through any buffer or inverter on the way
+proc toggling_pins {} {
+  set pins {}
+  set nets [get_nets clk]
+  while {[llength $nets] > 0} {
+    set next {}
+    foreach net $nets {
+      foreach pin [get_pins -of_objects $net] {
+        lappend pins $pin
+        if {[get_property $pin direction] != "input"} {
+          continue
+        }
+        set cell [get_lib_cells -of_objects [get_cells -of_objects $pin]]
+        if {[get_property $cell is_buffer] || [get_property $cell is_inverter]} {
+          set output [get_pins -of_objects [get_cells -of_objects $pin] -filter "direction == output"]
+          lappend pins $output
+          lappend next [get_nets -of_objects $output]
+        }
+      }
+    }
+    set nets $next
+  }
+  return $pins
+}
+
+if {[catch {
+  read_liberty $env(LETVO_LIBERTY)
+  read_verilog $env(LETVO_NETLIST)
+  link_design letvo_cal
+  read_spef $env(LETVO_SPEF)
+  read_sdc $env(LETVO_SDC)
+  set_propagated_clock [all_clocks]
+
+  # calibration done: the gate is closed, the registers hold and dout is ignored
+  set toggling [toggling_pins]
+  set static {}
+  foreach pin [get_pins -hierarchical *] {
+    if {[lsearch -exact $toggling $pin] < 0} {
+      lappend static $pin
+    }
+  }
+  set_power_activity -input -activity 0
+  set_power_activity -pins $static -activity 0
+
+  # The latch's internal power depends on its state. Its reset is tied high, and
+  # its input and output stay low once done is set, so these nets get their own
+  # duty in place of the default 0.5.
+  foreach {cell duty} {sg13g2_tiehi 1 sg13g2_tielo 0} {
+    foreach tie [get_cells -quiet -filter "ref_name == $cell" *] {
+      set_power_activity -pins [get_pins -of_objects [get_nets -of_objects [get_pins -of_objects $tie]]] -activity 0 -duty $duty
+    }
+  }
+  set latch [get_cells -of_objects [get_pins -of_objects [get_nets enable_latched] -filter "direction == output"]]
+  foreach name {D Q} {
+    set_power_activity -pins [get_pins -of_objects [get_nets -of_objects [get_pins -of_objects $latch -filter "lib_pin_name == $name"]]] -activity 0 -duty 0
+  }
+
+  puts "liberty [file tail $env(LETVO_LIBERTY)]"
+  puts "supply_v $env(LETVO_SUPPLY)"
+  puts "toggling_pins [llength $toggling]"
+  report_power -digits 6
+  puts "end"
+} message]} {
+  puts stderr $message
+  exit 1
+}

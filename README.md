@@ -48,7 +48,7 @@ signoff labels these rows "on the schematic". The Python model is not built yet.
 | model_code, model_residual | one step, 2.5 mV | not built | calibration |
 | calibration_yield (stretch) | 99.9% | not built | yield |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | not built | logic_bench, logic_reset |
-| route_violations, slack_slow, slack_fast | 0 violations, no negative slack | not built | flow |
+| route_violations, slack_slow, slack_fast | 0 violations, no negative slack | not in that run; see Calibration logic | flow |
 
 The project's own rows in signoff/letvo.toml, on the same run:
 
@@ -90,6 +90,40 @@ line is closer than the wide-line spacing to a wide line.
 What is not met or not built yet stands in signoff/pending, which `make test` prints. The datasheet is
 doc/datasheet.rst, and doc/design_review.rst holds the review's findings and the run that covers each.
 
+## Calibration logic
+
+The calibration logic (rtl/letvo_cal.sv) is taken through the kit's stock OpenROAD flow for ihp-sg13g2 by
+`make flow`, which runs `python3 -m letvo.flow run` into build/flow. Yosys reads the RTL with its slang frontend, and
+the flow repairs against the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners at once. flow/config.mk
+holds the flow's settings and flow/constraint.sdc the constraints, which carry a 5% derate, early and late.
+
+| Port | Direction | Timing at 100 MHz |
+|---|---|---|
+| clk | in | 10 ns period, 50% duty |
+| rst_n | in | asynchronous, released through two flops; a false path |
+| dout | in | valid 3 ns before the rising edge (input delay 7 ns), never changes before the falling edge (5 ns) |
+| cal_busy, trim_p[4:0], trim_n[4:0] | out | settled 4 ns after the rising edge (output delay 6 ns), 10 fF each |
+
+The clock tree starts at the gate's output, so clk drives only the gate's latch and AND. After calibration the
+logic draws the latch's clock-pin power and its leakage. `python3 -m letvo.flow figures`, the flow bench, times the
+routed netlist with its extracted parasitics in OpenSTA, one Liberty corner at a time, and prints the route
+violations and the worse of setup and hold slack at each corner. The power reports of the routed logic, with every
+net static but clk, are written to build/flow as well. The column and standby benches add the logic's current to the
+column's own. The standby figure takes the largest leakage current of the 1.08 to 1.32 V Liberty files, since none
+is characterised at 85 C. `make flow` takes about 54 s of wall time and 65 s of CPU time, on two threads at most.
+
+| Figure | Value | Source |
+|---|---|---|
+| route_violations | 0 | flow bench |
+| worst_slack_slow_ns | 0.262 (hold; setup 1.477) | flow bench |
+| worst_slack_fast_ns | 0.109 (hold; setup 2.351) | flow bench |
+| cells, cell area | 147, 2582 um2 in a 7720 um2 core | flow bench |
+| logic read current | 3.66 uA (typ_1p20V_25C) | power_typ.rpt |
+| logic standby current | 125.2 nA (slow_1p08V_125C) | power_slow.rpt |
+
+With the logic added, read_current at tt comes to 23.10 + 3.66 = 26.76 uA against 25, and standby_current at
+ff_hot to 414.5 nA against 400. Both rows stand in signoff/pending.
+
 ## Running it
 
 Two commands do all of the set-up on a fresh machine of this project's kind (Debian with ngspice 45, Verilator, KLayout,
@@ -100,6 +134,7 @@ co-simulation libraries, generate the column stimulus and draw and extract the c
 |---|---|
 | `make column` | Runs the whole column at tt (calibration, checkerboard and inverse, read after standby) and prints bit_errors, cal_cycles and read_current_ua. |
 | `make test` | Draws and extracts the core, runs the unit tests and the kit-rule check, prints the open items, then runs `signoff run` on signoff/sense_amp.toml, signoff/precharge.toml and signoff/letvo.toml, in that order. This is what `.ci/run` calls. |
+| `make flow` | Takes the calibration logic through the kit's OpenROAD flow into build/flow and writes its power reports there. |
 | `make layout` | Draws the sense amplifier and the precharge into build/gds, extracts the sense amplifier with `signoff extract` and merges its parallel fingers into build/extracted/sense_amp_merged.spice, the netlist that the benches simulate. |
 | `make layout-plots` | Redraws the layout pictures in doc/ from build/gds. |
 | `make crossings` | Runs each block's shortest bench at the crossings of process, supply, temperature and passives in benches/crossings.toml, outside CI, and rewrites the results table in doc/crossings.rst (about an hour on two cores). |
@@ -118,7 +153,8 @@ Raw files are read with spicelib's `RawRead`, a maintained reader of ngspice's b
 | spice/ | One hand-written ngspice subcircuit a block, and the column that connects them. |
 | rtl/ | The calibration logic (letvo_cal.sv) and its one-vector wrapper for d_cosim. |
 | benches/ | ngspice decks, the column stimulus generator and its generated files, and the offset search of the calibration bench. |
-| letvo/ | Python: raw-file reading, measurements, the column's post script and the calibration bench. |
+| letvo/ | Python: raw-file reading, measurements, the column's and the standby bench's post scripts, the calibration bench and the flow script. |
+| flow/ | The OpenROAD flow's configuration and constraints for the calibration logic, and the OpenSTA scripts for its slack and power. |
 | tests/ | pytest tests; tests/cases holds inputs written here. |
 | signoff/ | The sign-off configurations (the column, and the two drawn blocks alone), the locked limits and the list of open items. |
 | layout/ | KLayout scripts that draw the precharge and the sense amplifier from the kit's PCells into build/gds; kit_rules.py, which measures two kit rules on a GDS file; merge_fingers.py, which merges the parallel fingers of an extracted netlist; render.py, which draws a GDS file as a picture. |
