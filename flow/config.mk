@@ -25,9 +25,10 @@ export PLACE_DENSITY = 0.6
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 
-# The tree starts at the gate's output, so clk drives the gate's latch and AND
+# The tree starts at the gate's output, named by pre_cts.tcl, so clk drives the gate alone
 # directly. Buffers ahead of the gate keep toggling after calibration, and one
 # sg13g2_buf_4 there draws about 3.7 uA at 100 MHz.
+export PRE_CTS_TCL = $(LETVO_FLOW)/pre_cts.tcl
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -clk_nets gated_clk \
 	-distance_between_buffers $(CTS_BUF_DISTANCE) -sink_clustering_size $(CTS_CLUSTER_SIZE)
 

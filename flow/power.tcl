@@ -1,5 +1,5 @@
-# pins that still toggle once the gate is closed: clk up to the gate's latch and
-# AND, through any buffer or inverter on the way
+# pins that still toggle once the gate is closed: clk up to the gate, through
+# any buffer or inverter on the way
 proc toggling_pins {} {
   set pins {}
   set nets [get_nets clk]
@@ -43,17 +43,16 @@ if {[catch {
   set_power_activity -input -activity 0
   set_power_activity -pins $static -activity 0
 
-  # The latch's internal power depends on its state. Its reset is tied high, and
-  # its input and output stay low once done is set, so these nets get their own
+  # Once done is set the gate holds its output low. Its arcs are cut, because
+  # OpenSTA would otherwise give every register clock pin behind it the clock's
+  # own activity. The tie cells hold their levels, so their nets get their own
   # duty in place of the default 0.5.
+  set gate [get_cells -of_objects [get_pins -of_objects [get_nets gated_clk] -filter "direction == output"]]
+  set_disable_timing $gate
   foreach {cell duty} {sg13g2_tiehi 1 sg13g2_tielo 0} {
     foreach tie [get_cells -quiet -filter "ref_name == $cell" *] {
       set_power_activity -pins [get_pins -of_objects [get_nets -of_objects [get_pins -of_objects $tie]]] -activity 0 -duty $duty
     }
-  }
-  set latch [get_cells -of_objects [get_pins -of_objects [get_nets enable_latched] -filter "direction == output"]]
-  foreach name {D Q} {
-    set_power_activity -pins [get_pins -of_objects [get_nets -of_objects [get_pins -of_objects $latch -filter "lib_pin_name == $name"]]] -activity 0 -duty 0
   }
 
   puts "liberty [file tail $env(LETVO_LIBERTY)]"

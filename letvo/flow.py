@@ -13,7 +13,7 @@ FLOW = ROOT / "flow"
 WORK = ROOT / "build" / "flow"
 STAGE = Path("ihp-sg13g2") / "letvo_cal" / "base"
 SOURCES = [ROOT / "rtl" / "letvo_cal.sv", FLOW / "config.mk", FLOW / "constraint.sdc",
-           FLOW / "make_tracks.tcl", FLOW / "fastroute.tcl"]
+           FLOW / "make_tracks.tcl", FLOW / "fastroute.tcl", FLOW / "pre_cts.tcl"]
 LIBERTY_DIR = Path("ihp-sg13g2") / "libs.ref" / "sg13g2_stdcell" / "lib"
 
 # Liberty corners and their supplies in V

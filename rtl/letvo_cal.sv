@@ -14,7 +14,9 @@ module letvo_cal (
     localparam logic [4:0] TOP_BIT = 5'b10000;
 
     logic       stopped;
+    (* keep *) logic clock_n;
     logic       gated_clk;
+    (* keep *) logic gated_clk_n;
     logic [1:0] release_sync;
     logic [3:0] vote;
     logic [3:0] ones;
@@ -33,16 +35,20 @@ module letvo_cal (
     logic       done_next;
 
     // clock gate
-    // done is taken at the falling edge, with clk low, so the AND closes without a runt pulse and nothing but its own
-    // input sees clk after calibration; a latch on clk drew more than the rest of the gated logic. Reset reopens it.
-    always_ff @(negedge gated_clk or negedge rst_n) begin
+    // stopped is taken at the falling edge, with clk low, so the gate closes without a runt pulse and nothing but
+    // the gate sees clk after calibration; a latch on clk drew more than the rest of the gated logic. The inverted
+    // clocks are kept as nets of their own, so that the registers' clock comes straight from the gate and not from
+    // an inverter, which the flow's clock repair would clone next to each register.
+    always_ff @(posedge gated_clk_n or negedge rst_n) begin
         if (!rst_n)
             stopped <= 1'b0;
         else
             stopped <= done;
     end
 
-    assign gated_clk = clk & !stopped;
+    assign clock_n = !clk;
+    assign gated_clk_n = clock_n | stopped;
+    assign gated_clk = !gated_clk_n;
 
     // reset release
     always_ff @(posedge gated_clk or negedge rst_n) begin
