@@ -1,11 +1,10 @@
-Letvo sense decision time with a 30 mV split through precharge and mux
+Letvo sense decision time against input split through precharge and mux
 .include ../spice/column_ctrl.spice
 .include ../spice/precharge.spice
 .include ../spice/colmux.spice
 .include ../spice/write_driver.spice
 .include ../spice/sense_amp.spice
 .include ../spice/sr_latch.spice
-.param split=30m
 .options method=gear reltol=1e-4
 
 * supplies: the column alone on vcolumn, the bench drivers on vbench
@@ -24,9 +23,20 @@ xcal cal_busy lo_src vbench 0 sg13g2_buf_1
 xtrim trim lo_src vbench 0 sg13g2_buf_1
 xdin din lo_src vbench 0 sg13g2_buf_1
 
-* split on column a through 20k, one bitline at the precharge level and the other lowered
-vsplit_p bl_src 0 pwl(0 {vdd} 12.1n {vdd} 12.2n {vdd-split} 22.1n {vdd-split} 22.2n {vdd} 32.1n {vdd} 32.2n {vdd-split})
-vsplit_n blb_src 0 pwl(0 {vdd-split} 12.1n {vdd-split} 12.2n {vdd} 22.1n {vdd} 22.2n {vdd-split} 32.1n {vdd-split} 32.2n {vdd})
+* splits on column a through 20k, one bitline at the precharge level and the other lowered
+* Positive splits lower blb, negative ones bl. Each cycle's split follows a decision of the other sign, and the
+* first cycle only sets up the second.
+.param s0=-10m s1=60m s2=-60m s3=30m s4=-30m s5=15m s6=-15m s7=10m s8=-10m
+vsplit_p bl_src 0 pwl(0 {vdd-max(-s0,0)}
++ 12.1n {vdd-max(-s0,0)} 12.2n {vdd-max(-s1,0)} 22.1n {vdd-max(-s1,0)} 22.2n {vdd-max(-s2,0)}
++ 32.1n {vdd-max(-s2,0)} 32.2n {vdd-max(-s3,0)} 42.1n {vdd-max(-s3,0)} 42.2n {vdd-max(-s4,0)}
++ 52.1n {vdd-max(-s4,0)} 52.2n {vdd-max(-s5,0)} 62.1n {vdd-max(-s5,0)} 62.2n {vdd-max(-s6,0)}
++ 72.1n {vdd-max(-s6,0)} 72.2n {vdd-max(-s7,0)} 82.1n {vdd-max(-s7,0)} 82.2n {vdd-max(-s8,0)})
+vsplit_n blb_src 0 pwl(0 {vdd-max(s0,0)}
++ 12.1n {vdd-max(s0,0)} 12.2n {vdd-max(s1,0)} 22.1n {vdd-max(s1,0)} 22.2n {vdd-max(s2,0)}
++ 32.1n {vdd-max(s2,0)} 32.2n {vdd-max(s3,0)} 42.1n {vdd-max(s3,0)} 42.2n {vdd-max(s4,0)}
++ 52.1n {vdd-max(s4,0)} 52.2n {vdd-max(s5,0)} 62.1n {vdd-max(s5,0)} 62.2n {vdd-max(s6,0)}
++ 72.1n {vdd-max(s6,0)} 72.2n {vdd-max(s7,0)} 82.1n {vdd-max(s7,0)} 82.2n {vdd-max(s8,0)})
 rsplit_p bl_src bl_a 20k
 rsplit_n blb_src blb_a 20k
 
@@ -48,10 +58,40 @@ xw_dlb dlb 0 cparasitic c=5f
 xw_sae sae 0 cparasitic c=2f
 .ic v(q)=0 v(xlatch.qb)={vdd}
 
-.tran 10p 40n
-.meas tran t_one trig v(sae) val={vdd/2} rise=1 td=27n targ v(outn) val={vdd/2} fall=1 td=27n
-.meas tran t_zero trig v(sae) val={vdd/2} rise=1 td=37n targ v(outp) val={vdd/2} fall=1 td=37n
-.meas tran t_decision_ns param='max(t_one, t_zero)*1e9'
-.meas tran dl_at_sense find v(dl) at=36.9n
-.meas tran dlb_at_sense find v(dlb) at=36.9n
+.control
+save v(sae) v(outp) v(outn) v(dl) v(dlb)
+tran 10p 89n
+
+* cycle k senses at about 10k + 7.6 ns, and a positive split makes a one (outn falls)
+* The integration time runs from sense enable at half supply to the falling output at 0.9 of the supply, where the
+* latch has taken over from the input pair.
+let supply = @vcolumn[dc]
+let half = supply / 2
+let fallen = 0.9 * supply
+set falling = ( outn outp outn outp outn outp outn outp )
+let cycle = 1
+foreach name p60 n60 p30 n30 p15 n15 p10 n10
+  let start = cycle * 10n + 7n
+  let before = cycle * 10n + 6.9n
+  set output = $falling[$&cycle]
+  meas tran decision trig v(sae) val=$&half rise=1 td=$&start targ v($output) val=$&half fall=1 td=$&start
+  meas tran integration trig v(sae) val=$&half rise=1 td=$&start targ v($output) val=$&fallen fall=1 td=$&start
+  meas tran dl_before find v(dl) at=$&before
+  meas tran dlb_before find v(dlb) at=$&before
+  let decision_ps = decision * 1e12
+  let integration_ps = integration * 1e12
+  let split_mv = (dl_before - dlb_before) * 1e3
+  echo split_{$name}_mv = $&split_mv
+  echo decision_{$name}_ps = $&decision_ps
+  echo integration_{$name}_ps = $&integration_ps
+  let t_{$name} = decision
+  let cycle = cycle + 1
+
+  * a measure that fails leaves no vector, so the last cycle's values are removed rather than printed again
+  unlet decision integration dl_before dlb_before
+end
+
+let t_decision_ns = max(t_p30, t_n30) * 1e9
+echo t_decision_ns = $&t_decision_ns
+.endc
 .end

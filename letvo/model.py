@@ -57,19 +57,24 @@ def fit_decision_time(split, time, t_int, v_swing):
     if not (np.any(split > 0) and np.any(split < 0)):
         raise ModelError("the fit needs splits of both signs")
 
+    # The solver works in ps and mV, because least_squares moves a start within 1e-10 of a bound to just inside
+    # it. In seconds that set every tau to 100 ps, where the fit stopped.
     def residual(parameters):
-        tau, log_gain, offset = parameters
-        effective = np.abs(split - offset)
-        return t_int + tau * (np.log(v_swing / effective) - log_gain) - time
+        tau_ps, log_gain, offset_mv = parameters
+        effective = np.abs(split - offset_mv * 1e-3)
+        return (t_int + tau_ps * 1e-12 * (np.log(v_swing / effective) - log_gain) - time) * 1e12
 
-    smallest = np.min(np.abs(split))
-    slope = -np.polyfit(np.log(np.abs(split)), time, 1)[0]
-    start = [max(slope, 1e-12), 0.0, 0.0]
-    bounds = ([1e-13, -20.0, -0.9 * smallest], [1e-9, 20.0, 0.9 * smallest])
-    result = optimize.least_squares(residual, start, bounds=bounds, x_scale=[1e-11, 1.0, 1e-3])
+    smallest_mv = np.min(np.abs(split)) * 1e3
+    slope_ps = -np.polyfit(np.log(np.abs(split)), time, 1)[0] * 1e12
+    start = [min(max(slope_ps, 1.0), 100.0), 0.0, 0.0]
+    bounds = ([0.1, -20.0, -0.9 * smallest_mv], [1000.0, 20.0, 0.9 * smallest_mv])
+    result = optimize.least_squares(residual, start, bounds=bounds)
     if not result.success:
         raise ModelError(f"decision time fit failed: {result.message}")
-    tau, log_gain, offset = result.x
+    if np.any(result.active_mask != 0):
+        raise ModelError("decision time fit ended on a bound of tau, gain or offset")
+    tau_ps, log_gain, offset_mv = result.x
+    tau, offset = tau_ps * 1e-12, offset_mv * 1e-3
     return tau, math.exp(log_gain), offset
 
 
