@@ -18,20 +18,20 @@ module offset_search (
     // 100 samples, and +-16 mV after it, four times the offset_after limit. An offset outside fails the bench.
     // Before trim the trip point is approached after a 0 only: the offset before trim is reported, and the
     // amplifier's memory shows in the two searches after calibration.
-    // Last, full scale is forced on the side that the offset before trim calls for, between the logic's code and its
-    // output bridges, and its trip point is found after a 0, to 0.25 mV within 80 mV of the offset before trim on
-    // that side, which holds full scale at ff_hot: the model's step for this sample.
+    // Last, the largest bit alone is forced on the side that the offset before trim calls for, between the logic's
+    // code and its output bridges, and its trip point is found after a 0, to 0.25 mV within 40 mV of the offset
+    // before trim on that side, which holds the bit at ff_hot: the model's unit step for this sample is its 16th.
     localparam logic signed [11:0] CONDITION = 12'sd1536;
     localparam logic signed [12:0] RANGE_BEFORE = 13'sd512;
     localparam logic signed [12:0] RANGE_AFTER = 13'sd256;
-    localparam logic signed [12:0] RANGE_FULL = 13'sd1280;
-    localparam logic signed [12:0] WIDTH_FULL = 13'sd4;
+    localparam logic signed [12:0] RANGE_MSB = 13'sd640;
+    localparam logic signed [12:0] WIDTH_MSB = 13'sd4;
 
     localparam logic [2:0] BEFORE_ZERO = 3'd0;
     localparam logic [2:0] CALIBRATE = 3'd2;
     localparam logic [2:0] AFTER_ZERO = 3'd3;
     localparam logic [2:0] AFTER_ONE = 3'd4;
-    localparam logic [2:0] FULL_SCALE = 3'd5;
+    localparam logic [2:0] LARGEST_BIT = 3'd5;
     localparam logic [2:0] DONE = 3'd6;
 
     logic [2:0]         stage;
@@ -69,7 +69,7 @@ module offset_search (
     end
 
     assign searching = stage == BEFORE_ZERO
-                    || stage == AFTER_ZERO || stage == AFTER_ONE || stage == FULL_SCALE;
+                    || stage == AFTER_ZERO || stage == AFTER_ONE || stage == LARGEST_BIT;
 
     // bracket after the decision that dout holds now
     always_comb begin
@@ -84,7 +84,7 @@ module offset_search (
         middle_next = (low_next + high_next) >>> 1;
     end
 
-    assign width = stage == FULL_SCALE ? WIDTH_FULL : 13'sd1;
+    assign width = stage == LARGEST_BIT ? WIDTH_MSB : 13'sd1;
 
     // a trial needs a previous decision of this search that equals side
     assign forced = primed && dout == side;
@@ -110,10 +110,10 @@ module offset_search (
                         split <= CONDITION;
                     end
                     AFTER_ONE: begin
-                        stage <= FULL_SCALE;
+                        stage <= LARGEST_BIT;
                         side <= 1'b0;
-                        low <= before_positive ? before_center - RANGE_FULL : before_center;
-                        high <= before_positive ? before_center : before_center + RANGE_FULL;
+                        low <= before_positive ? before_center - RANGE_MSB : before_center;
+                        high <= before_positive ? before_center : before_center + RANGE_MSB;
                         split <= -CONDITION;
                         force_p <= before_positive;
                         force_n <= !before_positive;

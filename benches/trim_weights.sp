@@ -149,17 +149,27 @@ foreach side p n
 end
 let offset_n0 = offset_p0
 
-* single-bit weights against binary ones from each side's full scale
+* single-bit weights against the model's binary ones, 2^k units of a 16th of the largest bit
+* Full scale moves the offset by about 6% more than its bits do one at a time, because each set bit unloads its node
+* and so raises the others' share. That excess is printed apart.
 let error_max = 0
 foreach side p n
-  let unit = abs(offset_{$side}31 - offset_{$side}0) / 31
-  let shown = unit
-  echo trim_unit_{$side}_mv = $&shown
+  let total = 0
   foreach bit 0 1 2 3 4
     let units = 2 ^ $bit
-    let weight = abs(offset_{$side}{$&units} - offset_{$side}0)
-    echo trim_weight_{$side}{$bit}_mv = $&weight
-    let error_max = max(error_max, abs(weight - units * unit) / unit)
+    let weight_{$bit} = abs(offset_{$side}{$&units} - offset_{$side}0)
+    let shown = weight_{$bit}
+    echo trim_weight_{$side}{$bit}_mv = $&shown
+    let total = total + weight_{$bit}
+  end
+  let unit = weight_4 / 16
+  let full = abs(offset_{$side}31 - offset_{$side}0)
+  let excess = (full - total) / unit
+  echo trim_unit_{$side}_mv = $&unit
+  echo trim_full_excess_{$side}_steps = $&excess
+  foreach bit 0 1 2 3
+    let units = 2 ^ $bit
+    let error_max = max(error_max, abs(weight_{$bit} - units * unit) / unit)
   end
 end
 echo model_weight_error_steps = $&error_max

@@ -26,7 +26,8 @@ CYCLE_NS = 10.0
 FIRST_RISE_NS = 1.0
 MAX_CYCLES = 200
 RESOLUTION_MV = 0.1
-FULL_SCALE_RESOLUTION_MV = 0.25
+MSB_RESOLUTION_MV = 0.25
+MSB = 1 << (model.TRIM_BITS - 1)
 SPLIT_STEP_MV = 1 / 16
 SPLIT_BITS = 12
 BENCH_CELLS = ["sg13g2_buf_1", "sg13g2_buf_2", "sg13g2_inv_1", "sg13g2_and2_1"]
@@ -226,10 +227,11 @@ def _statement(lines, start):
 
 
 def forced_logic(text):
-    """The logic's subcircuit with a full-scale override between its code and its output bridges.
+    """The logic's subcircuit with an override of the largest bit between its code and its output bridges.
 
-    The bench's search drives force_p_d and force_n_d, digital nodes, as two more ports. With
-    both low the logic's own code passes unchanged.
+    The bench's search drives force_p_d and force_n_d, digital nodes, as two more ports. Either
+    one clears every bit but that side's largest, which it sets. With both low the logic's own
+    code passes unchanged.
     """
     lines = text.split("\n")
     heads = [index for index, line in enumerate(lines) if re.match(r"(?i)\s*\.subckt\s+letvo_cal\s", line)]
@@ -253,11 +255,14 @@ def forced_logic(text):
         raise BenchError(f"the logic's output bridge names {renamed} of its 10 trim bits")
 
     gates = [
-        "* bench override: full scale on one side while the search asks for it",
+        "* bench override: the largest bit alone on one side while the search asks for it",
         "ahold [force_p_d force_n_d] hold_d force_nor",
     ]
     for side in "pn":
         for bit in range(5):
+            if bit < model.TRIM_BITS - 1:
+                gates.append(f"akeep_{side}{bit} [trim_{side}{bit}_d hold_d] trim_{side}{bit}_o force_and")
+                continue
             gates.append(f"akeep_{side}{bit} [trim_{side}{bit}_d hold_d] trim_{side}{bit}_k force_and")
             gates.append(f"aforce_{side}{bit} [trim_{side}{bit}_k force_{side}_d] trim_{side}{bit}_o force_or")
     for name, kind in (("force_nor", "d_nor"), ("force_and", "d_and"), ("force_or", "d_or")):
@@ -520,19 +525,19 @@ def analyse(raw_path, supply):
 
     before = [cycle for cycle in cycles if not cycle.rst_n and cycle.en]
     after = [cycle for cycle in cycles if cycle.rst_n and cycle.en and not cycle.forced]
-    full = [cycle for cycle in cycles if cycle.rst_n and cycle.en and cycle.forced]
-    if not before or not after or not full:
-        raise BenchError("no read cycles before calibration, after it or at full scale")
+    largest = [cycle for cycle in cycles if cycle.rst_n and cycle.en and cycle.forced]
+    if not before or not after or not largest:
+        raise BenchError("no read cycles before calibration, after it or with the largest bit alone")
     if any(cycle.forced for cycle in cycles if not (cycle.rst_n and cycle.en)):
-        raise BenchError("full scale is forced outside the reads after calibration")
-    if any(cycle.ctrl_busy for cycle in before + after + full) or any(cycle.cal_busy for cycle in after + full):
+        raise BenchError("the largest bit is forced outside the reads after calibration")
+    if any(cycle.ctrl_busy for cycle in before + after + largest) or any(cycle.cal_busy for cycle in after + largest):
         raise BenchError("cal_busy is high in a read cycle of the search")
     if constant_code(before, "before calibration") != 0:
         raise BenchError("trim code is not zero before calibration")
     code = constant_code(after, "after calibration")
-    full_code = constant_code(full, "at full scale")
-    if abs(full_code) != model.FULL_SCALE:
-        raise BenchError(f"the forced code is {full_code}, not full scale")
+    largest_code = constant_code(largest, "with the largest bit forced")
+    if abs(largest_code) != MSB:
+        raise BenchError(f"the forced code is {largest_code}, not the largest bit alone")
 
     # before trim the trip point is approached after a 0 only; after calibration from both sides
     reads = [cycle for cycle in cycles if cycle.en]
@@ -545,8 +550,8 @@ def analyse(raw_path, supply):
     check_sign(offset_before, hysteresis_after, code)
     found = trials_of(reads, lambda cycle: cycle.forced)
     if found[1]:
-        raise BenchError("the search at full scale has trials after a 1; it approaches after a 0 only")
-    offset_full = bracket(found[0], 0, FULL_SCALE_RESOLUTION_MV).trip_mv
+        raise BenchError("the search at the largest bit has trials after a 1; it approaches after a 0 only")
+    offset_largest = bracket(found[0], 0, MSB_RESOLUTION_MV).trip_mv
 
     figures = {}
     figures["offset_before_mv"] = abs(offset_before)
@@ -557,34 +562,29 @@ def analyse(raw_path, supply):
         figures["trim_step_mv"] = step
     figures["final_code"] = code
     figures["cal_cycles"] = cal_cycles(time, vectors, supply)
-    figures.update(model_figures(offset_before, offset_after, code, offset_full, full_code))
-    return figures, {"offset_before": offset_before, "offset_after": offset_after, "offset_full": offset_full}
+    figures.update(model_figures(offset_before, offset_after, code, offset_largest, largest_code))
+    return figures, {"offset_before": offset_before, "offset_after": offset_after, "offset_largest": offset_largest}
 
 
-def model_figures(offset_before, offset_after, code, offset_full, full_code):
-    """The model's noise-free search on this sample's offset before trim and full-scale step.
+def model_figures(offset_before, offset_after, code, offset_largest, largest_code):
+    """The model's noise-free search on this sample's offset before trim and largest bit.
 
-    The model takes binary weights of one unit, the mean step from code zero to the forced full
-    scale, on both sides. Codes are compared where each search leaves zero offset, its final code
-    plus its remaining offset in steps, which stays analog where both land on one code.
+    The model's weights are binary, 2^k units of a 16th of the largest bit's weight, on both sides.
     """
-    side = 1 if full_code > 0 else -1
-    unit = side * (offset_before - offset_full) / model.FULL_SCALE
+    side = 1 if largest_code > 0 else -1
+    unit = side * (offset_before - offset_largest) / MSB
     if not unit > 0:
-        raise BenchError(f"full scale on the {'p' if side > 0 else 'n'} side moves the offset the wrong way "
-                         f"({offset_before:.4f} to {offset_full:.4f} mV)")
+        raise BenchError(f"the largest bit on the {'p' if side > 0 else 'n'} side moves the offset the wrong way "
+                         f"({offset_before:.4f} to {offset_largest:.4f} mV)")
     weights = model.binary_weights(unit)
     model_code = int(model.search(offset_before, weights, weights)[0])
     model_residual = float(model.offset_mv(model_code, offset_before, weights, weights))
-    model_null = model_code + model_residual / unit
-    transistor_null = code + offset_after / unit
     return {
-        "model_code_error_steps": abs(model_null - transistor_null),
+        "model_code_error_steps": abs(model_code - code),
         "model_residual_error_mv": abs(model_residual - offset_after),
-        "model_code_difference": abs(model_code - code),
         "model_final_code": model_code,
         "model_step_mv": unit,
-        "offset_full_scale_mv": abs(offset_full),
+        "offset_largest_bit_mv": abs(offset_largest),
     }
 
 

@@ -245,15 +245,19 @@ def require(figures, names, deck):
 # parameters
 
 def weights(figures):
-    """Bit weights of each side in mV, from the single-bit trip points, and the offset at code zero."""
+    """The model's bit weights of each side in mV, 2^k units of a 16th of the largest bit, and the offset at zero.
+
+    Every single bit must move the offset its own side's way.
+    """
     zero = require(figures, ["code_p0_mv"], "parameter")[0]
     side_p = np.array(require(figures, [f"code_p{2**bit}_mv" for bit in range(model.TRIM_BITS)], "parameter"))
     side_n = np.array(require(figures, [f"code_n{2**bit}_mv" for bit in range(model.TRIM_BITS)], "parameter"))
-    weights_p = zero - side_p
-    weights_n = side_n - zero
-    if np.any(weights_p <= 0) or np.any(weights_n <= 0):
-        raise BenchError(f"a bit moves the offset the wrong way: p {weights_p}, n {weights_n} mV")
-    return zero, weights_p, weights_n
+    single_p = zero - side_p
+    single_n = side_n - zero
+    if np.any(single_p <= 0) or np.any(single_n <= 0):
+        raise BenchError(f"a bit moves the offset the wrong way: p {single_p}, n {single_n} mV")
+    largest = 2 ** (model.TRIM_BITS - 1)
+    return zero, model.binary_weights(single_p[-1] / largest), model.binary_weights(single_n[-1] / largest)
 
 
 def offset_sigma(figures, devices, coefficients):

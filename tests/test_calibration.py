@@ -359,9 +359,11 @@ def test_forced_logic_renames_only_the_bridge_inputs():
     # the logic still drives its own code nodes, which now feed the override
     cosim = forced[forced.index("acal"):forced.index("cal_logic")]
     assert "trim_p0_d" in cosim and "trim_p0_o" not in cosim
-    assert forced.count("force_and") == 11 and forced.count("force_or") == 11
-    assert "akeep_n3 [trim_n3_d hold_d] trim_n3_k force_and" in forced
-    assert "aforce_n3 [trim_n3_k force_n_d] trim_n3_o force_or" in forced
+    # the lower bits are cleared while either side is forced, the largest set on its own side
+    assert "akeep_n3 [trim_n3_d hold_d] trim_n3_o force_and" in forced
+    assert "akeep_n4 [trim_n4_d hold_d] trim_n4_k force_and" in forced
+    assert "aforce_n4 [trim_n4_k force_n_d] trim_n4_o force_or" in forced
+    assert "aforce_n3" not in forced and forced.count("force_or") == 3
     assert re.search(r"(?m)^\.ends letvo_cal_forced", forced)
 
 
@@ -374,32 +376,35 @@ def test_forced_logic_fails_without_its_bridge():
 
 
 def test_model_figures_on_a_linear_sample():
-    # 1 mV steps, 13.4 mV before trim: full scale on the p side reads 13.4 - 31 mV
-    figures = calibration.model_figures(13.4, 0.4, 13, 13.4 - 31, 31)
+    # 1 mV steps, 13.4 mV before trim: the largest bit on the p side reads 13.4 - 16 mV
+    figures = calibration.model_figures(13.4, 0.4, 13, 13.4 - 16, 16)
     assert figures["model_step_mv"] == pytest.approx(1.0)
     assert figures["model_final_code"] == 13
-    assert figures["model_code_error_steps"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["model_code_error_steps"] == 0
     assert figures["model_residual_error_mv"] == pytest.approx(0.0, abs=1e-9)
     # the same on the n side
-    figures = calibration.model_figures(-13.4, -0.4, -13, -13.4 + 31, -31)
+    figures = calibration.model_figures(-13.4, -0.4, -13, -13.4 + 16, -16)
     assert figures["model_final_code"] == -13
     assert figures["model_residual_error_mv"] == pytest.approx(0.0, abs=1e-9)
 
 
-def test_model_figures_catch_a_code_off_and_a_swapped_side():
+def test_model_figures_catch_codes_apart_and_a_swapped_side():
     # transistors stopped one code short: 1.4 mV left, the model 0.4 mV
-    figures = calibration.model_figures(13.4, 1.4, 12, 13.4 - 31, 31)
-    assert figures["model_code_difference"] == 1
+    figures = calibration.model_figures(13.4, 1.4, 12, 13.4 - 16, 16)
+    assert figures["model_code_error_steps"] == 1
     assert figures["model_residual_error_mv"] == pytest.approx(1.0)
-    assert figures["model_code_error_steps"] == pytest.approx(0.0, abs=1e-9)
-    # a transistor code on the wrong side shows as 26 steps
-    figures = calibration.model_figures(13.4, 0.4, -13, 13.4 - 31, 31)
-    assert figures["model_code_error_steps"] == pytest.approx(26.0)
-    # a step twice as large halves the model's code
-    figures = calibration.model_figures(13.4, 0.4, 13, 13.4 - 62, 31)
+    # two codes apart with residuals 1.5 mV apart, which a comparison of null codes would not see
+    figures = calibration.model_figures(-6.825, -1.185, -7, -6.825 + 12, -16)
+    assert figures["model_final_code"] == -9
+    assert figures["model_code_error_steps"] == 2
+    # a transistor code on the wrong side
+    figures = calibration.model_figures(13.4, 0.4, -13, 13.4 - 16, 16)
+    assert figures["model_code_error_steps"] == 26
+    # a largest bit twice as heavy halves the model's code
+    figures = calibration.model_figures(13.4, 0.4, 13, 13.4 - 32, 16)
     assert figures["model_final_code"] == 6
 
 
-def test_model_figures_reject_full_scale_the_wrong_way():
+def test_model_figures_reject_a_largest_bit_the_wrong_way():
     with pytest.raises(BenchError, match="wrong way"):
-        calibration.model_figures(13.4, 0.4, 13, 13.4 + 31, 31)
+        calibration.model_figures(13.4, 0.4, 13, 13.4 + 16, 16)

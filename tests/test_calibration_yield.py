@@ -63,10 +63,16 @@ def parameter_figures(zero=-5.0, unit=1.0, shifts=None):
     return figures
 
 
-def test_weights_from_single_bits():
+def test_weights_are_binary_of_the_largest_bit():
     zero, weights_p, weights_n = bench.weights(parameter_figures(unit=1.5))
     assert zero == -5.0
     assert weights_p == pytest.approx([1.5, 3, 6, 12, 24])
+    assert weights_n == pytest.approx([1.5, 3, 6, 12, 24])
+    figures = parameter_figures(unit=1.5)
+    figures["code_p16_mv"] = -5.0 - 32.0
+    figures["code_n1_mv"] = -5.0 + 1.0
+    zero, weights_p, weights_n = bench.weights(figures)
+    assert weights_p == pytest.approx([2, 4, 8, 16, 32])
     assert weights_n == pytest.approx([1.5, 3, 6, 12, 24])
 
 
