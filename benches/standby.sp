@@ -74,11 +74,24 @@ xbusy_load busy_next cal_busy vbench 0 sg13g2_inv_1
 .include standby_state.inc
 .ic v(xcolumn.q)=0 v(xcolumn.xlatch.qb)={vdd}
 
+* calibration logic as routed, in the kit's transistors, on its own supply, clocked with the column
+* The stand-in above holds the column's code, so this copy only leaks. It is held in reset, because a calibration of
+* the transistor netlist takes too long here; the reset state stands in for the calibrated one.
+.include ../build/flow/letvo_cal_routed.spice
+vlogic vlogic 0 {vdd}
+xdout_logic_drv dout_logic low vbench 0 sg13g2_buf_2
+xlogic clk low dout_logic busy_logic
++ code_p0 code_p1 code_p2 code_p3 code_p4 code_n0 code_n1 code_n2 code_n3 code_n4 vlogic 0 routed_letvo_cal
+
 .tran 100p 812n
 .meas tran high_current avg i(vcolumn) from=312n to=412n
 .meas tran low_current avg i(vcolumn) from=712n to=812n
 .meas tran standby_high_na param='-high_current*1e9'
 .meas tran standby_low_na param='-low_current*1e9'
 .meas tran standby_current_column_na param='max(standby_high_na, standby_low_na)'
-.save i(vcolumn) v(clk) v(xcolumn.sae) v(xcolumn.pre_n) v(xcolumn.mux_a) v(wl3) v(xcolumn.dl) v(xcolumn.dlb)
+.meas tran logic_high_current avg i(vlogic) from=312n to=412n
+.meas tran logic_low_current avg i(vlogic) from=712n to=812n
+.meas tran standby_current_logic_na param='-min(logic_high_current, logic_low_current)*1e9'
+.meas tran standby_current_na param='max(standby_high_na - logic_high_current*1e9, standby_low_na - logic_low_current*1e9)'
+.save i(vcolumn) i(vlogic) v(clk) v(xcolumn.sae) v(xcolumn.pre_n) v(xcolumn.mux_a) v(wl3) v(xcolumn.dl) v(xcolumn.dlb)
 .end

@@ -8,6 +8,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from letvo import routed_netlist
+
 ROOT = Path(__file__).resolve().parent.parent
 FLOW = ROOT / "flow"
 WORK = ROOT / "build" / "flow"
@@ -15,6 +17,7 @@ STAGE = Path("ihp-sg13g2") / "letvo_cal" / "base"
 SOURCES = [ROOT / "rtl" / "letvo_cal.sv", FLOW / "config.mk", FLOW / "constraint.sdc",
            FLOW / "make_tracks.tcl", FLOW / "fastroute.tcl", FLOW / "pre_cts.tcl"]
 LIBERTY_DIR = Path("ihp-sg13g2") / "libs.ref" / "sg13g2_stdcell" / "lib"
+KIT_SPICE = Path("ihp-sg13g2") / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
 
 # Liberty corners and their supplies in V
 LIBERTY = {
@@ -53,6 +56,10 @@ def routed_files(work=WORK):
         "route_metrics": logs(work) / "5_2_route.json",
         "final_metrics": logs(work) / "6_report.json",
     }
+
+
+def transistor_netlist(work=WORK):
+    return Path(work) / "letvo_cal_routed.spice"
 
 
 def power_report(corner, work=WORK):
@@ -234,8 +241,10 @@ def logic_currents(work=WORK, sources=None):
     read = powers[READ_CORNER]
     read_ua = read["total_w"] / read["supply_v"] * 1e6
 
-    # No Liberty is characterised at 85 C. The largest leakage current of the
-    # 1.08 to 1.32 V files (slow at 125 C in practice) bounds it.
+    # No Liberty is characterised at 85 C, and the largest leakage of the 1.08 to
+    # 1.32 V files (slow at 125 C) is about a tenth of what the kit's transistors
+    # leak at ff, 1.32 V, 85 C. It is printed for comparison only; the standby
+    # bench simulates the routed logic's transistors at its own corner.
     standby_na = max(power["leakage_w"] / power["supply_v"] for power in powers.values()) * 1e9
     return read_ua, standby_na
 
@@ -266,6 +275,16 @@ def run_flow(work=WORK):
         text = run_sta(FLOW / "power.tcl", sta_environment(corner, work))
         read_power(text)
         power_report(corner, work).write_text(text)
+    # the routed logic as the kit's transistors, for the standby bench at its own corner
+    kit = Path(os.environ.get("PDK_ROOT", "")) / KIT_SPICE
+    if not kit.is_file():
+        raise FlowError(f"{kit}: no such file")
+    try:
+        text = routed_netlist.spice_netlist(routed_files(work)["netlist"].read_text(), kit.read_text())
+    except routed_netlist.NetlistError as error:
+        raise FlowError(f"routed netlist: {error}") from None
+    transistor_netlist(work).write_text(text)
+
     read_ua, standby_na = logic_currents(work)
     print(f"logic_read_current_ua = {read_ua:.4f}")
     print(f"logic_standby_current_na = {standby_na:.4f}")
