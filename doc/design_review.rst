@@ -261,3 +261,59 @@ changed the plan, so it was reviewed by a reviewer who had only the specificatio
      - doc/crossings.rst: every block at ss_hot met its rows (trim step 0.95 to 1.07 mV, decision 0.202 ns, 0 bit
        errors). The two misses at other crossings were mended later: trim_step at ff_hot_wcs is met with the
        drawn core (2.175 mV) and precharge_overlap at ff_cold after the longer overlap delay (0.556 ns)
+
+Findings on the model, the yield and the clock gate
+---------------------------------------------------
+
+The clock gate of the calibration logic, the model's comparison with the transistors, the yield and the logic's power
+changed the plan, so they were reviewed by a reviewer who had only the specification and the changed plan. The
+reviewer worked the cases by hand and with short scripts, and ran no circuit or logic simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 12 30 26
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Standby adds the logic's leakage from the largest Liberty figure (137 nA at slow, 1.08 V, 125 C), which
+       already misses 400 nA with the column's 289 nA, and the kit's cells leak about ten times more at ff, 1.32 V,
+       85 C than at that corner, so the Liberty figure bounds nothing.
+     - blocks standby_current
+     - The standby bench simulates the routed logic in the kit's transistors beside the column: 1598.7 nA. The
+       logic must be switched off in standby or its code held apart; that changes the architecture and is not made.
+     - standby bench at ff_hot; signoff/pending; doc/failures/logic_standby_leakage.rst
+   * - The code comparison took each final code plus its remaining offset in steps. For the model's binary search
+       that sum is always o0/u, so codes two apart (transistors -7, model -9 at a 0.75 mV step) read 0 steps.
+     - blocks model_code
+     - model_code_error_steps is the difference of the final codes.
+     - calibration bench, model_code row; tests/test_calibration.py (the same case, 2 steps)
+   * - The planted majority of 7 changes nothing in a noise-free search, and a 0.41 mV noise moves the trip points
+       by 0.07 mV, too little for the yield to show it.
+     - hides the logic fault
+     - The self-checking bench checks each final code against a reference search fed the very votes that the logic
+       sampled, over 3000 noisy cases, of which 203 steps see exactly 7 ones.
+     - logic_bench (fault majority_seven: 202 failures)
+   * - A unit taken from full scale overstates the largest bit by about 0.7 steps, because the bank adds up to
+       more than its bits, so a 0.5-step weights row fails the healthy design.
+     - blocks model_weights
+     - One model throughout: binary weights of a 16th of the largest bit, which the calibration bench forces alone.
+       The excess at full scale is printed.
+     - trim_weights bench at every corner (0.16 to 0.19 steps at tt, ss_cold, ff_hot);
+       doc/failures/model_weights_superposition.rst
+   * - The read current keeps 0.33 uA of margin, and the logic's 1.57 uA comes from Liberty at 25 C with a set
+       activity, not from transistors.
+     - costs margin
+     - None made; the figure follows the flow's power report as planned.
+     - column bench at tt (read_current_logic_ua)
+   * - The yield used measured single-bit weights while the comparison with the transistors used binary ones.
+     - minor
+     - Both use binary weights of a 16th of the largest bit.
+     - yield bench; calibration bench
+
+Checked and found sound by the reviewer: the clock gate's sequence (stopped rises half a cycle after done, with
+clock_n high, so no runt pulse, and its own clock then stays high), reset with clk low or high, removal of stopped
+at release, the 92-cycle count, the sign conventions of search and model, the residual error bound of about one
+step, the resolution of the largest bit's trip point, the planted trim fault against the weights row, the yield
+figures, the noise integral and the identifiability of the decision-time fit.

@@ -9,14 +9,18 @@ from collections import defaultdict
 from pathlib import Path
 
 import matplotlib
+import numpy as np
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
+from letvo import model
 from letvo.raw import read_transient
 
 FIGURE = re.compile(r"^(\w+) = ([-+.\deE]+)$", re.MULTILINE)
 CORNERS = ["tt", "ss_cold", "ff_hot", "sf_cold", "fs_hot"]
+SUPPLY = {"tt": 1.2, "ss_cold": 1.08, "ff_hot": 1.32, "sf_cold": 1.08, "fs_hot": 1.08}
+MODEL_CORNERS = ["tt", "ss_cold", "ff_hot"]
 
 
 def read_offsets(calibration_runs):
@@ -95,6 +99,97 @@ def plot_staircase(trim_runs, out):
     plt.close(figure)
 
 
+def read_units(weights_runs):
+    """The model's unit step of each side and the offset at code zero, from the trim_weights bench's runs."""
+    units = {}
+    for log in sorted(Path(weights_runs).glob("*/run.log")):
+        figures = dict(FIGURE.findall(log.read_text()))
+        names = ["offset_p0_mv", "trim_unit_p_mv", "trim_unit_n_mv"]
+        missing = [name for name in names if name not in figures]
+        if missing:
+            raise ValueError(f"{log}: no {', '.join(missing)}")
+        units[log.parent.name] = tuple(float(figures[name]) for name in names)
+    if not units:
+        raise ValueError(f"{weights_runs}: no trim_weights runs")
+    return units
+
+
+def plot_staircase_model(trim_runs, weights_runs, out):
+    staircase = read_staircase(trim_runs)
+    units = read_units(weights_runs)
+    corners = [corner for corner in MODEL_CORNERS if corner in staircase and corner in units]
+    if not corners:
+        raise ValueError("no corner has both a trim run and a trim_weights run")
+    figure, axes = plt.subplots(1, len(corners), figsize=(2.3 * len(corners), 2.6), sharey=True, dpi=100)
+    if len(corners) == 1:
+        axes = [axes]
+    codes = list(range(-31, 32))
+    for axis, corner in zip(axes, corners):
+        zero, unit_p, unit_n = units[corner]
+        predicted = model.offset_mv(codes, zero, model.binary_weights(unit_p), model.binary_weights(unit_n))
+        measured = sorted(staircase[corner])
+        axis.plot(codes, predicted, "-", color="tab:orange", linewidth=0.9, label="model")
+        axis.plot(measured, [staircase[corner][code] for code in measured], "o", color="tab:blue", markersize=2.5,
+                  label="transistors")
+        axis.set_title(corner, fontsize=8)
+        axis.set_xlabel("trim code", fontsize=8)
+        axis.tick_params(labelsize=7)
+        axis.grid(linewidth=0.3)
+    axes[0].set_ylabel("trip point (mV)", fontsize=8)
+    axes[0].legend(fontsize=6)
+    figure.tight_layout()
+    figure.savefig(out)
+    plt.close(figure)
+
+
+DECISION = re.compile(r"^decision_([pn])(\d+)_ps = ([-+.\deE]+)$", re.MULTILINE)
+FIT_NAMES = ["decision_tau_ps", "decision_gain", "decision_offset_mv", "decision_t_int_ps"]
+
+
+def read_decisions(decision_runs):
+    """Decision times against signed split, and the model's fit, for each corner of the decision bench."""
+    found = {}
+    for log in sorted(Path(decision_runs).glob("*/run.log")):
+        times = {(1 if side == "p" else -1) * int(size): float(value)
+                 for side, size, value in DECISION.findall(log.read_text())}
+        post = log.parent / "post.log"
+        fit = dict(FIGURE.findall(post.read_text())) if post.is_file() else {}
+        missing = [name for name in FIT_NAMES if name not in fit]
+        if len(times) < 4 or missing:
+            raise ValueError(f"{log.parent}: {len(times)} decisions, no {', '.join(missing) or 'fit'}")
+        found[log.parent.name] = (times, {name: float(fit[name]) for name in FIT_NAMES})
+    if not found:
+        raise ValueError(f"{decision_runs}: no decision runs")
+    return found
+
+
+def plot_decision(decision_runs, out):
+    found = read_decisions(decision_runs)
+    figure, axis = plt.subplots(figsize=(4.0, 2.8), dpi=100)
+    for corner in [corner for corner in CORNERS if corner in found]:
+        times, fit = found[corner]
+        splits = sorted(times)
+        line = axis.plot([abs(split) for split in splits if split > 0], [times[split] for split in splits if split > 0],
+                         "o", markersize=3, label=corner)[0]
+        axis.plot([abs(split) for split in splits if split < 0], [times[split] for split in splits if split < 0], "s",
+                  markersize=3, markerfacecolor="none", color=line.get_color())
+        sizes = np.geomspace(8, 100, 60)
+        for sign in (1, -1):
+            split = sign * sizes * 1e-3 - fit["decision_offset_mv"] * 1e-3
+            predicted = model.decision_time(split, fit["decision_t_int_ps"] * 1e-12, fit["decision_tau_ps"] * 1e-12,
+                                            fit["decision_gain"], SUPPLY[corner] / 2)
+            axis.plot(sizes, predicted * 1e12, "-" if sign > 0 else "--", linewidth=0.7, color=line.get_color())
+    axis.set_xscale("log")
+    axis.set_xlabel("|input split| (mV); circles and solid lines positive, squares and dashed negative", fontsize=6)
+    axis.set_ylabel("sense enable to output (ps)", fontsize=8)
+    axis.tick_params(labelsize=7)
+    axis.grid(linewidth=0.3)
+    axis.legend(fontsize=6)
+    figure.tight_layout()
+    figure.savefig(out)
+    plt.close(figure)
+
+
 def plot_column(raw, out, first_ns, last_ns):
     time, vectors = read_transient(raw, ["v(clk)", "v(cal_busy)", "v(dout)"])
     keep = (time >= first_ns * 1e-9) & (time <= last_ns * 1e-9)
@@ -159,6 +254,9 @@ def main(argv=None):
     plot_column(options.run / "spec" / "column" / "tt" / "column.raw", options.out / "column_tt.png", 880, 1080)
     plot_staircase(options.run / "spec" / "trim", options.out / "trim_staircase.png")
     plot_yield(options.run / "spec" / "yield", options.out / "yield_votes.png")
+    plot_staircase_model(options.run / "spec" / "trim", options.run / "spec" / "trim_weights",
+                         options.out / "trim_model.png")
+    plot_decision(options.run / "spec" / "decision", options.out / "decision_split.png")
     return 0
 
 

@@ -104,3 +104,38 @@ def test_yield_without_residuals_fails(tmp_path):
         plots.read_yield(tmp_path)
     with pytest.raises(ValueError, match="0 yield runs"):
         plots.read_yield(tmp_path / "nokit")
+
+
+def write_log(folder, corner, name, text):
+    run = folder / corner
+    run.mkdir(parents=True, exist_ok=True)
+    (run / name).write_text(text)
+
+
+def test_units_from_the_weights_bench(tmp_path):
+    write_log(tmp_path, "tt", "run.log", "offset_p0_mv = -5.2\ntrim_unit_p_mv = 1.26\ntrim_unit_n_mv = 1.27\n")
+    assert plots.read_units(tmp_path) == {"tt": (-5.2, 1.26, 1.27)}
+    write_log(tmp_path, "ff_hot", "run.log", "offset_p0_mv = -4.7\ntrim_unit_p_mv = 1.88\n")
+    with pytest.raises(ValueError, match="trim_unit_n_mv"):
+        plots.read_units(tmp_path)
+
+
+DECISION_LOG = ("decision_p30_ps = 127.7\ndecision_n30_ps = 129.5\ndecision_p10_ps = 131.0\n"
+                "decision_n10_ps = 134.2\n")
+FIT_LOG = "decision_tau_ps = 4.8\ndecision_gain = 0.00094\ndecision_offset_mv = -2.97\ndecision_t_int_ps = 80.3\n"
+
+
+def test_decisions_by_signed_split_with_the_fit(tmp_path):
+    write_log(tmp_path, "tt", "run.log", DECISION_LOG)
+    write_log(tmp_path, "tt", "post.log", FIT_LOG)
+    times, fit = plots.read_decisions(tmp_path)["tt"]
+    assert times == {30: 127.7, -30: 129.5, 10: 131.0, -10: 134.2}
+    assert fit["decision_offset_mv"] == -2.97
+    plots.plot_decision(tmp_path, tmp_path / "decision.png")
+    assert (tmp_path / "decision.png").stat().st_size > 0
+
+
+def test_decisions_without_the_fit_fail(tmp_path):
+    write_log(tmp_path, "tt", "run.log", DECISION_LOG)
+    with pytest.raises(ValueError, match="no decision_tau_ps"):
+        plots.read_decisions(tmp_path)
