@@ -272,6 +272,18 @@ def forced_logic(text):
     return "\n".join(lines)
 
 
+def bench_cells(folder, needed, pdk_root):
+    """The kit cells that a bench needs beyond the netlist file, written into folder; None when there are none."""
+    if not needed:
+        return None
+    kit = Path(pdk_root) / KIT_CELLS
+    if not kit.is_file():
+        raise BenchError(f"{kit} is missing")
+    extra = folder / "bench_cells.spice"
+    extra.write_text(kit_subcircuits(kit.read_text(), needed))
+    return extra
+
+
 def _require_library(library, sources):
     if not library.is_file():
         raise BenchError(f"{library} is missing (make cosim search)")
@@ -297,14 +309,7 @@ def prepare(folder, header, netlist, pdk_root):
     missing = [name for name in LISTED_CELLS if name not in defined]
     if missing:
         raise BenchError(f"netlist file {netlist} has no {', '.join(missing)}")
-    needed = [name for name in BENCH_CELLS if name not in defined]
-    extra = None
-    if needed:
-        kit = Path(pdk_root) / KIT_CELLS
-        if not kit.is_file():
-            raise BenchError(f"{kit} is missing")
-        extra = folder / "bench_cells.spice"
-        extra.write_text(kit_subcircuits(kit.read_text(), needed))
+    extra = bench_cells(folder, [name for name in BENCH_CELLS if name not in defined], pdk_root)
 
     logic = folder / "letvo_cal.spice"
     logic.write_text(forced_logic(LOGIC_SUBCIRCUIT.read_text().replace("$ROOT", str(ROOT))))
@@ -353,13 +358,18 @@ def time_step_stop(log):
     return float(match.group(1)) if match else None
 
 
-def _run(folder):
+def run_ngspice(folder, deck_name, log_name):
+    """Run one deck in batch mode; returns its exit status, its log and the CPU seconds it took."""
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    run = subprocess.run(["ngspice", "-b", DECK_NAME], cwd=folder, capture_output=True, text=True)
+    run = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, capture_output=True, text=True)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     log = run.stdout + run.stderr
-    (folder / LOG_NAME).write_text(log)
+    (folder / log_name).write_text(log)
     return run.returncode, log, (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+
+
+def _run(folder):
+    return run_ngspice(folder, DECK_NAME, LOG_NAME)
 
 
 def simulate(folder):
@@ -609,12 +619,9 @@ def _environment(name):
 
 def parse_supply(text):
     try:
-        supply = float(text)
-    except ValueError:
-        raise BenchError(f"supply {text!r} is not a number") from None
-    if not 0 < supply < 10:
-        raise BenchError(f"supply {text!r} V is out of range")
-    return supply
+        return measure.parse_supply(text)
+    except measure.MeasureError as error:
+        raise BenchError(str(error)) from None
 
 
 def main(argv=None):

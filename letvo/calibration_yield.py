@@ -2,8 +2,6 @@ import argparse
 import math
 import os
 import re
-import resource
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -11,12 +9,11 @@ from pathlib import Path
 import numpy as np
 
 from letvo import model
-from letvo.calibration import BenchError, kit_subcircuits, parse_supply, subcircuit_names
+from letvo.calibration import BenchError, bench_cells, parse_supply, run_ngspice, subcircuit_names
 
 ROOT = Path(__file__).resolve().parents[1]
 TRIM_DECK = ROOT / "benches" / "trim.sp"
 NOISE_DECK = ROOT / "benches" / "noise.sp"
-KIT_CELLS = Path("ihp-sg13g2") / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
 KIT_MISMATCH = Path("ihp-sg13g2") / "libs.tech" / "ngspice" / "models" / "sg13g2_moslv_mismatch.lib"
 LISTED_CELLS = ["column_ctrl", "precharge", "colmux", "write_driver", "sense_amp", "sr_latch"]
 
@@ -301,18 +298,12 @@ def yields(offset_nominal, sigma_offset, weights_p, weights_n, sigma_noise, seed
 
 def _run(folder, name, text):
     (folder / f"{name}.sp").write_text(text)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    run = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log = run.stdout + run.stderr
-    (folder / f"{name}.log").write_text(log)
-    if run.returncode != 0:
-        raise BenchError(f"ngspice exited with status {run.returncode} on {name}.sp, see {folder / (name + '.log')}")
-    if re.search(r"(?i)error|timestep too small|singular matrix", log):
-        line = next(line for line in log.splitlines()
-                    if re.search(r"(?i)error|timestep too small|singular matrix", line))
-        raise BenchError(f"ngspice reported on {name}.sp: {line.strip()}")
-    seconds = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    status, log, seconds = run_ngspice(folder, f"{name}.sp", f"{name}.log")
+    if status != 0:
+        raise BenchError(f"ngspice exited with status {status} on {name}.sp, see {folder / (name + '.log')}")
+    faults = [line.strip() for line in log.splitlines() if re.search(r"(?i)error|timestep too small|singular", line)]
+    if faults:
+        raise BenchError(f"ngspice reported on {name}.sp: {faults[0]}")
     print(f"yield: {name}.sp took {seconds:.1f} s of CPU", file=sys.stderr)
     return log
 
@@ -336,14 +327,7 @@ def prepare(folder, header, netlist, pdk_root):
         raise BenchError(f"netlist file {netlist} has no {', '.join(missing)}")
     decks = _strip_includes(TRIM_DECK.read_text()) + _strip_includes(NOISE_DECK.read_text())
     used = {name.lower() for name in re.findall(r"(?m)^x\S+\s.*?\s(sg13g2_\w+)\s*$", decks)}
-    needed = sorted(used - defined)
-    extra = None
-    if needed:
-        kit = Path(pdk_root) / KIT_CELLS
-        if not kit.is_file():
-            raise BenchError(f"{kit} is missing")
-        extra = folder / "bench_cells.spice"
-        extra.write_text(kit_subcircuits(kit.read_text(), needed))
+    extra = bench_cells(folder, sorted(used - defined), pdk_root)
     mismatch = Path(pdk_root) / KIT_MISMATCH
     if not mismatch.is_file():
         raise BenchError(f"{mismatch} is missing")

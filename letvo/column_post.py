@@ -203,15 +203,10 @@ def measure_column(raw_path, schedule_path, supply, flow_work=flow.WORK):
 
 
 def parse_supply(text):
-    if text is None:
-        raise InputError("no supply given, and SIGNOFF_VDD is not set")
     try:
-        supply = float(text)
-    except ValueError:
-        raise InputError(f"supply {text!r} is not a number") from None
-    if not 0 < supply < 10:
-        raise InputError(f"supply {text!r} V is out of range")
-    return supply
+        return measure.parse_supply(text)
+    except measure.MeasureError as error:
+        raise InputError(str(error)) from None
 
 
 def main(argv=None):

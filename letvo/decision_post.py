@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from letvo import model
+from letvo import measure, model
 
 SPLITS_MV = (60, 30, 15, 10)
 SENSE_SPLIT_MV = 30
@@ -114,15 +114,10 @@ def fit(split, time, integration, supply):
 
 
 def parse_supply(text):
-    if text is None:
-        raise InputError("no supply given, and SIGNOFF_VDD is not set")
     try:
-        supply = float(text)
-    except ValueError:
-        raise InputError(f"supply {text!r} is not a number") from None
-    if not 0 < supply < 10:
-        raise InputError(f"supply {text!r} V is out of range")
-    return supply
+        return measure.parse_supply(text)
+    except measure.MeasureError as error:
+        raise InputError(str(error)) from None
 
 
 def main(argv=None):

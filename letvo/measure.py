@@ -163,3 +163,16 @@ def worst(values):
             raise MeasureError(f"value {key!r} is {value}")
     key, value = max(items, key=lambda item: abs(item[1]))
     return value, key
+
+
+def parse_supply(text):
+    """Supply in V from its text, such as $SIGNOFF_VDD."""
+    if text is None:
+        raise MeasureError("no supply given, and SIGNOFF_VDD is not set")
+    try:
+        supply = float(text)
+    except ValueError:
+        raise MeasureError(f"supply {text!r} is not a number") from None
+    if not 0 < supply < 10:
+        raise MeasureError(f"supply {text!r} V is out of range")
+    return supply
