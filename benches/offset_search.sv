@@ -15,7 +15,7 @@ module offset_search (
 );
 
     // split in steps of 1/16 mV; the window before trim is +-32 mV, above the largest offset before trim of the
-    // 100 samples, and +-16 mV after it, four times the offset_after limit. An offset outside fails the bench.
+    // 100 samples, and +-8 mV after it, twice the offset_after limit. An offset outside fails the bench.
     // Before trim the trip point is approached after a 0 only: the offset before trim is reported, and the
     // amplifier's memory shows in the two searches after calibration.
     // Last, the largest bit alone is forced on the side that the offset before trim calls for, between the logic's
@@ -23,7 +23,7 @@ module offset_search (
     // before trim on that side, which holds the bit at ff_hot: the model's unit step for this sample is its 16th.
     localparam logic signed [11:0] CONDITION = 12'sd1536;
     localparam logic signed [12:0] RANGE_BEFORE = 13'sd512;
-    localparam logic signed [12:0] RANGE_AFTER = 13'sd256;
+    localparam logic signed [12:0] RANGE_AFTER = 13'sd128;
     localparam logic signed [12:0] RANGE_MSB = 13'sd640;
     localparam logic signed [12:0] WIDTH_MSB = 13'sd4;
 

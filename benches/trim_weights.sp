@@ -77,8 +77,9 @@ option noinit noopiter
 save v(outp) v(outn)
 
 * bisection of the trip point at single-bit codes and full scale, p side positive
-* Code zero is common to both sides and is found once. The window of +-80 mV holds full scale at ff_hot (about 62 mV)
-* beyond the systematic offset (about 5 mV).
+* Code zero is common to both sides and is found once. The window of +-160 mV holds full scale at ff_hot (about 62 mV)
+* beyond the systematic offset (about 5 mV), and also a staircase that a wiring slip has moved off zero (a bank bit on
+* the wrong node put code zero at -65 mV at tt).
 let is_n = 0
 foreach side p n
   foreach bit 0 1 2 3 4
@@ -106,12 +107,12 @@ foreach side p n
       alter vt{$side}3 dc = $&level3
       alter vt{$side}4 dc = $&level4
 
-      * Eleven halvings leave 0.08 mV. An end of the window that never moved means the trip point is outside it.
-      let edge = 0.08
+      * Twelve halvings leave 0.08 mV. An end of the window that never moved means the trip point is outside it.
+      let edge = 0.16
       let low = -edge
       let high = edge
       let trial = 0
-      while trial lt 11
+      while trial lt 12
         let split = (low + high) / 2
         let bl = supply - (abs(split) - split) / 2
         let blb = supply - (abs(split) + split) / 2
@@ -152,12 +153,16 @@ let offset_n0 = offset_p0
 * single-bit weights against the model's binary ones, 2^k units of a 16th of the largest bit
 * Full scale moves the offset by about 6% more than its bits do one at a time, because each set bit unloads its node
 * and so raises the others' share. That excess is printed apart.
+* Weights are signed in the direction that the logic expects of each side, p bits pulling the trip point down, so a
+* bit on the wrong node shows as a weight of the wrong sign.
+let sense_p = 1
+let sense_n = -1
 let error_max = 0
 foreach side p n
   let total = 0
   foreach bit 0 1 2 3 4
     let units = 2 ^ $bit
-    let weight_{$bit} = abs(offset_{$side}{$&units} - offset_{$side}0)
+    let weight_{$bit} = (offset_{$side}0 - offset_{$side}{$&units}) * sense_{$side}
     let shown = weight_{$bit}
     echo trim_weight_{$side}{$bit}_mv = $&shown
     let total = total + weight_{$bit}
@@ -169,7 +174,7 @@ foreach side p n
   echo trim_full_excess_{$side}_steps = $&excess
   foreach bit 0 1 2 3
     let units = 2 ^ $bit
-    let error_max = max(error_max, abs(weight_{$bit} - units * unit) / unit)
+    let error_max = max(error_max, abs(weight_{$bit} - units * unit) / abs(unit))
   end
 end
 echo model_weight_error_steps = $&error_max

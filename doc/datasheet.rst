@@ -12,9 +12,10 @@ side discharges sooner. After rst_n is released, the calibration logic runs a si
 successive-approximation search on the trim code. Each step takes the majority of 15 decisions of the amplifier with
 its inputs shorted by the equalized bitlines, so calibration ends 92 cycles after the release.
 
-Every figure on this page comes from ngspice. The sense amplifier and the precharge are simulated from their
+Circuit figures on this page come from ngspice. The sense amplifier and the precharge are simulated from their
 extracted layouts (see Layout), every other block from its schematic with junction areas and estimated wire loads on
-the nets between blocks.
+the nets between blocks. Model figures come from letvo/model.py with parameters simulated at the same corner (see
+Model), and the calibration logic's figures from Icarus and the kit's OpenROAD flow (see Calibration logic).
 
 Ports
 -----
@@ -169,13 +170,14 @@ mode and kickback. The logic samples dout at each rising edge of clk.
      - Five steps, from the largest bit. Each sets its bit, takes 15 decisions, and clears the bit where the majority
        has turned.
    * - Done
-     - cal_busy falls, the code holds, and a latch-based gate stops the logic's clock until the next reset.
+     - cal_busy falls and the code holds. At the next falling edge a flip-flop closes the clock gate, a NOR of the
+       inverted clock, until the next reset.
 
 Characteristics
 ---------------
 
 All figures are from the spec check of the whole ``signoff run signoff/letvo.toml`` that .ci/run made on a fresh
-clone of commit 06b54e1, with the sense amplifier and the precharge extracted. Corners are tt
+clone of commit d9e4cc4, with the sense amplifier and the precharge extracted. Corners are tt
 (1.2 V, 27 C), ss_cold (1.08 V, 0 C), ff_hot (1.32 V, 85 C), sf_cold (1.08 V, 0 C) and fs_hot (1.08 V, 85 C).
 
 .. list-table::
@@ -194,13 +196,13 @@ clone of commit 06b54e1, with the sense amplifier and the precharge extracted. C
      - every corner
      - 92 cycles
      - 150 cycles or fewer
-   * - Supply current, continuous reads at 100 MHz
+   * - Supply current, continuous reads at 100 MHz, column and gated logic
      - tt
-     - 23.10 uA
+     - 24.67 uA (23.10 + 1.57)
      - 25 uA or less
-   * - Standby current, calibrated at code +31, clock stopped high or low
+   * - Standby current, column calibrated at code +31 and the routed logic in reset, clock stopped high or low
      - ff_hot
-     - 289.32 nA
+     - 1598.7 nA (289.6 + 1309.1), missed
      - 400 nA or less
    * - Decision time, sense enable to output at half supply, 30 mV input
      - ff_hot to ss_cold
@@ -242,6 +244,18 @@ clone of commit 06b54e1, with the sense amplifier and the precharge extracted. C
      - ss_cold to ff_hot
      - 0.30 to 0.46 mV rms
      - 0.7 mV rms (stretch)
+   * - Model's final code against the transistors, each of 20 samples (model)
+     - every corner
+     - 1 step at most (20 of 100 samples one code apart)
+     - 1 step or less
+   * - Model's offset after calibration against the transistors, each of 20 samples (model)
+     - tt, ss_cold, ff_hot, sf_cold, fs_hot
+     - 1.31, 0.83, 1.81, 0.71, 1.13 mV
+     - 2.5 mV or less
+   * - Calibrations with offset plus three sigma of noise under 8 mV, 10,000 trials (model)
+     - ss, 1.08 V, 85 C
+     - 100% (also with one vote a step)
+     - 99.9% (stretch)
 
 The column bench's split is large because the word line drives the bitlines near full swing, so its bit compare
 says nothing about a 30 mV split; the decision bench (30 mV through precharge and mux) and the calibration bench
@@ -250,13 +264,148 @@ says nothing about a 30 mV split; the decision bench (30 mV through precharge an
 .. image:: trim_staircase.png
    :alt: Trip point against trim code at every corner, from the trim bench
 
+.. image:: trim_model.png
+   :alt: Trip point against trim code at tt, ss_cold and ff_hot, trim bench against the model with the trim_weights bench's unit
+
+.. image:: decision_split.png
+   :alt: Decision time against input split at every corner, decision bench against the fitted model
+
 .. image:: offset_calibration.png
    :alt: Offset before trim and after calibration for every mismatch sample and corner
 
 .. image:: column_tt.png
    :alt: End of calibration and the first reads of the checkerboard at tt
 
-The figures are drawn by doc/plots.py (``make plots``) from the run named in the table.
+.. image:: yield_votes.png
+   :alt: Yield and the 99.9th percentile of the offset left against votes a step, model at ss, 1.08 V, 85 C
+
+The figures are drawn by doc/plots.py (``make plots``) from the run named in the table. The staircase points and
+the decision times are from the extracted core, the model's lines from letvo/model.py with the parameters of the
+trim_weights and decision benches at the same corner, and the yield from the model.
+
+Calibration logic
+-----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 10 66
+
+   * - Port
+     - Direction
+     - Timing at 100 MHz
+   * - clk
+     - input
+     - 10 ns period. The registers take the rising edge of the gated clock.
+   * - rst_n
+     - input
+     - Asynchronous, active low, released through two flip-flops.
+   * - dout
+     - input
+     - Sampled at the rising edge, valid 3 ns before it.
+   * - cal_busy, trim_p[4:0], trim_n[4:0]
+     - output
+     - Change at the rising edge and settle within 4 ns. One side of the code is zero.
+
+The routed logic (``make flow``, the kit's stock OpenROAD flow with slow and fast Liberty corners and a 5% derate)
+has 149 cells (2582 um2 in a 7265 um2 core), no route violation, and a worst slack of 0.294 ns at the slow corner and
+0.124 ns at the fast one, both in hold. With calibration done only the clock gate sees clk, and the logic draws
+1.57 uA at typ_1p20V_25C. The self-checking bench (4000 cases against a reference fed the same decisions) finds no
+failure, and the reset bench no unknown output in 4946 cycles after 50 releases of rst_n.
+
+Model
+-----
+
+letvo/model.py describes the amplifier and its calibration by four equations, with parameters that each bench
+simulates at its own corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 45 35
+
+   * - Quantity
+     - Equation
+     - Parameters
+   * - Offset against trim code
+     - o(c) = o0 - sum of the set bits' weights on the p side (c > 0), o0 + that sum on the n side; weight of bit k
+       is 2^k u
+     - o0 and u, a 16th of the largest bit's weight alone
+   * - Decision time
+     - t = t_int + tau ln(V_swing / (A \|split - offset\|)), V_swing half the supply
+     - t_int from the waveform, tau, A and the offset fitted to eight decisions
+   * - Input-referred noise
+     - sigma = S_white sqrt((f_high - f_low) + f_c ln(f_high / f_low)), an estimate
+     - S_white and f_c from .noise on the linearized input phase, band 100 Hz to 1/(2 t_int)
+   * - Calibration
+     - six steps, each the majority of 15 votes, each vote 1 with probability Phi(-o(c) / sigma)
+     - as above
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 12 12
+
+   * - Parameter (bench)
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_cold
+     - fs_hot
+   * - u, p and n side, mV (trim_weights)
+     - 1.260, 1.274
+     - 0.723, 0.737
+     - 1.880, 1.909
+     - 0.845, 0.854
+     - 1.226, 1.240
+   * - Lower bits against 2^k u, steps (trim_weights)
+     - 0.186
+     - 0.159
+     - 0.187
+     - 0.160
+     - 0.189
+   * - Full scale beyond the sum of its bits, steps, p side (trim_weights)
+     - 1.80
+     - 1.41
+     - 2.08
+     - 1.39
+     - 1.72
+   * - tau, ps (decision)
+     - 4.82
+     - 10.37
+     - 3.02
+     - 9.06
+     - 4.86
+   * - t_int, ps (decision)
+     - 80.3
+     - 138.6
+     - 50.7
+     - 111.5
+     - 97.2
+   * - Largest error of the decision-time model, ps (decision)
+     - 0.73
+     - 0.92
+     - 0.69
+     - 0.76
+     - 0.84
+   * - Input noise, mV rms (noise)
+     - 0.36
+     - 0.30
+     - 0.46
+     - 0.32
+     - 0.41
+
+Each set bit unloads its node and raises the share of the others, so full scale moves the offset by more than its
+bits one at a time. The model's unit is taken from the largest bit alone, which fits the lower bits within 0.19 steps
+and leaves the excess to codes with several bits set. t_int ends when the falling output reaches 0.9 of the supply,
+so A (9.4e-4 at tt) is the ratio of the output split at that moment to the input split, not the input pair's gain
+alone.
+
+In each sample of the calibration bench the model runs its noise-free search on the offset before trim and the unit
+of that sample's largest bit, both found in the same ngspice session. Its final code was at most one step from the
+transistors' (20 of 100 samples one code apart), and its offset after calibration within 1.81 mV of theirs (ff_hot).
+The yield bench simulates the model's parameters at ss, 1.08 V and 85 C: u of 0.90 and 0.92 mV, a trim range of
+27.9 mV, an offset at code zero of -4.82 mV with a sigma of 6.36 mV over the amplifier's 20 signal devices (from
+their trip-point shifts and the kit's per-device sigmas), and a noise sigma of 0.41 mV. All 10,000 calibrations met
+the 8 mV bound, with 15 votes and with one. The majority shows in the offset left: its 99.9th percentile is 1.20 mV
+with 15 votes and 1.79 mV with one.
 
 Layout
 ------
@@ -313,8 +462,10 @@ A capacitive trim unit weighs in proportion to the pair's overdrive, so the step
 ff_hot than at ss_cold (trim staircase above). The step grows slightly with the code, because each set bit takes
 capacitance off its node.
 
-The calibration logic runs in d_cosim and draws no current in the transistor runs. Its clock is gated off after
-calibration, but the remaining clock stub and its leakage are not yet in the read and standby figures.
+The calibration logic runs in d_cosim in the transistor runs. Its read-time current is taken from the flow's power
+report at typ_1p20V_25C, and its standby current from its routed netlist in the kit's transistors, held in reset,
+which reads about 4% below the calibrated state. That leakage, 1309 nA at ff_hot, puts the standby row at four times
+its limit (doc/failures/logic_standby_leakage.rst).
 
 Calibration trims the offset seen through column A's mux and precharge. A read of column B passes the other
 transmission gate and precharge, whose mismatch shifts the trip point by up to 1.43 mV over 20 samples at tt

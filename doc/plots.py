@@ -238,8 +238,8 @@ def plot_yield(yield_runs, out):
         axis.set_xticks(votes)
         axis.tick_params(labelsize=7)
         axis.grid(linewidth=0.3)
-    figure.suptitle(f"model, 10,000 calibrations, {corner.replace('_temp_', ' at ').replace('.0', ' C')}",
-                    fontsize=8)
+    where = re.sub(r"_temp_([\d.]+)$", lambda match: f" at {float(match.group(1)):g} C", corner)
+    figure.suptitle(f"model, 10,000 calibrations, {where}", fontsize=8)
     figure.tight_layout()
     figure.savefig(out)
     plt.close(figure)

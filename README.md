@@ -26,29 +26,33 @@ pair. The column then reads a 30 mV bitline split at 100 MHz.
 
 ## Results
 
-Every figure below is from ngspice in the spec checks of the `signoff run` commands that .ci/run made on a fresh clone
-of commit 06b54e1 (five corners, 20 fixed-seed mismatch samples a corner for the calibration bench). The sense
-amplifier and the precharge are drawn (layout/) and every bench simulates them extracted, with capacitance only and
-the amplifier's parallel fingers merged; every other block is simulated from its schematic, with junction areas and
-estimated wire loads on the nets between blocks (bitlines, data lines, sae, pre_n and word lines). None of those wire
-loads belonged to the two drawn blocks, so none left the decks. Since most blocks of the column are still schematic,
-signoff labels these rows "on the schematic". The Python model is not built yet.
+Every figure below is from the spec checks of the `signoff run` commands that .ci/run made on a fresh clone of commit
+d9e4cc4 (five corners, 20 fixed-seed mismatch samples a corner for the calibration bench), unless a row says
+otherwise. Circuit figures are from ngspice. The sense amplifier and the precharge are drawn (layout/) and every
+bench simulates them extracted, with capacitance only and the amplifier's parallel fingers merged; every other block
+is simulated from its schematic, with junction areas and estimated wire loads on the nets between blocks. Since most
+blocks of the column are still schematic, signoff labels these rows "on the schematic". Model figures come from
+letvo/model.py with parameters that the same bench simulated at the same corner; logic figures come from Icarus and
+the kit's OpenROAD flow.
 
-| Row | Specification | Result (extracted core) | Bench |
+| Row | Specification | Result | Bench |
 |---|---|---|---|
 | read_tt | 0 bit errors at tt | 0, met | column |
 | checkerboard | 0 bit errors at every corner | 0 at all five corners, met | column |
 | cal_cycles | 150 cycles or fewer | 92 at all five corners, met | column |
-| read_current | 25 uA or less at tt | 23.10 uA, met | column |
-| standby_current | 400 nA or less at ff_hot | 289.32 nA (clock stopped low; 285.63 nA stopped high), met | standby |
+| read_current | 25 uA or less at tt | 24.67 uA (column 23.10 uA, gated logic 1.57 uA from the flow's power report), met | column |
+| standby_current | 400 nA or less at ff_hot | 1598.7 nA (column 289.6 nA, routed logic 1309.1 nA in the kit's transistors), missed, in signoff/pending | standby |
 | decision_time | 2 ns or less | 0.095 ns (ff_hot) to 0.206 ns (ss_cold), met | decision |
 | offset_after | 4 mV or less, worst of 20 samples | 1.56 mV (tt), 0.84 mV (ss_cold), 1.97 mV (ff_hot), 0.78 mV (sf_cold), 1.22 mV (fs_hot), met | calibration |
 | offset_before | reported | worst 16.5 mV (tt), 13.5 mV (ss_cold), 21.5 mV (ff_hot), 14.2 mV (sf_cold), 16.7 mV (fs_hot) | calibration |
 | input_noise (stretch) | 0.7 mV rms or less | 0.30 mV rms (ss_cold) to 0.46 mV rms (ff_hot), an estimate from .noise at the read's integration state, met | noise |
-| model_code, model_residual | one step, 2.5 mV | not built | calibration |
-| calibration_yield (stretch) | 99.9% | not built | yield |
-| logic_bench, logic_reset | 0 failures, 0 unknown outputs | not built | logic_bench, logic_reset |
-| route_violations, slack_slow, slack_fast | 0 violations, no negative slack | not in that run; see Calibration logic | flow |
+| model_code | one step or less, each sample | at most 1 step at every corner (20 of 100 samples one code apart), met (model against the extracted core) | calibration |
+| model_residual | 2.5 mV or less, each sample | 1.31 mV (tt), 0.83 mV (ss_cold), 1.81 mV (ff_hot), 0.71 mV (sf_cold), 1.13 mV (fs_hot), met | calibration |
+| calibration_yield (stretch) | 99.9% at ss, 85 C | 100% of 10,000 (also with one vote a step), met (model) | yield |
+| logic_bench | 0 failures | 0 of 4000 cases, met (Icarus) | logic_bench |
+| logic_reset | 0 unknown outputs | 0 over 4946 checked cycles and 50 releases, met (Icarus) | logic_reset |
+| route_violations | 0 | 0, met (routed logic) | flow |
+| slack_slow, slack_fast | 0 ns or more, 5% derate | 0.294 ns (slow, hold; setup 1.732 ns), 0.124 ns (fast, hold; setup 2.465 ns), met | flow |
 
 The project's own rows in signoff/letvo.toml, on the same run:
 
@@ -61,6 +65,7 @@ The project's own rows in signoff/letvo.toml, on the same run:
 | precharge_after_word_line | word line off to precharge on, 0 or more | 0.151 ns (ff_hot) to 0.216 ns (ss_cold), met | edges |
 | sense_after_mux | mux off to sense enable, 0 or more | 0.250 ns (ff_hot) to 0.434 ns (ss_cold), met | edges |
 | column_b_shift | 1.8 mV or less, 20 samples at tt | 0.02 to 1.43 mV, met | column_b |
+| model_weights | 0.5 steps or less | 0.159 (ss_cold) to 0.189 steps (fs_hot), met | trim_weights |
 
 The drawn blocks' own configurations, of kind analog, judge each block alone at tt, ss_cold and ff_hot, extracted:
 
@@ -87,15 +92,24 @@ The drawn core passes the project's own check of two kit rules that the DRC deck
 `make kit-rules`): every N+ area outside a well lies within 5.39 um of a substrate tie (LU.b allows 20 um), and no
 line is closer than the wide-line spacing to a wide line.
 
-What is not met or not built yet stands in signoff/pending, which `make test` prints. The datasheet is
+What is not met stands in signoff/pending, which `make test` prints: the standby row alone, at 1598.7 nA. The datasheet is
 doc/datasheet.rst, and doc/design_review.rst holds the review's findings and the run that covers each.
 
 ## Calibration logic
 
-The calibration logic (rtl/letvo_cal.sv) is taken through the kit's stock OpenROAD flow for ihp-sg13g2 by
-`make flow`, which runs `python3 -m letvo.flow run` into build/flow. Yosys reads the RTL with its slang frontend, and
-the flow repairs against the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners at once. flow/config.mk
-holds the flow's settings and flow/constraint.sdc the constraints, which carry a 5% derate, early and late.
+The calibration logic (rtl/letvo_cal.sv) is a synchronous state machine on clk. After calibration a NOR gate stops
+its clock: its enable (stopped) is a flip-flop taken at the falling edge of the gated clock, so the gate closes while
+clk is low, and then only the gate's input sees clk. Two Icarus benches check it. benches/letvo_cal_tb.sv drives it
+with a behavioural amplifier that follows the model's equations, over 4000 fixed-seed cases of offset, step, weight
+error and noise within and beyond the trim range, and checks each final code against a reference search fed the very
+decisions that the logic sampled, and the noise-free ones against the ideal search as well.
+benches/letvo_cal_reset_tb.sv asserts and releases rst_n at power-up, during calibration, right after it and long
+after, close to clock edges, and counts every cycle after the first reset in which an output is unknown.
+
+`make flow` takes the logic through the kit's stock OpenROAD flow for ihp-sg13g2 (`python3 -m letvo.flow run`, into
+build/flow). Yosys reads the RTL with its slang frontend, and the flow repairs against the slow (1.08 V, 125 C) and
+fast (1.32 V, -40 C) Liberty corners at once. flow/config.mk holds the flow's settings, flow/constraint.sdc the
+constraints, with a 5% derate early and late, and flow/pre_cts.tcl names the gate's output as the clock tree's root.
 
 | Port | Direction | Timing at 100 MHz |
 |---|---|---|
@@ -104,37 +118,75 @@ holds the flow's settings and flow/constraint.sdc the constraints, which carry a
 | dout | in | valid 3 ns before the rising edge (input delay 7 ns), never changes before the falling edge (5 ns) |
 | cal_busy, trim_p[4:0], trim_n[4:0] | out | settled 4 ns after the rising edge (output delay 6 ns), 10 fF each |
 
-The clock tree starts at the gate's output, so clk drives only the gate's latch and AND. After calibration the
-logic draws the latch's clock-pin power and its leakage. `python3 -m letvo.flow figures`, the flow bench, times the
-routed netlist with its extracted parasitics in OpenSTA, one Liberty corner at a time, and prints the route
-violations and the worse of setup and hold slack at each corner. The power reports of the routed logic, with every
-net static but clk, are written to build/flow as well. The column and standby benches add the logic's current to the
-column's own. The standby figure takes the largest leakage current of the 1.08 to 1.32 V Liberty files, since none
-is characterised at 85 C. `make flow` takes about 54 s of wall time and 65 s of CPU time, on two threads at most.
+The flow bench (`python3 -m letvo.flow figures`) times the routed netlist with its extracted parasitics in OpenSTA,
+one Liberty corner at a time. The power reports in build/flow hold every net static but clk. The column bench adds
+the logic's read-time current at typ_1p20V_25C to the column's own. The standby bench simulates the routed netlist
+in the kit's transistors beside the column, held in reset, because no Liberty file is characterised at 85 C and the
+cells leak about ten times more at ff, 1.32 V and 85 C than the largest Liberty figure (doc/failures/logic_standby_leakage.rst).
+`make flow` takes about 55 s.
 
 | Figure | Value | Source |
 |---|---|---|
 | route_violations | 0 | flow bench |
-| worst_slack_slow_ns | 0.262 (hold; setup 1.477) | flow bench |
-| worst_slack_fast_ns | 0.109 (hold; setup 2.351) | flow bench |
-| cells, cell area | 147, 2582 um2 in a 7720 um2 core | flow bench |
-| logic read current | 3.66 uA (typ_1p20V_25C) | power_typ.rpt |
-| logic standby current | 125.2 nA (slow_1p08V_125C) | power_slow.rpt |
+| worst_slack_slow_ns | 0.294 (hold; setup 1.732) | flow bench |
+| worst_slack_fast_ns | 0.124 (hold; setup 2.465) | flow bench |
+| cells, cell area | 149, 2582 um2 in a 7265 um2 core | flow bench |
+| logic read current | 1.57 uA at typ_1p20V_25C | build/flow/power_typ.rpt |
+| logic leakage, largest Liberty figure | 137.2 nA at slow_1p08V_125C, for comparison only | build/flow/power_slow.rpt |
+| logic standby current | 1309.1 nA at ff_hot (clock stopped low; 1215.7 nA high), in reset | standby bench |
 
-With the logic added, read_current at tt comes to 23.10 + 3.66 = 26.76 uA against 25, and standby_current at
-ff_hot to 414.5 nA against 400. Both rows stand in signoff/pending.
+## Model
+
+letvo/model.py holds one short function for each equation. Its parameters are simulated at the corner where it is
+used, never read from another bench's files.
+
+| Function | Equation | Parameters, and where they are simulated |
+|---|---|---|
+| offset_mv | offset(c) = o0 - sum of the set bits' weights (p side, c > 0), o0 + sum (n side) | o0 and the weights 2^k u, u a 16th of the largest bit alone: calibration bench (each sample), trim_weights bench, yield bench |
+| decision_time | t = t_int + tau ln(V_swing / (A \|split - offset\|)), V_swing half the supply | t_int read off each decision; tau, A and the offset fitted to eight decisions at +-60, 30, 15 and 10 mV: decision bench (letvo/decision_post.py) |
+| input_noise | sigma = S_white sqrt((f_high - f_low) + f_c ln(f_high / f_low)) | white density, flicker corner and band 100 Hz to 1/(2 t_int) from .noise: noise deck, an estimate |
+| search | the six-step search, each step the majority of 15 votes, each vote 1 with probability Phi(-offset / sigma) | as above |
+
+The calibration bench, after the offset before trim, calibration and the offset after trim, forces the largest bit
+alone on the side that the offset before trim calls for and finds its trip point, in the same ngspice session and
+mismatch sample. The model's noise-free search on that sample's o0 and unit gives model_code_error_steps (final
+codes apart) and model_residual_error_mv. The yield bench (letvo/calibration_yield.py) runs at ss, 1.08 V and
+85 C: single-bit weights from the trip points at codes 0, +-1, 2, 4, 8 and 16; the offset spread from each of the
+amplifier's 20 signal devices, shifted by 10 mV of threshold and 5% of current factor one at a time and weighted by
+the kit's per-device sigmas (A_vt/sqrt(WL)); noise from the noise deck through input_noise. It then runs 10,000
+noisy calibrations from a fixed seed at 1 to 15 votes a step.
+
+| Figure | tt | ss_cold | ff_hot | sf_cold | fs_hot | Source |
+|---|---|---|---|---|---|---|
+| unit step u, p and n side (mV) | 1.260, 1.274 | 0.723, 0.737 | 1.880, 1.909 | 0.845, 0.854 | 1.226, 1.240 | trim_weights |
+| full scale beyond the sum of its bits (steps, p side) | 1.80 | 1.41 | 2.08 | 1.39 | 1.72 | trim_weights |
+| tau (ps), fitted | 4.82 | 10.37 | 3.02 | 9.06 | 4.86 | decision |
+| t_int (ps), measured | 80.3 | 138.6 | 50.7 | 111.5 | 97.2 | decision |
+| offset of the fit at code zero (mV) | -2.97 | -3.10 | -2.72 | -3.49 | -2.53 | decision |
+| largest error of the decision-time model (ps) | 0.73 | 0.92 | 0.69 | 0.76 | 0.84 | decision |
+| input noise (mV rms), estimate | 0.36 | 0.30 | 0.46 | 0.32 | 0.41 | noise |
+
+t_int is taken from sense enable to the falling output at 0.9 of the supply, so A is the fitted ratio of the output
+split at that moment to the input split (9.4e-4 at tt), not the input pair's gain alone. At ss, 1.08 V and 85 C the
+yield bench gave a unit of 0.90 (p) and 0.92 mV (n), a trim range of 27.9 mV, an offset before trim of -4.82 mV
+(input wiring) with a sigma of 6.36 mV (the two latch NMOS and the two input devices contribute about 3.1 mV each),
+and a noise sigma of 0.405 mV (0.388 mV from ngspice's own integral). Every one of the 10,000 calibrations met
+offset plus three sigma of noise under 8 mV, with 15 votes and with one; the 99.9th percentile of the offset left is
+1.20 mV with 15 votes and 1.79 mV with one vote a step, which is where the majority shows.
 
 ## Running it
 
 Two commands do all of the set-up on a fresh machine of this project's kind (Debian with ngspice 45, Verilator, KLayout,
-Icarus, the IHP SG13G2 kit under `PDK_ROOT` and `signoff` on the path). Both install the Python packages, build the
-co-simulation libraries, generate the column stimulus and draw and extract the core first.
+Icarus, Yosys, OpenROAD and OpenSTA, the kit's OpenROAD flow under `FLOW_HOME`, the IHP SG13G2 kit under `PDK_ROOT`
+and `signoff` on the path). Both install the Python packages, build the co-simulation libraries, generate the column
+stimulus, draw and extract the core and take the calibration logic through the flow first.
 
 | Command | What it does |
 |---|---|
 | `make column` | Runs the whole column at tt (calibration, checkerboard and inverse, read after standby) and prints bit_errors, cal_cycles and read_current_ua. |
-| `make test` | Draws and extracts the core, runs the unit tests and the kit-rule check, prints the open items, then runs `signoff run` on signoff/sense_amp.toml, signoff/precharge.toml and signoff/letvo.toml, in that order. This is what `.ci/run` calls. |
-| `make flow` | Takes the calibration logic through the kit's OpenROAD flow into build/flow and writes its power reports there. |
+| `make test` | Draws and extracts the core, takes the logic through the flow, runs the unit tests and the kit-rule check, prints the open items, then runs `signoff run` on signoff/sense_amp.toml, signoff/precharge.toml and signoff/letvo.toml, in that order. This is what `.ci/run` calls. |
+| `make flow` | Takes the calibration logic through the kit's OpenROAD flow into build/flow and writes its power reports and its netlist in the kit's transistors there. |
+| `make plots` | Redraws the datasheet's figures in doc/ from the last whole signoff run in build/signoff/letvo. |
 | `make layout` | Draws the sense amplifier and the precharge into build/gds, extracts the sense amplifier with `signoff extract` and merges its parallel fingers into build/extracted/sense_amp_merged.spice, the netlist that the benches simulate. |
 | `make layout-plots` | Redraws the layout pictures in doc/ from build/gds. |
 | `make crossings` | Runs each block's shortest bench at the crossings of process, supply, temperature and passives in benches/crossings.toml, outside CI, and rewrites the results table in doc/crossings.rst (about an hour on two cores). |
@@ -152,9 +204,9 @@ Raw files are read with spicelib's `RawRead`, a maintained reader of ngspice's b
 |---|---|
 | spice/ | One hand-written ngspice subcircuit a block, and the column that connects them. |
 | rtl/ | The calibration logic (letvo_cal.sv) and its one-vector wrapper for d_cosim. |
-| benches/ | ngspice decks, the column stimulus generator and its generated files, and the offset search of the calibration bench. |
-| letvo/ | Python: raw-file reading, measurements, the column's and the standby bench's post scripts, the calibration bench and the flow script. |
-| flow/ | The OpenROAD flow's configuration and constraints for the calibration logic, and the OpenSTA scripts for its slack and power. |
+| benches/ | ngspice decks, the column stimulus generator and its generated files, the offset search of the calibration bench, and the Icarus benches of the calibration logic with their behavioural amplifier. |
+| letvo/ | Python: the model (model.py), raw-file reading, measurements, the column's and the decision bench's post scripts, the calibration and yield benches, the logic benches' readers, the flow script, and the writer of the routed logic's transistor netlist. |
+| flow/ | The OpenROAD flow's configuration, constraints and clock-tree hook for the calibration logic, and the OpenSTA scripts for its slack and power. |
 | tests/ | pytest tests; tests/cases holds inputs written here. |
 | signoff/ | The sign-off configurations (the column, and the two drawn blocks alone), the locked limits and the list of open items. |
 | layout/ | KLayout scripts that draw the precharge and the sense amplifier from the kit's PCells into build/gds; kit_rules.py, which measures two kit rules on a GDS file; merge_fingers.py, which merges the parallel fingers of an extracted netlist; render.py, which draws a GDS file as a picture. |
