@@ -200,7 +200,8 @@ The first landed column was reviewed from its netlists, its benches and the wave
        and drain on a trim line that a set bit lifts to vdd (doc/failures/trim_weight_sign.rst,
        doc/failures/trim_step_sizing.rst).
      - trim bench at every corner (trim_monotonic, trim_step); calibration bench at every corner (offset_after);
-       fault trim_bank_wrong_node, caught by trim_monotonic
+       fault trim_bank_wrong_node, caught by trim_monotonic and, since the weights bench, by model_weights (13.9
+       steps), the short bench that the fault now reruns
 
 Findings on the capacitive trim and word-line plan
 --------------------------------------------------
@@ -231,7 +232,7 @@ changed the plan, so it was reviewed by a reviewer who had only the specificatio
        larger offset_after in some mismatch samples.
      - hides circuit faults
      - A trim staircase bench: the trip point at codes 0 to 31 on each side through precharge and mux, no mismatch.
-     - benches/trim.sp at every corner; fault trim_bank_wrong_node
+     - benches/trim.sp at every corner; benches/trim_weights.sp at every corner with fault trim_bank_wrong_node
    * - The edge figures came from a deck that was not kept, and the word line of the benches was a fixed pulse, so
        word line off to precharge on was not shown at any corner.
      - costs margin

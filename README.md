@@ -214,23 +214,30 @@ Raw files are read with spicelib's `RawRead`, a maintained reader of ngspice's b
 
 ## Run times
 
-Times are from the whole signoff run of .ci/run on a fresh clone of commit 06b54e1 on this project's machine kind (8
-cores), one ngspice thread a run and eight runs at once, with the drawn core extracted. The calibration bench reports
-ngspice's own CPU time. The others are the wall time of each run, which is close to its CPU time because each run has
-a core of its own.
+Times are from the whole signoff run of .ci/run on a fresh clone of commit f15bfb0 on this project's machine kind (8
+cores), one ngspice thread a run and eight runs at once, with the drawn core extracted; its figures are those of the
+d9e4cc4 run above. The calibration bench reports ngspice's own CPU time. The others are the wall time of each run,
+which is close to its CPU time because each run has a core of its own.
 
 | Bench | Runs | Time a run |
 |---|---|---|
-| column | 5 (one a corner) | 560 to 598 s |
-| calibration | 100 (20 samples at each corner) | 71.9 to 102.2 s of CPU; 4 runs took over 90 s, none was run again at trtol 1 |
-| trim | 5 | 229 to 248 s |
-| edges | 5 | 22 to 27 s |
-| decision | 5 | 11 to 12 s |
-| noise | 5 | 11 to 12 s |
-| standby | 1 (ff_hot) | 60 s |
-| column_b | 20 (samples at tt) | 18 to 21 s |
-| fault trim_bank_wrong_node | the core drawn again and 5 runs of the trim bench on the patched copy | 299 s for the check |
+| column | 5 (one a corner) | 636 to 670 s |
+| calibration | 100 (20 samples at each corner) | 70.9 to 212.5 s of CPU, median 82.8 s; 7 runs took over 90 s, 2 of them run again at trtol 1 |
+| trim | 5 | 228 to 262 s |
+| trim_weights | 5 | 88 to 100 s |
+| yield | 1 (ss_cold at 85 C) | 357 s, of which the parameter deck 346 s of CPU |
+| standby | 1 (ff_hot) | 348 s, with the routed logic's transistors |
+| edges | 5 | 21 to 30 s |
+| decision | 5 | 22 to 23 s |
+| noise | 5 | 11 to 14 s |
+| column_b | 20 (samples at tt) | 15 to 22 s |
+| logic_bench, logic_reset | 1 each | 6 s and 1 s |
+| faults | trim_bank_wrong_node and trim_bit_units (the core drawn again and the trim_weights bench at 5 corners each), majority_seven (logic_bench) | 306 s for the check |
 | signoff/sense_amp.toml, signoff/precharge.toml | DRC, LVS, extraction, 3 short runs and the layout fault | about 20 s each |
+
+`make flow` takes about 55 s before the signoff runs. The calibration bench's target of 90 s of CPU a run holds for
+the median but not for every run: the search after calibration covers +-8 mV and the largest bit's trip point is
+found to 0.25 mV, and the rest is the calibration's own 92 cycles.
 
 The trim bench runs each decision at a largest time step of 100 ps, which halved it against ngspice's default of
 10 ps; at tt and ff_hot on the schematic every step and the range came out within 0.02 and 0.3 mV of the default. Magic's netlist of the
@@ -254,5 +261,6 @@ gave the same code and offsets for tt sample 1 and took 75 s of CPU in place of 
 4 of 20 samples at sf_cold stopped with a time step too small, and at xtrtol 5 one sample in 20 at ff_hot and at
 fs_hot still did; such a run is run again at trtol 1 and says so (doc/failures/calibration_timestep.rst).
 
-On a fresh clone of commit 06b54e1 with an empty HOME, .ci/run took 2010 s (34 minutes) from its start to the end of
-the last signoff run: the spec check of signoff/letvo.toml took 1644 s and its fault check 299 s.
+On a fresh clone of commit f15bfb0 with an empty HOME, .ci/run took 2351 s (39 minutes) from its start to the end of
+the last signoff run: the spec check of signoff/letvo.toml took 1909 s and its fault check 306 s. The run of d9e4cc4
+took 2661 s, with the wrong-node fault still aimed at the trim bench (649 s for the fault check).
