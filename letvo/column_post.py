@@ -202,13 +202,6 @@ def measure_column(raw_path, schedule_path, supply, flow_work=flow.WORK):
     return figures
 
 
-def parse_supply(text):
-    try:
-        return measure.parse_supply(text)
-    except measure.MeasureError as error:
-        raise InputError(str(error)) from None
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m letvo.column_post")
     parser.add_argument("--raw", help="raw file (default: $SIGNOFF_DIR/column.raw)")
@@ -218,7 +211,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
 
     try:
-        supply = parse_supply(arguments.vdd if arguments.vdd is not None else os.environ.get("SIGNOFF_VDD"))
+        supply = measure.parse_supply(arguments.vdd if arguments.vdd is not None else os.environ.get("SIGNOFF_VDD"))
         raw_path = arguments.raw
         if raw_path is None:
             if not os.environ.get("SIGNOFF_DIR"):

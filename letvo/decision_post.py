@@ -113,13 +113,6 @@ def fit(split, time, integration, supply):
     }
 
 
-def parse_supply(text):
-    try:
-        return measure.parse_supply(text)
-    except measure.MeasureError as error:
-        raise InputError(str(error)) from None
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m letvo.decision_post")
     parser.add_argument("--log", help="the deck's log (default: $SIGNOFF_DIR/run.log)")
@@ -127,7 +120,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
 
     try:
-        supply = parse_supply(arguments.vdd if arguments.vdd is not None else os.environ.get("SIGNOFF_VDD"))
+        supply = measure.parse_supply(arguments.vdd if arguments.vdd is not None else os.environ.get("SIGNOFF_VDD"))
         log = arguments.log
         if log is None:
             if not os.environ.get("SIGNOFF_DIR"):
@@ -139,7 +132,7 @@ def main(argv=None):
         figures = read_figures(log.read_text(errors="replace"))
         worse_decision_ps(figures)
         result = fit(*decisions(figures), supply)
-    except (InputError, model.ModelError) as error:
+    except (InputError, measure.MeasureError, model.ModelError) as error:
         print(f"decision_post: {error}", file=sys.stderr)
         return 1
 

@@ -6,7 +6,6 @@ from scipy import optimize, special
 TRIM_BITS = 5
 FULL_SCALE = 2**TRIM_BITS - 1
 VOTES = 15
-BOLTZMANN = 1.380649e-23
 
 
 class ModelError(Exception):
@@ -81,15 +80,14 @@ def fit_decision_time(split, time, t_int, v_swing):
 # input-referred noise
 
 def input_noise(white_density, flicker_corner, f_low, f_high):
-    """Rms input noise of a white floor with a 1/f corner, integrated over the band."""
+    """Rms input noise of a white floor with a 1/f corner, integrated over the band.
+
+    The floor and the corner come from .noise on the amplifier linearized in its integration phase, so the
+    result is an estimate of what one decision sees.
+    """
     if not 0 < f_low < f_high:
         raise ModelError(f"band {f_low} to {f_high} Hz is empty")
     return white_density * math.sqrt((f_high - f_low) + flicker_corner * math.log(f_high / f_low))
-
-
-def thermal_density(gm, gamma, temperature_k):
-    """Input-referred thermal density of one input device, 4kT gamma / gm, in V/rtHz."""
-    return math.sqrt(4 * BOLTZMANN * temperature_k * gamma / gm)
 
 
 # calibration
@@ -129,16 +127,6 @@ def search(offset_before, weights_p, weights_n, sigma=0.0, votes=VOTES, rng=None
         turned = majority(code) != sign_n
         magnitude = np.where(turned, magnitude & ~(1 << bit), magnitude)
     return np.where(sign_n, -magnitude, magnitude)
-
-
-def null_code(offset_before, offset_at_code, code, weights_p, weights_n):
-    """Signed code, to a fraction of a step, at which the offset would be zero.
-
-    It is the final code plus its remaining offset in units of that side's mean step.
-    """
-    step = np.where(np.asarray(code) < 0, np.mean(weights_n / 2.0 ** np.arange(TRIM_BITS)),
-                    np.mean(weights_p / 2.0 ** np.arange(TRIM_BITS)))
-    return np.asarray(code) + np.asarray(offset_at_code) / step
 
 
 def calibration_yield(offset_before, weights_p, weights_n, sigma, limit_mv, votes=VOTES, rng=None):

@@ -99,13 +99,6 @@ def test_noise_band_must_not_be_empty():
         model.input_noise(10e-9, 0.0, 0.0, 1e6)
 
 
-def test_thermal_density():
-    # 4 k 300 K * 1 / 1 mS = 1.6568e-17 V^2/Hz
-    assert model.thermal_density(1e-3, 1.0, 300.0) == pytest.approx(4.0704e-9, rel=1e-4)
-
-
-# calibration
-
 def test_vote_probability():
     assert model.vote_probability(0.0, 1.0) == pytest.approx(0.5)
     # a negative offset reads as a one
