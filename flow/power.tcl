@@ -1,3 +1,5 @@
+source [file join [file dirname [info script]] load.tcl]
+
 # pins that still toggle once the gate is closed: clk up to the gate, through
 # any buffer or inverter on the way
 proc toggling_pins {} {
@@ -25,12 +27,7 @@ proc toggling_pins {} {
 }
 
 if {[catch {
-  read_liberty $env(LETVO_LIBERTY)
-  read_verilog $env(LETVO_NETLIST)
-  link_design letvo_cal
-  read_spef $env(LETVO_SPEF)
-  read_sdc $env(LETVO_SDC)
-  set_propagated_clock [all_clocks]
+  load_routed
 
   # calibration done: the gate is closed, the registers hold and dout is ignored
   set toggling [toggling_pins]

@@ -1,10 +1,7 @@
+source [file join [file dirname [info script]] load.tcl]
+
 if {[catch {
-  read_liberty $env(LETVO_LIBERTY)
-  read_verilog $env(LETVO_NETLIST)
-  link_design letvo_cal
-  read_spef $env(LETVO_SPEF)
-  read_sdc $env(LETVO_SDC)
-  set_propagated_clock [all_clocks]
+  load_routed
 
   puts "liberty [file tail $env(LETVO_LIBERTY)]"
   puts "setup"

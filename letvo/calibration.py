@@ -272,6 +272,21 @@ def forced_logic(text):
     return "\n".join(lines)
 
 
+def listed_netlist(header, netlist):
+    """Subcircuits that the netlist file defines, once both files exist and every listed block is among them.
+
+    The netlist file holds the kit cells of the listed blocks only.
+    """
+    for path, what in ((header, "header"), (netlist, "netlist")):
+        if not Path(path).is_file():
+            raise BenchError(f"{what} file {path} is missing")
+    defined = subcircuit_names(Path(netlist).read_text())
+    missing = [name for name in LISTED_CELLS if name not in defined]
+    if missing:
+        raise BenchError(f"netlist file {netlist} has no {', '.join(missing)}")
+    return defined
+
+
 def bench_cells(folder, needed, pdk_root):
     """The kit cells that a bench needs beyond the netlist file, written into folder; None when there are none."""
     if not needed:
@@ -297,18 +312,11 @@ def prepare(folder, header, netlist, pdk_root):
     """Write the deck and its own include files into folder."""
     header = Path(header)
     netlist = Path(netlist)
-    for path, what in ((header, "header"), (netlist, "netlist")):
-        if not path.is_file():
-            raise BenchError(f"{what} file {path} is missing")
+    defined = listed_netlist(header, netlist)
     _require_library(SEARCH_LIBRARY, [ROOT / "benches" / "offset_search.sv",
                                       ROOT / "benches" / "offset_search_cosim.v"])
     _require_library(LOGIC_LIBRARY, [ROOT / "rtl" / "letvo_cal.sv", ROOT / "rtl" / "letvo_cal_cosim.v"])
 
-    # the netlist file holds the kit cells of the listed blocks only
-    defined = subcircuit_names(netlist.read_text())
-    missing = [name for name in LISTED_CELLS if name not in defined]
-    if missing:
-        raise BenchError(f"netlist file {netlist} has no {', '.join(missing)}")
     extra = bench_cells(folder, [name for name in BENCH_CELLS if name not in defined], pdk_root)
 
     logic = folder / "letvo_cal.spice"
@@ -610,7 +618,7 @@ def format_figures(figures):
     return "\n".join(lines)
 
 
-def _environment(name):
+def environment(name):
     value = os.environ.get(name)
     if not value:
         raise BenchError(f"{name} is not set")
@@ -630,14 +638,14 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
 
     try:
-        supply = parse_supply(_environment("SIGNOFF_VDD"))
+        supply = parse_supply(environment("SIGNOFF_VDD"))
         if arguments.raw:
             raw_path = Path(arguments.raw)
         else:
-            folder = Path(_environment("SIGNOFF_DIR")).resolve()
+            folder = Path(environment("SIGNOFF_DIR")).resolve()
             folder.mkdir(parents=True, exist_ok=True)
-            prepare(folder, _environment("SIGNOFF_HEADER"), _environment("SIGNOFF_NETLIST"),
-                    _environment("PDK_ROOT"))
+            prepare(folder, environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"),
+                    environment("PDK_ROOT"))
             seconds = simulate(folder)
             print(f"calibration: ngspice took {seconds:.1f} s of CPU time", file=sys.stderr)
             raw_path = folder / RAW_NAME

@@ -1,6 +1,5 @@
 import argparse
 import math
-import os
 import re
 import sys
 from dataclasses import dataclass
@@ -9,13 +8,12 @@ from pathlib import Path
 import numpy as np
 
 from letvo import model
-from letvo.calibration import BenchError, bench_cells, parse_supply, run_ngspice, subcircuit_names
+from letvo.calibration import BenchError, bench_cells, environment, listed_netlist, parse_supply, run_ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
 TRIM_DECK = ROOT / "benches" / "trim.sp"
 NOISE_DECK = ROOT / "benches" / "noise.sp"
 KIT_MISMATCH = Path("ihp-sg13g2") / "libs.tech" / "ngspice" / "models" / "sg13g2_moslv_mismatch.lib"
-LISTED_CELLS = ["column_ctrl", "precharge", "colmux", "write_driver", "sense_amp", "sr_latch"]
 
 PARAMETER_NAME = "parameters"
 NOISE_NAME = "noise"
@@ -308,40 +306,26 @@ def _run(folder, name, text):
     return log
 
 
-def _environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"{name} is not set")
-    return value
-
-
 def prepare(folder, header, netlist, pdk_root):
     header, netlist = Path(header).resolve(), Path(netlist).resolve()
-    for path, what in ((header, "header"), (netlist, "netlist")):
-        if not path.is_file():
-            raise BenchError(f"{what} file {path} is missing")
-    text = netlist.read_text()
-    defined = subcircuit_names(text)
-    missing = [name for name in LISTED_CELLS if name not in defined]
-    if missing:
-        raise BenchError(f"netlist file {netlist} has no {', '.join(missing)}")
+    defined = listed_netlist(header, netlist)
     decks = _strip_includes(TRIM_DECK.read_text()) + _strip_includes(NOISE_DECK.read_text())
     used = {name.lower() for name in re.findall(r"(?m)^x\S+\s.*?\s(sg13g2_\w+)\s*$", decks)}
     extra = bench_cells(folder, sorted(used - defined), pdk_root)
     mismatch = Path(pdk_root) / KIT_MISMATCH
     if not mismatch.is_file():
         raise BenchError(f"{mismatch} is missing")
-    return header, netlist, extra, signal_devices(text), kit_mismatch(mismatch.read_text())
+    return header, netlist, extra, signal_devices(netlist.read_text()), kit_mismatch(mismatch.read_text())
 
 
 def main(argv=None):
     argparse.ArgumentParser(prog="python3 -m letvo.calibration_yield").parse_args(argv)
     try:
-        parse_supply(_environment("SIGNOFF_VDD"))
-        folder = Path(_environment("SIGNOFF_DIR")).resolve()
+        parse_supply(environment("SIGNOFF_VDD"))
+        folder = Path(environment("SIGNOFF_DIR")).resolve()
         folder.mkdir(parents=True, exist_ok=True)
         header, netlist, extra, devices, coefficients = prepare(
-            folder, _environment("SIGNOFF_HEADER"), _environment("SIGNOFF_NETLIST"), _environment("PDK_ROOT"))
+            folder, environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"), environment("PDK_ROOT"))
 
         parameters = parse_figures(_run(folder, PARAMETER_NAME, parameter_deck(header, netlist, extra, devices)))
         # a trial within a few uV of the trip point can still be regenerating at the sample time; its sign is taken

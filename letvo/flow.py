@@ -221,7 +221,7 @@ def read_power(text):
 
 
 def power_sources():
-    return SOURCES + [FLOW / "power.tcl"]
+    return SOURCES + [FLOW / "power.tcl", FLOW / "load.tcl"]
 
 
 def logic_currents(work=WORK, sources=None):
