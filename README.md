@@ -263,4 +263,6 @@ fs_hot still did; such a run is run again at trtol 1 and says so (doc/failures/c
 
 On a fresh clone of commit f15bfb0 with an empty HOME, .ci/run took 2351 s (39 minutes) from its start to the end of
 the last signoff run: the spec check of signoff/letvo.toml took 1909 s and its fault check 306 s. The run of d9e4cc4
-took 2661 s, with the wrong-node fault still aimed at the trim bench (649 s for the fault check).
+took 2661 s, with the wrong-node fault still aimed at the trim bench (649 s for the fault check). The last run, on a
+fresh clone of commit ff8a851, took 2427 s (40 minutes; spec check 1962 s, fault check 304 s) with the same figures;
+its calibration runs took 72.4 to 247.2 s of CPU, median 86.6 s, 36 of 100 over 90 s and 2 run again at trtol 1.
