@@ -18,12 +18,10 @@ acal [dout_d rst_n_d clk_d]
 * output bridges
 aout [cal_busy_d trim_p0_d trim_p1_d trim_p2_d trim_p3_d trim_p4_d
 + trim_n0_d trim_n1_d trim_n2_d trim_n3_d trim_n4_d]
-+ [cal_busy_a trim_p0 trim_p1 trim_p2 trim_p3 trim_p4
++ [cal_busy trim_p0 trim_p1 trim_p2 trim_p3 trim_p4
 + trim_n0 trim_n1 trim_n2 trim_n3 trim_n4] cal_out
 .model cal_out dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd}
 + input_load=1f t_rise=100p t_fall=100p
 
-* output driver for cal_busy; the trim bits go to the sense amplifier's own gate drivers
-xbusy cal_busy cal_busy_a vdd vss sg13g2_buf_1
 
 .ends letvo_cal

@@ -47,11 +47,15 @@ xsense dl dlb sae outp outn trim_p0 trim_p1 trim_p2 trim_p3 trim_p4 trim_n0 trim
 xlatch outp outn q vdd vss sr_latch
 xdout dout q vdd vss sg13g2_buf_1
 
-* calibration logic
-xcal clk rst_n dout cal_busy trim_p0 trim_p1 trim_p2 trim_p3 trim_p4 trim_n0 trim_n1 trim_n2 trim_n3 trim_n4 vdd vss letvo_cal
+* calibration logic on its switched supply, and the code hold that keeps its result
+xhold clk rst_n dout cal_busy_l code_p0 code_p1 code_p2 code_p3 code_p4 code_n0 code_n1 code_n2 code_n3 code_n4
++ cal_busy clk_cal dout_cal release trim_p0 trim_p1 trim_p2 trim_p3 trim_p4 trim_n0 trim_n1 trim_n2 trim_n3 trim_n4
++ vdd_cal vdd vss code_hold
+xcal clk_cal release dout_cal cal_busy_l code_p0 code_p1 code_p2 code_p3 code_p4 code_n0 code_n1 code_n2 code_n3
++ code_n4 vdd_cal vss letvo_cal
 
 * estimated wire loads: bitlines over 16 cells of 2.4 um, data lines across the mux, word lines across both columns,
-* wl_en to the row decoder beside the array
+* wl_en to the row decoder beside the array, the logic's inputs to the routed logic beside the column
 xw_bl_a bl_a vss cparasitic c=8f
 xw_blb_a blb_a vss cparasitic c=8f
 xw_bl_b bl_b vss cparasitic c=8f
@@ -61,6 +65,9 @@ xw_dlb dlb vss cparasitic c=5f
 xw_sae sae vss cparasitic c=2f
 xw_pre pre_n vss cparasitic c=3f
 xw_wl_en wl_en vss cparasitic c=2f
+xw_clk_cal clk_cal vss cparasitic c=5f
+xw_dout_cal dout_cal vss cparasitic c=5f
+xw_release release vss cparasitic c=5f
 xw_wl0 wl0 vss cparasitic c=3f
 xw_wl1 wl1 vss cparasitic c=3f
 xw_wl2 wl2 vss cparasitic c=3f

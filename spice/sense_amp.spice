@@ -20,35 +20,19 @@ xrst_outn outn sae vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68
 xrst_x1 x1 sae vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; integration nodes start at vdd, so no memory of the last decision
 xrst_x2 x2 sae vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* trim line drivers
-* A clear bit's line sits at vss under an inverted channel, so the falling node kicks it through the bank. Bits 1 to 4
-* have drivers at half their bank's units, which keeps that kick the same per unit; with buf_1 on every line (and the
-* first latch) the 15 to 16 step was 3.3 mV at tt and 0.7 mV at ff_hot against neighbours of 2.0 and 3.0 mV. Drivers
-* at the full bank size leaked 282 nA at ff_hot with code +31, and standby reached 418 nA; at half size it is 291 nA.
-xdrv_p0 line_p0 trim_p0 vdd vss sg13g2_buf_1
-xdrv_p1 line_p1 trim_p1 vdd vss sg13g2_buf_1
-xdrv_p2 line_p2 trim_p2 vdd vss sg13g2_buf_2
-xdrv_p3 line_p3 trim_p3 vdd vss sg13g2_buf_4
-xdrv_p4 line_p4 trim_p4 vdd vss sg13g2_buf_8
-xdrv_n0 line_n0 trim_n0 vdd vss sg13g2_buf_1
-xdrv_n1 line_n1 trim_n1 vdd vss sg13g2_buf_1
-xdrv_n2 line_n2 trim_n2 vdd vss sg13g2_buf_2
-xdrv_n3 line_n3 trim_n3 vdd vss sg13g2_buf_4
-xdrv_n4 line_n4 trim_n4 vdd vss sg13g2_buf_8
-
 * trim banks, gate on the node, source and drain on the line
 * Bit k is 2^k units of one drawn size, one device with m. A unit's weight is its share of the node's capacitance
 * times about half the pair's overdrive, so the step follows the corner. L = 0.195 um sits between the two limits:
 * 0.2 um gave a largest step of 2.53 mV at ff_hot, and 0.19 um about 22 mV of range at ss_cold
 * (doc/failures/trim_step_sizing.rst).
-xcap_p0 line_p0 x1 line_p0 vss sg13_lv_nmos w=0.15u l=0.195u m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xcap_p1 line_p1 x1 line_p1 vss sg13_lv_nmos w=0.15u l=0.195u m=2 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xcap_p2 line_p2 x1 line_p2 vss sg13_lv_nmos w=0.15u l=0.195u m=4 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xcap_p3 line_p3 x1 line_p3 vss sg13_lv_nmos w=0.15u l=0.195u m=8 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xcap_p4 line_p4 x1 line_p4 vss sg13_lv_nmos w=0.15u l=0.195u m=16 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xcap_n0 line_n0 x2 line_n0 vss sg13_lv_nmos w=0.15u l=0.195u m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xcap_n1 line_n1 x2 line_n1 vss sg13_lv_nmos w=0.15u l=0.195u m=2 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xcap_n2 line_n2 x2 line_n2 vss sg13_lv_nmos w=0.15u l=0.195u m=4 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xcap_n3 line_n3 x2 line_n3 vss sg13_lv_nmos w=0.15u l=0.195u m=8 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xcap_n4 line_n4 x2 line_n4 vss sg13_lv_nmos w=0.15u l=0.195u m=16 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xcap_p0 trim_p0 x1 trim_p0 vss sg13_lv_nmos w=0.15u l=0.195u m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xcap_p1 trim_p1 x1 trim_p1 vss sg13_lv_nmos w=0.15u l=0.195u m=2 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xcap_p2 trim_p2 x1 trim_p2 vss sg13_lv_nmos w=0.15u l=0.195u m=4 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xcap_p3 trim_p3 x1 trim_p3 vss sg13_lv_nmos w=0.15u l=0.195u m=8 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xcap_p4 trim_p4 x1 trim_p4 vss sg13_lv_nmos w=0.15u l=0.195u m=16 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xcap_n0 trim_n0 x2 trim_n0 vss sg13_lv_nmos w=0.15u l=0.195u m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xcap_n1 trim_n1 x2 trim_n1 vss sg13_lv_nmos w=0.15u l=0.195u m=2 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xcap_n2 trim_n2 x2 trim_n2 vss sg13_lv_nmos w=0.15u l=0.195u m=4 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xcap_n3 trim_n3 x2 trim_n3 vss sg13_lv_nmos w=0.15u l=0.195u m=8 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xcap_n4 trim_n4 x2 trim_n4 vss sg13_lv_nmos w=0.15u l=0.195u m=16 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 .ends sense_amp
