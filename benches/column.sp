@@ -6,6 +6,7 @@ Letvo column: calibration, checkerboard and inverse through both mux positions a
 .include ../spice/sense_amp.spice
 .include ../spice/sr_latch.spice
 .include ../spice/column_ctrl.spice
+.include ../spice/code_hold.spice
 .include ../spice/letvo_cal.spice
 .include ../spice/letvo_column.spice
 .include row_decoder.spice
@@ -35,10 +36,15 @@ xdout_load dout_next dout vbench 0 sg13g2_inv_1
 xbusy_load busy_next cal_busy vbench 0 sg13g2_inv_1
 .ic v(xcolumn.q)=0 v(xcolumn.xlatch.qb)={vdd}
 
+* what the switched-off logic draws in reads: the column's own header sees a vdd_cal that the co-simulated logic
+* never discharges, so a copy of it, off, on a supply of its own, faces a collapsed vdd_cal
+vswitch switch 0 {vdd}
+xheader_off 0 switch switch cal_switch
+
 .tran 200p {t_stop}
 .control
-save v(clk) v(rst_n) v(cal_busy) v(dout) v(xcolumn.sae) v(xcolumn.dl) v(xcolumn.dlb) i(vcolumn)
+save v(clk) v(rst_n) v(cal_busy) v(dout) v(xcolumn.sae) v(xcolumn.dl) v(xcolumn.dlb) i(vcolumn) i(vswitch)
 run
-write column.raw v(clk) v(rst_n) v(cal_busy) v(dout) v(xcolumn.sae) v(xcolumn.dl) v(xcolumn.dlb) i(vcolumn)
+write column.raw v(clk) v(rst_n) v(cal_busy) v(dout) v(xcolumn.sae) v(xcolumn.dl) v(xcolumn.dlb) i(vcolumn) i(vswitch)
 .endc
 .end

@@ -4,10 +4,11 @@ Letvo column B shift: trip point through column B against column A at code zero,
 .include ../spice/colmux.spice
 .include ../spice/write_driver.spice
 .include ../spice/sense_amp.spice
+.include ../spice/code_hold.spice
 .include ../spice/sr_latch.spice
 .options method=gear reltol=1e-4
 
-* supplies: the read path alone on vcolumn, the bench drivers on vbench
+* supplies: the read path and the trim line drivers on vcolumn, the bench drivers on vbench
 vcolumn vdd 0 {vdd}
 vbench vbench 0 {vdd}
 
@@ -24,7 +25,7 @@ xsel sel sel_src vbench 0 sg13g2_buf_1
 xcal cal_busy lo_src vbench 0 sg13g2_buf_1
 xdin din lo_src vbench 0 sg13g2_buf_1
 
-* trim code zero through kit drivers
+* trim code zero through the line drivers of code_hold
 vtp0 tp0_src 0 0
 vtp1 tp1_src 0 0
 vtp2 tp2_src 0 0
@@ -35,16 +36,16 @@ vtn1 tn1_src 0 0
 vtn2 tn2_src 0 0
 vtn3 tn3_src 0 0
 vtn4 tn4_src 0 0
-xtp0 trim_p0 tp0_src vbench 0 sg13g2_buf_1
-xtp1 trim_p1 tp1_src vbench 0 sg13g2_buf_1
-xtp2 trim_p2 tp2_src vbench 0 sg13g2_buf_1
-xtp3 trim_p3 tp3_src vbench 0 sg13g2_buf_1
-xtp4 trim_p4 tp4_src vbench 0 sg13g2_buf_1
-xtn0 trim_n0 tn0_src vbench 0 sg13g2_buf_1
-xtn1 trim_n1 tn1_src vbench 0 sg13g2_buf_1
-xtn2 trim_n2 tn2_src vbench 0 sg13g2_buf_1
-xtn3 trim_n3 tn3_src vbench 0 sg13g2_buf_1
-xtn4 trim_n4 tn4_src vbench 0 sg13g2_buf_1
+xdrv_p0 tp0_src trim_p0 vdd 0 trim_driver_1
+xdrv_p1 tp1_src trim_p1 vdd 0 trim_driver_1
+xdrv_p2 tp2_src trim_p2 vdd 0 trim_driver_2
+xdrv_p3 tp3_src trim_p3 vdd 0 trim_driver_4
+xdrv_p4 tp4_src trim_p4 vdd 0 trim_driver_8
+xdrv_n0 tn0_src trim_n0 vdd 0 trim_driver_1
+xdrv_n1 tn1_src trim_n1 vdd 0 trim_driver_1
+xdrv_n2 tn2_src trim_n2 vdd 0 trim_driver_2
+xdrv_n3 tn3_src trim_n3 vdd 0 trim_driver_4
+xdrv_n4 tn4_src trim_n4 vdd 0 trim_driver_8
 
 * split through 20k on both columns, one bitline at the precharge level and the other lowered
 vbl_a bl_a_src 0 {vdd}

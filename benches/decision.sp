@@ -4,10 +4,11 @@ Letvo sense decision time against input split through precharge and mux
 .include ../spice/colmux.spice
 .include ../spice/write_driver.spice
 .include ../spice/sense_amp.spice
+.include ../spice/code_hold.spice
 .include ../spice/sr_latch.spice
 .options method=gear reltol=1e-4
 
-* supplies: the column alone on vcolumn, the bench drivers on vbench
+* supplies: the column and its trim line drivers on vcolumn, the bench drivers on vbench
 vcolumn vdd 0 {vdd}
 vbench vbench 0 {vdd}
 
@@ -20,7 +21,6 @@ xen en hi_src vbench 0 sg13g2_buf_1
 xwe we lo_src vbench 0 sg13g2_buf_1
 xsel sel lo_src vbench 0 sg13g2_buf_1
 xcal cal_busy lo_src vbench 0 sg13g2_buf_1
-xtrim trim lo_src vbench 0 sg13g2_buf_1
 xdin din lo_src vbench 0 sg13g2_buf_1
 
 * splits on column a through 20k, one bitline at the precharge level and the other lowered
@@ -46,7 +46,7 @@ xpre_a bl_a blb_a pre_n vdd precharge
 xpre_b bl_b blb_b pre_n vdd precharge
 xmux bl_a blb_a bl_b blb_b dl dlb mux_a mux_a_n mux_b mux_b_n vdd 0 colmux
 xwrite dl dlb din wen wen_n vdd 0 write_driver
-xsense dl dlb sae outp outn trim trim trim trim trim trim trim trim trim trim vdd 0 sense_amp
+xsense dl dlb sae outp outn trim_p0 trim_p1 trim_p2 trim_p3 trim_p4 trim_n0 trim_n1 trim_n2 trim_n3 trim_n4 vdd 0 sense_amp
 xlatch outp outn q vdd 0 sr_latch
 xq dout q vdd 0 sg13g2_buf_1
 xw_bl_a bl_a 0 cparasitic c=8f
@@ -57,6 +57,18 @@ xw_dl dl 0 cparasitic c=5f
 xw_dlb dlb 0 cparasitic c=5f
 xw_sae sae 0 cparasitic c=2f
 .ic v(q)=0 v(xlatch.qb)={vdd}
+
+* code zero through the line drivers of code_hold
+xdrv_p0 lo_src trim_p0 vdd 0 trim_driver_1
+xdrv_p1 lo_src trim_p1 vdd 0 trim_driver_1
+xdrv_p2 lo_src trim_p2 vdd 0 trim_driver_2
+xdrv_p3 lo_src trim_p3 vdd 0 trim_driver_4
+xdrv_p4 lo_src trim_p4 vdd 0 trim_driver_8
+xdrv_n0 lo_src trim_n0 vdd 0 trim_driver_1
+xdrv_n1 lo_src trim_n1 vdd 0 trim_driver_1
+xdrv_n2 lo_src trim_n2 vdd 0 trim_driver_2
+xdrv_n3 lo_src trim_n3 vdd 0 trim_driver_4
+xdrv_n4 lo_src trim_n4 vdd 0 trim_driver_8
 
 .control
 save v(sae) v(outp) v(outn) v(dl) v(dlb)

@@ -4,11 +4,12 @@ Letvo column control edges: mux, precharge, word line and sense enable, read and
 .include ../spice/colmux.spice
 .include ../spice/write_driver.spice
 .include ../spice/sense_amp.spice
+.include ../spice/code_hold.spice
 .include ../spice/sr_latch.spice
 .include row_decoder.spice
 .options method=gear reltol=1e-4
 
-* supplies: the column alone on vcolumn, the bench drivers on vbench
+* supplies: the column and its trim line drivers on vcolumn, the bench drivers on vbench
 vcolumn vdd 0 {vdd}
 vbench vbench 0 {vdd}
 
@@ -60,11 +61,23 @@ xpre_a bl_a blb_a pre_n vdd precharge
 xpre_b bl_b blb_b pre_n vdd precharge
 xmux bl_a blb_a bl_b blb_b dl dlb mux_a mux_a_n mux_b mux_b_n vdd 0 colmux
 xwrite dl dlb din wen wen_n vdd 0 write_driver
-xsense dl dlb sae outp outn low low low low low low low low low low vdd 0 sense_amp
+xsense dl dlb sae outp outn trim_p0 trim_p1 trim_p2 trim_p3 trim_p4 trim_n0 trim_n1 trim_n2 trim_n3 trim_n4 vdd 0 sense_amp
 xlatch outp outn q vdd 0 sr_latch
 xdout dout q vdd 0 sg13g2_buf_1
 xdout_load dout_next dout vbench 0 sg13g2_inv_1
 .ic v(q)=0 v(xlatch.qb)={vdd}
+
+* code zero through the line drivers of code_hold
+xdrv_p0 low trim_p0 vdd 0 trim_driver_1
+xdrv_p1 low trim_p1 vdd 0 trim_driver_1
+xdrv_p2 low trim_p2 vdd 0 trim_driver_2
+xdrv_p3 low trim_p3 vdd 0 trim_driver_4
+xdrv_p4 low trim_p4 vdd 0 trim_driver_8
+xdrv_n0 low trim_n0 vdd 0 trim_driver_1
+xdrv_n1 low trim_n1 vdd 0 trim_driver_1
+xdrv_n2 low trim_n2 vdd 0 trim_driver_2
+xdrv_n3 low trim_n3 vdd 0 trim_driver_4
+xdrv_n4 low trim_n4 vdd 0 trim_driver_8
 
 * row decoder on the bench supply, word lines loaded as in the column
 xdecoder wl_en row0 row1 row2 row3 row4 row5 row6 row7 row8 row9 row10 row11 row12 row13 row14 row15

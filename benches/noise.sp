@@ -4,6 +4,7 @@ Letvo sense amplifier input-referred noise, an estimate from .noise on the integ
 .include ../spice/colmux.spice
 .include ../spice/write_driver.spice
 .include ../spice/sense_amp.spice
+.include ../spice/code_hold.spice
 .include ../spice/sr_latch.spice
 .param split=30m
 
@@ -15,7 +16,7 @@ Letvo sense amplifier input-referred noise, an estimate from .noise on the integ
 * off, and x1, x2, the outputs and the tail held at dc through inductors that are open across the band. Its noise is
 * integrated up to 1/(2 t_int), so the figure is an estimate of what one integration at this corner sees.
 
-* supplies
+* supplies: the column and its trim line drivers on vcolumn, the bench drivers on vbench
 vcolumn vdd 0 {vdd}
 vbench vbench 0 {vdd}
 
@@ -28,7 +29,6 @@ xen en hi_src vbench 0 sg13g2_buf_1
 xwe we lo_src vbench 0 sg13g2_buf_1
 xsel sel lo_src vbench 0 sg13g2_buf_1
 xcal cal_busy lo_src vbench 0 sg13g2_buf_1
-xtrim trim lo_src vbench 0 sg13g2_buf_1
 xdin din lo_src vbench 0 sg13g2_buf_1
 
 * split on column a through 20k, one bitline at the precharge level and the other lowered
@@ -43,7 +43,7 @@ xpre_a bl_a blb_a pre_n vdd precharge
 xpre_b bl_b blb_b pre_n vdd precharge
 xmux bl_a blb_a bl_b blb_b dl dlb mux_a mux_a_n mux_b mux_b_n vdd 0 colmux
 xwrite dl dlb din wen wen_n vdd 0 write_driver
-xsense dl dlb sae outp outn trim trim trim trim trim trim trim trim trim trim vdd 0 sense_amp
+xsense dl dlb sae outp outn trim_p0 trim_p1 trim_p2 trim_p3 trim_p4 trim_n0 trim_n1 trim_n2 trim_n3 trim_n4 vdd 0 sense_amp
 xlatch outp outn q vdd 0 sr_latch
 xq dout q vdd 0 sg13g2_buf_1
 xw_bl_a bl_a 0 cparasitic c=8f
@@ -54,14 +54,35 @@ xw_dl dl 0 cparasitic c=5f
 xw_dlb dlb 0 cparasitic c=5f
 xw_sae sae 0 cparasitic c=2f
 
+* code zero through the line drivers of code_hold
+xdrv_p0 lo_src trim_p0 vdd 0 trim_driver_1
+xdrv_p1 lo_src trim_p1 vdd 0 trim_driver_1
+xdrv_p2 lo_src trim_p2 vdd 0 trim_driver_2
+xdrv_p3 lo_src trim_p3 vdd 0 trim_driver_4
+xdrv_p4 lo_src trim_p4 vdd 0 trim_driver_8
+xdrv_n0 lo_src trim_n0 vdd 0 trim_driver_1
+xdrv_n1 lo_src trim_n1 vdd 0 trim_driver_1
+xdrv_n2 lo_src trim_n2 vdd 0 trim_driver_2
+xdrv_n3 lo_src trim_n3 vdd 0 trim_driver_4
+xdrv_n4 lo_src trim_n4 vdd 0 trim_driver_8
+
 * linearized amplifier, sense enable high and trim at code zero
 * the control section replaces these levels with the read's
 xsae_noise noise_sae hi_src vbench 0 sg13g2_buf_1
-xtrim_noise noise_trim lo_src vbench 0 sg13g2_buf_1
+xdrv_noise_p0 lo_src noise_trim_p0 vdd 0 trim_driver_1
+xdrv_noise_p1 lo_src noise_trim_p1 vdd 0 trim_driver_1
+xdrv_noise_p2 lo_src noise_trim_p2 vdd 0 trim_driver_2
+xdrv_noise_p3 lo_src noise_trim_p3 vdd 0 trim_driver_4
+xdrv_noise_p4 lo_src noise_trim_p4 vdd 0 trim_driver_8
+xdrv_noise_n0 lo_src noise_trim_n0 vdd 0 trim_driver_1
+xdrv_noise_n1 lo_src noise_trim_n1 vdd 0 trim_driver_1
+xdrv_noise_n2 lo_src noise_trim_n2 vdd 0 trim_driver_2
+xdrv_noise_n3 lo_src noise_trim_n3 vdd 0 trim_driver_4
+xdrv_noise_n4 lo_src noise_trim_n4 vdd 0 trim_driver_8
 vin noise_inp 0 dc {vdd} ac 1
 vref noise_inn 0 dc {vdd}
-xnoise noise_inp noise_inn noise_sae noise_outp noise_outn noise_trim noise_trim noise_trim noise_trim noise_trim
-+ noise_trim noise_trim noise_trim noise_trim noise_trim vdd 0 sense_amp
+xnoise noise_inp noise_inn noise_sae noise_outp noise_outn noise_trim_p0 noise_trim_p1 noise_trim_p2 noise_trim_p3
++ noise_trim_p4 noise_trim_n0 noise_trim_n1 noise_trim_n2 noise_trim_n3 noise_trim_n4 vdd 0 sense_amp
 xlatch_noise noise_outp noise_outn noise_q vdd 0 sr_latch
 xw_noise_dl noise_inp 0 cparasitic c=5f
 xw_noise_dlb noise_inn 0 cparasitic c=5f

@@ -18,9 +18,10 @@ module offset_search (
     // 100 samples, and +-8 mV after it, twice the offset_after limit. An offset outside fails the bench.
     // Before trim the trip point is approached after a 0 only: the offset before trim is reported, and the
     // amplifier's memory shows in the two searches after calibration.
-    // Last, the largest bit alone is forced on the side that the offset before trim calls for, between the logic's
-    // code and its output bridges, and its trip point is found after a 0, to 0.25 mV within 40 mV of the offset
-    // before trim on that side, which holds the bit at ff_hot: the model's unit step for this sample is its 16th.
+    // The largest bit alone is forced while rst_n is still low, so that code hold's latches are open and pass it to
+    // the trim lines. It goes on the side that the offset before trim calls for, and its trip point is found after
+    // a 0, to 0.25 mV within 40 mV of the offset before trim on that side, which holds the bit at ff_hot: the
+    // model's unit step for this sample is its 16th.
     localparam logic signed [11:0] CONDITION = 12'sd1536;
     localparam logic signed [12:0] RANGE_BEFORE = 13'sd512;
     localparam logic signed [12:0] RANGE_AFTER = 13'sd128;
@@ -28,26 +29,26 @@ module offset_search (
     localparam logic signed [12:0] WIDTH_MSB = 13'sd4;
 
     localparam logic [2:0] BEFORE_ZERO = 3'd0;
+    localparam logic [2:0] LARGEST_BIT = 3'd1;
     localparam logic [2:0] CALIBRATE = 3'd2;
     localparam logic [2:0] AFTER_ZERO = 3'd3;
     localparam logic [2:0] AFTER_ONE = 3'd4;
-    localparam logic [2:0] LARGEST_BIT = 3'd5;
-    localparam logic [2:0] DONE = 3'd6;
+    localparam logic [2:0] DONE = 3'd5;
 
     logic [2:0]         stage;
     logic signed [12:0] low;
     logic signed [12:0] high;
     logic               primed;
     logic               busy_seen;
-    logic               before_positive;
-    logic signed [12:0] before_center;
+    logic               positive;
     logic signed [12:0] width;
 
     logic signed [12:0] low_next;
     logic signed [12:0] high_next;
     logic signed [12:0] middle_next;
     logic               searching;
-    logic               forced;
+    logic               forcing;
+    logic               ready;
 
     // a bench model with no reset, so it starts from initial values
     initial begin
@@ -56,20 +57,16 @@ module offset_search (
         high = RANGE_BEFORE;
         primed = 1'b0;
         busy_seen = 1'b0;
-        before_positive = 1'b0;
-        before_center = '0;
+        positive = 1'b0;
         split = '0;
         rst_n = 1'b0;
         en = 1'b1;
         trial = 1'b0;
         side = 1'b0;
-        force_p = 1'b0;
-        force_n = 1'b0;
         finished = 1'b0;
     end
 
-    assign searching = stage == BEFORE_ZERO
-                    || stage == AFTER_ZERO || stage == AFTER_ONE || stage == LARGEST_BIT;
+    assign searching = stage == BEFORE_ZERO || stage == LARGEST_BIT || stage == AFTER_ZERO || stage == AFTER_ONE;
 
     // bracket after the decision that dout holds now
     always_comb begin
@@ -86,21 +83,31 @@ module offset_search (
 
     assign width = stage == LARGEST_BIT ? WIDTH_MSB : 13'sd1;
 
+    // the force ends with the release of rst_n, on a falling edge
+    assign forcing = stage == LARGEST_BIT || (stage == CALIBRATE && !rst_n);
+    assign force_p = forcing && positive;
+    assign force_n = forcing && !positive;
+
     // a trial needs a previous decision of this search that equals side
-    assign forced = primed && dout == side;
+    assign ready = primed && dout == side;
 
     always_ff @(posedge clk) begin
         if (searching) begin
             if (high_next - low_next <= width) begin
                 trial <= 1'b0;
-                split <= '0;
                 case (stage)
                     BEFORE_ZERO: begin
+                        // a positive offset is trimmed on the p side; zero goes there too, as the logic's does
+                        stage <= LARGEST_BIT;
+                        positive <= middle_next >= 0;
+                        low <= middle_next >= 0 ? middle_next - RANGE_MSB : middle_next;
+                        high <= middle_next >= 0 ? middle_next : middle_next + RANGE_MSB;
+                        split <= -CONDITION;
+                    end
+                    LARGEST_BIT: begin
                         stage <= CALIBRATE;
                         primed <= 1'b0;
-                        // a positive offset is trimmed on the p side; zero goes there too, as the logic's does
-                        before_positive <= low_next + high_next >= 0;
-                        before_center <= (low_next + high_next) >>> 1;
+                        split <= '0;
                     end
                     AFTER_ZERO: begin
                         stage <= AFTER_ONE;
@@ -109,17 +116,9 @@ module offset_search (
                         high <= RANGE_AFTER;
                         split <= CONDITION;
                     end
-                    AFTER_ONE: begin
-                        stage <= LARGEST_BIT;
-                        side <= 1'b0;
-                        low <= before_positive ? before_center - RANGE_MSB : before_center;
-                        high <= before_positive ? before_center : before_center + RANGE_MSB;
-                        split <= -CONDITION;
-                        force_p <= before_positive;
-                        force_n <= !before_positive;
-                    end
                     default: begin
                         stage <= DONE;
+                        split <= '0;
                         finished <= 1'b1;
                     end
                 endcase
@@ -127,7 +126,7 @@ module offset_search (
                 low <= low_next;
                 high <= high_next;
                 primed <= 1'b1;
-                if (forced) begin
+                if (ready) begin
                     trial <= 1'b1;
                     split <= middle_next[11:0];
                 end else begin

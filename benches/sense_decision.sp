@@ -1,5 +1,6 @@
 Letvo sense amplifier alone: decision time with a 30 mV split into the SR latch's input inverters
 .include ../spice/sense_amp.spice
+.include ../spice/code_hold.spice
 .param split=30m
 .options method=gear reltol=1e-4
 
@@ -19,8 +20,18 @@ rin_n inn_src inn 20k
 xw_inp inp 0 cparasitic c=5f
 xw_inn inn 0 cparasitic c=5f
 
-* code zero: every trim line low
-xsense inp inn sae outp outn 0 0 0 0 0 0 0 0 0 0 vdd 0 sense_amp
+* code zero, every trim line held low by its driver from code_hold
+xsense inp inn sae outp outn trim_p0 trim_p1 trim_p2 trim_p3 trim_p4 trim_n0 trim_n1 trim_n2 trim_n3 trim_n4 vdd 0 sense_amp
+xdrv_p0 0 trim_p0 vdd 0 trim_driver_1
+xdrv_p1 0 trim_p1 vdd 0 trim_driver_1
+xdrv_p2 0 trim_p2 vdd 0 trim_driver_2
+xdrv_p3 0 trim_p3 vdd 0 trim_driver_4
+xdrv_p4 0 trim_p4 vdd 0 trim_driver_8
+xdrv_n0 0 trim_n0 vdd 0 trim_driver_1
+xdrv_n1 0 trim_n1 vdd 0 trim_driver_1
+xdrv_n2 0 trim_n2 vdd 0 trim_driver_2
+xdrv_n3 0 trim_n3 vdd 0 trim_driver_4
+xdrv_n4 0 trim_n4 vdd 0 trim_driver_8
 
 * the SR latch's matched input inverters as load
 xset_n set outn 0 0 sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u

@@ -318,3 +318,78 @@ clock_n high, so no runt pulse, and its own clock then stays high), reset with c
 at release, the 92-cycle count, the sign conventions of search and model, the residual error bound of about one
 step, the resolution of the largest bit's trip point, the planted trim fault against the weights row, the yield
 figures, the noise integral and the identifiability of the decision-time fit.
+
+Findings on the code hold and the logic's power switch
+------------------------------------------------------
+
+The completed column was reviewed from its netlists, benches and a probe of its standby and read current by block,
+and the plan for the code hold and the logic's power switch was reviewed by a reviewer who had only the
+specification and the changed plan. The findings below are the ones that the code hold answers. The two others of
+that review, the amplifier's input wiring (-5.2 mV of systematic offset at code zero) and the model's full-scale
+weight, are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 12 30 26
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The routed calibration logic leaks 1309 nA at ff_hot (29 flip-flops at 21 to 27 nA, 120 other cells) and
+       its clock gate draws 1.57 uA in reads, so standby is 1598.7 nA against 400.
+     - blocks standby_current
+     - The logic runs on vdd_cal behind a header pmos and is off after calibration. Ten always-on latches hold the
+       code and drive the trim lines.
+     - standby bench at ff_hot, with the routed logic in transistors behind its open header (standby_current);
+       column bench at tt (read_current_logic_ua, the header's off current)
+   * - Standby at code zero (every line low) is worse than at +31, and the kit buffers on the trim lines draw 142
+       to 174 nA of it.
+     - costs margin
+     - The standby bench takes the worst of code zero and +31, each with the clock stopped high and low. The line
+       drivers are hand-sized output stages with 0.2 um pmos.
+     - standby bench (standby_0_high_na to standby_1_low_na)
+   * - An lv nmos leaks more as its channel grows longer, so a long-channel latch leaks several times more than a
+       short one.
+     - costs margin
+     - Every always-on gate has minimum-length nmos and 0.2 or 0.5 um pmos.
+     - standby bench
+   * - A short rst_n pulse while the logic is off opens the latches onto the dead logic, rst_n rises before
+       vdd_cal is up, the half-powered logic's cal_busy_l reads low and awake clears with an arbitrary code.
+     - blocks offset_after
+     - A release counter holds the logic's reset for three gated edges after rst_n rises, and its last stage sets
+       only while cal_busy_l reads high, so a dead or half-powered logic is never released and can never end a
+       calibration. awake clears at the edge after cal_busy_l falls.
+     - wake bench at ss_cold, ff_hot and fs_hot (wake_time, release_margin); second-reset bench at tt, ss_cold and
+       ff_hot (recalibration_cycles, reads_after_recalibration, recalibrated_code_held)
+   * - The calibration bench forced the largest bit between the logic and its bridges, ahead of the closed
+       latches, and its bridges kept driving the code after the switch opened, so a latch that lost a bit would
+       pass every row.
+     - blocks offset_after, model rows
+     - The calibration bench includes code hold. It forces the largest bit while the latches are open, before
+       calibration, so the bit reaches the held lines through the latches and their drivers, and it drives the
+       logic's outputs to zero once awake falls, so the searches after trim read what the latches hold.
+     - calibration bench at every corner; fault latches_transparent, caught by held_lines
+   * - After the switch opens, vdd_cal falls through the logic's leakage out of several pF over microseconds, so a
+       short standby bench measures the logic still powered and the stand-ins not collapsed.
+     - costs margin, tests nothing of the hold
+     - A bench nmos discharges vdd_cal after the hand-over. The bench prints vdd_cal in its windows and how far each
+       held line is from the rail that its code sets.
+     - standby bench (vdd_cal_collapsed_mv, held_lines)
+   * - A kit flip-flop for awake with its buffers adds 80 to 100 nA at ff_hot, and an awake flop on the free
+       clock draws read current.
+     - costs margin
+     - Hand-sized flops and gates with long pmos, clocked by clk gated with awake, so only one nand input sees clk
+       after the hand-over (doc/failures/code_hold_clock_gate.rst).
+     - standby bench; column bench (read_current_column_ua)
+   * - The logic draws 116 uA on average and 5.5 mA at its peak at tt, and through a 10 um header with no
+       decoupling vdd_cal dips by 270 to 300 mV, which d_cosim cannot show.
+     - blocks calibration at ss_cold
+     - A 40 um header at 0.3 um and 2000 um2 of thin-oxide nmos on vdd_cal. The wake bench runs the routed logic in
+       transistors behind them through the first step end.
+     - wake bench (vdd_cal_dip at ss_cold, ff_hot and fs_hot; output_mismatches)
+   * - Column control takes 10.4 uA of the column's 23.1 uA at tt, and column B's bitlines swing as far as
+       column A's because they share the word line.
+     - costs read-current margin
+     - None made here. A word line cut short by a replica bitline and leaner control come after the specification.
+     - column bench at tt (read_current)

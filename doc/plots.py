@@ -206,6 +206,34 @@ def plot_column(raw, out, first_ns, last_ns):
     plt.close(figure)
 
 
+WAKE_TRACES = ["v(rst_n)", "v(vdd_cal)", "v(cal_busy)", "v(release)"]
+HANDOVER_TRACES = ["v(clk)", "v(xcolumn.cal_busy_l)", "v(cal_busy)", "v(xcolumn.vdd_cal)"]
+
+
+def plot_power(wake_raw, standby_raw, out, wake_ns=60, handover_ns=120):
+    """A wake of the logic's supply (wake bench) beside a hand-over and the collapse of vdd_cal (standby bench)."""
+    panels = []
+    for raw, names, last_ns in ((wake_raw, WAKE_TRACES, wake_ns), (standby_raw, HANDOVER_TRACES, handover_ns)):
+        time, vectors = read_transient(raw, names)
+        keep = time <= last_ns * 1e-9
+        if keep.sum() < 2:
+            raise ValueError(f"{raw}: nothing before {last_ns} ns")
+        panels.append((Path(raw).parent.name, time[keep] * 1e9, [vectors[name][keep] for name in names], names))
+    figure, axes = plt.subplots(4, 2, figsize=(6.5, 4.2), sharex="col", dpi=100)
+    for column, (corner, time, traces, names) in enumerate(panels):
+        for row, (trace, name) in enumerate(zip(traces, names)):
+            axis = axes[row][column]
+            axis.plot(time, trace, linewidth=0.8)
+            axis.set_ylabel(name[2:-1].rpartition(".")[2], fontsize=8)
+            axis.tick_params(labelsize=7)
+        axes[-1][column].set_xlabel("time (ns)", fontsize=8)
+    axes[0][0].set_title(f"wake, {panels[0][0]}", fontsize=8)
+    axes[0][1].set_title(f"hand-over, {panels[1][0]}", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(out)
+    plt.close(figure)
+
+
 YIELD_VOTES = re.compile(r"^(yield|residual_999)_votes_(\d+)_(?:pct|mv) = ([-+.\deE]+)$", re.MULTILINE)
 
 
@@ -257,6 +285,8 @@ def main(argv=None):
     plot_staircase_model(options.run / "spec" / "trim", options.run / "spec" / "trim_weights",
                          options.out / "trim_model.png")
     plot_decision(options.run / "spec" / "decision", options.out / "decision_split.png")
+    plot_power(options.run / "spec" / "wake" / "ss_cold" / "wake.raw",
+               options.run / "spec" / "standby" / "ff_hot" / "standby.raw", options.out / "power_switch.png")
     return 0
 
 

@@ -1,16 +1,11 @@
-import os
-
 import pya
 
 # The cell is drawn about the vertical axis x = 0. Most geometry is given once
 # for the right half (the n side, x2) in the outward coordinate u and mirrored
 # onto the left half (the p side, x1).
 
-STDCELLS = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds")
-
 ly = pya.Layout()
 ly.dbu = 0.001
-ly.read(STDCELLS)
 top = ly.create_cell("sense_amp")
 
 ACTIV, POLY, CONT = ly.layer(1, 0), ly.layer(5, 0), ly.layer(6, 0)
@@ -220,58 +215,19 @@ for s in SIDES:
     via2(s, SAE_RISER, SAE)
 label(M2, "sae", 1.0, SAE)
 
-# trim drivers, one row flipped so that its ground rail faces the core
-RAIL_VSS, RAIL_VDD, EDGE = -5.0, -8.78, 20.2
-PINS = {
-    "sg13g2_buf_1": ((0.285, 1.93, 0.68, 2.26), (1.315, 2.07, 1.58, 2.945)),
-    "sg13g2_buf_2": ((1.755, 1.49, 2.14, 1.87), (0.67, 1.52, 1.235, 1.85)),
-    "sg13g2_buf_4": ((2.7, 1.475, 3.15, 1.885), (0.32, 1.525, 1.005, 1.84)),
-    "sg13g2_buf_8": ((0.57, 1.5, 1.51, 1.865), (5.52, 1.55, 5.95, 1.815)),
-}
-DRIVERS = (
-    ("sg13g2_buf_1", 17.08, True),
-    ("sg13g2_buf_1", 15.16, True),
-    ("sg13g2_buf_2", 12.76, False),
-    ("sg13g2_buf_4", 8.92, True),
-    ("sg13g2_buf_8", 2.68, False),
-)
-
-
-def snap(value):
-    return round(value / 0.005) * 0.005
-
-
-LINES = []
-for s in SIDES:
-    for bit, (name, u0, flip) in enumerate(DRIVERS):
-        cell = ly.cell(name)
-        width = cell.dbbox_per_layer(ly.layer(189, 4)).width()
-        if flip:
-            trans = pya.DTrans(pya.DTrans.R180, pya.DVector(u0 + width, RAIL_VSS))
-        else:
-            trans = pya.DTrans(pya.DTrans.M0, pya.DVector(u0, RAIL_VSS))
-        place(cell, s, trans)
-        if s < 0:
-            trans = pya.DTrans.M90 * trans
-        pin_in, pin_out = (trans * pya.DBox(*box) for box in PINS[name])
-        top.shapes(M1).insert(pin_in)
-        label(M1, f"trim_{'p' if s < 0 else 'n'}{bit}", pin_in.center().x, pin_in.center().y)
-        if s > 0:
-            LINES.append((snap(pin_out.center().x), snap(pin_out.center().y)))
+# ground rail, shared by the taps of the pair, the tail and the banks
+RAIL_VSS, EDGE = -5.0, 20.2
 
 hline(M1, 1, RAIL_VSS, -EDGE, EDGE, 0.44)
-hline(M1, 1, RAIL_VDD, -EDGE, EDGE, 0.44)
-rect(NWELL, 1, -EDGE, RAIL_VSS - 4.17, EDGE, RAIL_VSS - 1.75)
 hline(M1, 1, VDD, -EDGE, EDGE, 0.5)
-for s in SIDES:
-    vline(M2, s, 20.0, RAIL_VDD, VDD, 0.3)
-    via1(s, 20.0, RAIL_VDD)
-    via1(s, 20.0, VDD)
 label(M1, "vss", 0.0, RAIL_VSS)
 label(M1, "vdd", 0.0, VDD)
 
-# trim banks, bit k as one row of 2^k fingers, bit 4 next to the drivers; a
-# row's source and drain bar runs out to the column of its driver's output
+# trim line ends, bits 0 to 4, where the line drivers in code_hold connect
+LINES = ((17.555, -7.51), (15.63, -7.51), (13.71, -6.685), (12.1, -6.68), (8.415, -6.68))
+
+# trim banks, bit k as one row of 2^k fingers, bit 4 nearest the rail; a row's
+# source and drain bar runs out to its line's riser on Metal2
 BANK = 8.0
 PITCH = 0.635
 
@@ -288,7 +244,8 @@ for s in SIDES:
         rect(M1, s, BANK + 0.07, y0 - 0.42, max(last + 0.23, line + 0.15), y0 - 0.12)
         via1(s, line, y0 - 0.27)
         vline(M2, s, line, pin, y0 - 0.27, 0.2)
-        via1(s, line, pin, pad=False)
+        rect(M2, s, line - 0.15, pin - 0.15, line + 0.15, pin + 0.15)
+        label(M2, f"trim_{'p' if s < 0 else 'n'}{bit}", s * line, pin)
     vline(M1, s, SPINE, -4.0 + 0.42, NEAR)
     via1(s, SPINE, NEAR)
     tap("ptap1", s, 19.1, -4.0, 0.5, 5.6)

@@ -15,23 +15,26 @@ ROOT = Path(__file__).resolve().parents[1]
 SEARCH_LIBRARY = ROOT / "build" / "search" / "offset_search_cosim.so"
 LOGIC_LIBRARY = ROOT / "build" / "cosim" / "letvo_cal_cosim.so"
 LOGIC_SUBCIRCUIT = ROOT / "spice" / "letvo_cal.spice"
-FORCED_LOGIC = "letvo_cal_forced"
+DECK_TEMPLATE = ROOT / "benches" / "calibration.sp"
+BENCH_LOGIC = "letvo_cal_bench"
+HOLD_CELL = "code_hold"
+PLACEHOLDER = re.compile(r"\$([A-Z][A-Z_]*)")
 KIT_CELLS = Path("ihp-sg13g2") / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
 
 DECK_NAME = "calibration.sp"
 RAW_NAME = "calibration.raw"
 LOG_NAME = "calibration.log"
 
-CYCLE_NS = 10.0
-FIRST_RISE_NS = 1.0
 MAX_CYCLES = 200
 RESOLUTION_MV = 0.1
 MSB_RESOLUTION_MV = 0.25
 MSB = 1 << (model.TRIM_BITS - 1)
-SPLIT_STEP_MV = 1 / 16
-SPLIT_BITS = 12
 BENCH_CELLS = ["sg13g2_buf_1", "sg13g2_buf_2", "sg13g2_inv_1", "sg13g2_and2_1"]
 LISTED_CELLS = ["column_ctrl", "precharge", "colmux", "write_driver", "sense_amp", "sr_latch"]
+
+# phases of the bench, in their order
+BEFORE, LARGEST, CALIBRATION, AFTER = range(4)
+PHASES = ["before trim", "with the largest bit forced", "in calibration", "after calibration"]
 
 # sample points within a cycle, from its rising edge or from the next one
 STATE_SAMPLE_NS = 2.5
@@ -39,10 +42,10 @@ SPLIT_BEFORE_FALL_NS = 0.2
 DECISION_BEFORE_RISE_NS = 0.5
 
 TRIM_BITS = [f"trim_{side}{bit}" for side in "pn" for bit in range(5)]
-SPLIT_NODES = [f"split{bit}" for bit in range(SPLIT_BITS)]
+LOGIC_OUTPUTS = ["cal_busy_l"] + [f"code_{side}{bit}" for side in "pn" for bit in range(5)]
 FORCE_MARKS = ["force_p", "force_n"]
 SAVED = ["clk", "dout", "rst_n", "en", "cal_busy", "ctrl_busy", "split", "trial", "side"] + FORCE_MARKS + [
-    "finished"] + TRIM_BITS
+    "finished"] + TRIM_BITS + LOGIC_OUTPUTS
 VECTORS = [f"v({name})" for name in SAVED]
 
 # ngspice reports these and can still exit with status 0
@@ -76,6 +79,7 @@ class Cycle:
     decision: int
     code: int
     forced: int = 0
+    logic_high: int = 0
 
 
 @dataclass(frozen=True)
@@ -97,108 +101,24 @@ class Search:
 
 # deck
 
-def _bus(prefix, names):
-    return " ".join(f"{prefix}{name}" for name in names)
+def fill_deck(template, header, netlist, extra_cells, logic, root):
+    """The bench's deck with its include files and the project's root in place of the $NAME fields.
 
-
-def deck_text(header, netlist, extra_cells, logic, library):
-    split_msb_first = [f"split{bit}" for bit in reversed(range(SPLIT_BITS))]
-    weights = " + ".join(f"{2**bit}*v(split{bit})" for bit in range(SPLIT_BITS - 1))
-    sign_weight = 2 ** (SPLIT_BITS - 1)
-    marks = split_msb_first + ["trial", "side", "force_p", "force_n", "finished"]
-    trims = " ".join(TRIM_BITS)
-    includes = [header, netlist] + ([extra_cells] if extra_cells else []) + [logic]
-    t_stop = FIRST_RISE_NS + MAX_CYCLES * CYCLE_NS
-    lines = [
-        "Letvo calibration: offset before trim, calibration and offset after trim on one mismatch sample",
-        *[f".include {path}" for path in includes],
-        ".options method=gear reltol=1e-4",
-        "",
-        "* supplies: the read path alone on vcolumn, the bench drivers on vbench",
-        "vcolumn vdd 0 {vdd}",
-        "vbench vbench 0 {vdd}",
-        "",
-        "* clock and inputs through kit drivers",
-        f"vclk_src clk_src 0 pulse(0 {{vdd}} {FIRST_RISE_NS}n 100p 100p 4.9n {CYCLE_NS}n)",
-        "xclk_drv clk clk_src vbench 0 sg13g2_buf_2",
-        "vlo lo_src 0 0",
-        "xwe_drv we lo_src vbench 0 sg13g2_buf_1",
-        "xdin_drv din lo_src vbench 0 sg13g2_buf_1",
-        "xsel_drv sel lo_src vbench 0 sg13g2_buf_1",
-        "xrst_n_drv rst_n rst_n_src vbench 0 sg13g2_buf_1",
-        "xen_drv en en_src vbench 0 sg13g2_buf_1",
-        "",
-        "* offset search, which samples dout at each rising clk edge",
-        "asearch_in [cal_busy dout clk] [cal_busy_d dout_d clk_d] search_in",
-        ".model search_in adc_bridge in_low={0.4*vdd} in_high={0.6*vdd}",
-        "+ rise_delay=10p fall_delay=10p",
-        "asearch [cal_busy_d dout_d clk_d]",
-        f"+ [{_bus('', [name + '_d' for name in split_msb_first])}",
-        "+ rst_n_d en_d trial_d side_d force_p_d force_n_d finished_d] search",
-        "* Each d_cosim instance needs its own irreversible place; two on the default crash ngspice.",
-        f'.model search d_cosim simulation="{library}" delay=100p irreversible=2',
-        "asearch_drive [rst_n_d en_d] [rst_n_src en_src] search_drive",
-        ".model search_drive dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd}",
-        "+ input_load=1f t_rise=100p t_fall=100p",
-        f"asearch_marks [{_bus('', [name + '_d' for name in marks])}]",
-        f"+ [{' '.join(marks)}] search_marks",
-        ".model search_marks dac_bridge out_low=0 out_high=1 out_undef=0.5",
-        "+ input_load=1f t_rise=100p t_fall=100p",
-        "",
-        "* split source, ideal on the bench side, in steps of 1/16 mV",
-        "* One bitline stays at the precharge level and the other is lowered, each through 20k.",
-        f"bsplit split 0 v={SPLIT_STEP_MV * 1e-3:.4e}*({weights} - {sign_weight}*v(split{SPLIT_BITS - 1}))",
-        "bbl bl_src 0 v={vdd} - max(-v(split), 0)",
-        "bblb blb_src 0 v={vdd} - max(v(split), 0)",
-        "rsplit_p bl_src bl_a 20k",
-        "rsplit_n blb_src blb_a 20k",
-        "",
-        "* read path as in the column, column b idle",
-        "* The bitcells are left out, because no word line rises in this bench.",
-        "* The logic holds cal_busy high in reset, which would keep the precharge on against the split.",
-        "* The control block sees it masked by rst_n, so reads at code zero give the offset before trim.",
-        "xbusy_mask ctrl_busy cal_busy rst_n vbench 0 sg13g2_and2_1",
-        "xctrl clk en we sel ctrl_busy pre_n mux_a mux_a_n mux_b mux_b_n sae wen wen_n wl_en vdd 0 column_ctrl",
-        "xpre_a bl_a blb_a pre_n vdd precharge",
-        "xpre_b bl_b blb_b pre_n vdd precharge",
-        "xmux bl_a blb_a bl_b blb_b dl dlb mux_a mux_a_n mux_b mux_b_n vdd 0 colmux",
-        "xwrite dl dlb din wen wen_n vdd 0 write_driver",
-        f"xsense dl dlb sae outp outn {trims} vdd 0 sense_amp",
-        "xlatch outp outn q vdd 0 sr_latch",
-        "xdout dout q vdd 0 sg13g2_buf_1",
-        f"xcal clk rst_n dout cal_busy {trims} vdd 0 force_p_d force_n_d {FORCED_LOGIC}",
-        "",
-        "* wire loads of the column",
-        "xw_bl_a bl_a 0 cparasitic c=8f",
-        "xw_blb_a blb_a 0 cparasitic c=8f",
-        "xw_bl_b bl_b 0 cparasitic c=8f",
-        "xw_blb_b blb_b 0 cparasitic c=8f",
-        "xw_dl dl 0 cparasitic c=5f",
-        "xw_dlb dlb 0 cparasitic c=5f",
-        "xw_sae sae 0 cparasitic c=2f",
-        "xw_pre pre_n 0 cparasitic c=3f",
-        "",
-        "* next stages",
-        "xdout_load dout_next dout vbench 0 sg13g2_inv_1",
-        "xbusy_load busy_next cal_busy vbench 0 sg13g2_inv_1",
-        ".ic v(q)=0 v(xlatch.qb)={vdd}",
-        "",
-        ".control",
-        f"save {' '.join(SAVED)}",
-        "* With code models present ngspice cuts trtol to 1, about seven times the time points that the analog part needs.",
-        "* xtrtol 5, reltol 3e-4 and a largest step of 1 ns, against trtol 1, reltol 1e-4 and 100 ps, gave the same",
-        "* code and offsets within 0.0625 mV on one sample at tt, ss_cold and ff_hot, in 40% of the CPU time. At",
-        "* xtrtol 7, 4 of 20 samples at sf_cold stopped with a time step too small in a slow decision.",
-        FAST_TRTOL,
-        "option reltol=3e-4",
-        "stop when v(finished) > 0.5",
-        f"tran 100p {t_stop:g}n 0 1n",
-        f"write {RAW_NAME} {' '.join(SAVED)}",
-        ".endc",
-        ".end",
-        "",
-    ]
-    return "\n".join(lines)
+    The kit cells' include line is dropped when the netlist file holds them all.
+    """
+    if extra_cells is None:
+        template, dropped = re.subn(r"(?im)^\.include\s+\$BENCH_CELLS\s*\n", "", template)
+        if dropped != 1:
+            raise BenchError("the deck has no single include line of $BENCH_CELLS")
+    values = {"SIGNOFF_HEADER": header, "SIGNOFF_NETLIST": netlist, "BENCH_CELLS": extra_cells,
+              "LOGIC_MODEL": logic, "ROOT": root}
+    missing = [name for name, value in values.items() if value is not None and f"${name}" not in template]
+    if missing:
+        raise BenchError(f"the deck has no ${missing[0]}")
+    unknown = sorted(set(PLACEHOLDER.findall(template)) - {name for name, value in values.items() if value is not None})
+    if unknown:
+        raise BenchError(f"the deck has an unknown field ${unknown[0]}")
+    return PLACEHOLDER.sub(lambda match: str(values[match.group(1)]), template)
 
 
 def subcircuit_names(text):
@@ -226,12 +146,13 @@ def _statement(lines, start):
     return end
 
 
-def forced_logic(text):
-    """The logic's subcircuit with an override of the largest bit between its code and its output bridges.
+def bench_logic(text):
+    """The logic's subcircuit with the bench's gates between its outputs and its output bridges.
 
-    The bench's search drives force_p_d and force_n_d, digital nodes, as two more ports. Either
-    one clears every bit but that side's largest, which it sets. With both low the logic's own
-    code passes unchanged.
+    Three more ports: force_p_d and force_n_d, digital nodes from the bench's search, and awake,
+    code hold's cal_busy. Either force clears every bit but that side's largest, which it sets;
+    with both low the logic's own code passes. Once awake falls every output goes to zero, as
+    those of the switched-off logic would, so that only the latches hold the code.
     """
     lines = text.split("\n")
     heads = [index for index, line in enumerate(lines) if re.match(r"(?i)\s*\.subckt\s+letvo_cal\s", line)]
@@ -241,34 +162,45 @@ def forced_logic(text):
         raise BenchError("the logic's subcircuit has no single .subckt letvo_cal, aout bridge and .ends")
 
     head_end = _statement(lines, heads[0])
-    lines[heads[0]] = re.sub(r"(?i)letvo_cal", FORCED_LOGIC, lines[heads[0]], count=1)
-    lines[head_end - 1] += " force_p_d force_n_d"
+    lines[heads[0]] = re.sub(r"(?i)letvo_cal", BENCH_LOGIC, lines[heads[0]], count=1)
+    lines[head_end - 1] += " force_p_d force_n_d awake"
 
     bridge_end = _statement(lines, bridges[0])
     inputs = " ".join(lines[bridges[0]:bridge_end])
     inputs = inputs[inputs.index("["):inputs.index("]") + 1]
     renamed = 0
     for index in range(bridges[0], bridge_end):
-        lines[index], count = re.subn(r"\btrim_([pn][0-4])_d\b", r"trim_\1_o", lines[index])
+        lines[index], count = re.subn(r"\b(trim_[pn][0-4]|cal_busy)_d\b", r"\1_o", lines[index])
         renamed += count
-    if renamed != 10 or "trim_p0_d" not in inputs:
-        raise BenchError(f"the logic's output bridge names {renamed} of its 10 trim bits")
+    if renamed != 11 or "trim_p0_d" not in inputs or "cal_busy_d" not in inputs:
+        raise BenchError(f"the logic's output bridge names {renamed} of its 11 outputs")
 
     gates = [
         "* bench override: the largest bit alone on one side while the search asks for it",
-        "ahold [force_p_d force_n_d] hold_d force_nor",
+        "ahold [force_p_d force_n_d] hold_d bench_nor",
     ]
     for side in "pn":
         for bit in range(5):
-            if bit < model.TRIM_BITS - 1:
-                gates.append(f"akeep_{side}{bit} [trim_{side}{bit}_d hold_d] trim_{side}{bit}_o force_and")
-                continue
-            gates.append(f"akeep_{side}{bit} [trim_{side}{bit}_d hold_d] trim_{side}{bit}_k force_and")
-            gates.append(f"aforce_{side}{bit} [trim_{side}{bit}_k force_{side}_d] trim_{side}{bit}_o force_or")
-    for name, kind in (("force_nor", "d_nor"), ("force_and", "d_and"), ("force_or", "d_or")):
+            gates.append(f"akeep_{side}{bit} [trim_{side}{bit}_d hold_d] trim_{side}{bit}_k bench_and")
+        gates.append(f"aforce_{side}4 [trim_{side}4_k force_{side}_d] trim_{side}4_f bench_or")
+    gates += [
+        "* outputs to zero once awake has fallen",
+        "* The real outputs fall only after the switch has opened, a few gate delays after awake, and then with",
+        "* vdd_cal over microseconds. Zeroed 50 ps after cal_busy, a held node dipped by a third of the supply at tt",
+        "* while the latches closed, so the outputs fall 2 ns after cal_busy, a cycle ahead of the first read.",
+        "aawake [awake] [awake_d] bench_awake",
+        ".model bench_awake adc_bridge in_low={0.4*vdd} in_high={0.6*vdd}",
+        "+ rise_delay=10p fall_delay=2n",
+        "aoff_busy [cal_busy_d awake_d] cal_busy_o bench_and",
+    ]
+    for side in "pn":
+        for bit in range(5):
+            kept = f"trim_{side}{bit}_f" if bit == model.TRIM_BITS - 1 else f"trim_{side}{bit}_k"
+            gates.append(f"aoff_{side}{bit} [{kept} awake_d] trim_{side}{bit}_o bench_and")
+    for name, kind in (("bench_nor", "d_nor"), ("bench_and", "d_and"), ("bench_or", "d_or")):
         gates.append(f".model {name} {kind} rise_delay=10p fall_delay=10p input_load=1f")
     lines[ends[0]:ends[0]] = gates
-    lines[ends[0] + len(gates)] = re.sub(r"(?i)letvo_cal\b", FORCED_LOGIC, lines[ends[0] + len(gates)])
+    lines[ends[0] + len(gates)] = re.sub(r"(?i)letvo_cal\b", BENCH_LOGIC, lines[ends[0] + len(gates)])
     return "\n".join(lines)
 
 
@@ -313,6 +245,8 @@ def prepare(folder, header, netlist, pdk_root):
     header = Path(header)
     netlist = Path(netlist)
     defined = listed_netlist(header, netlist)
+    if HOLD_CELL not in defined:
+        raise BenchError(f"netlist file {netlist} has no {HOLD_CELL}")
     _require_library(SEARCH_LIBRARY, [ROOT / "benches" / "offset_search.sv",
                                       ROOT / "benches" / "offset_search_cosim.v"])
     _require_library(LOGIC_LIBRARY, [ROOT / "rtl" / "letvo_cal.sv", ROOT / "rtl" / "letvo_cal_cosim.v"])
@@ -320,9 +254,9 @@ def prepare(folder, header, netlist, pdk_root):
     extra = bench_cells(folder, [name for name in BENCH_CELLS if name not in defined], pdk_root)
 
     logic = folder / "letvo_cal.spice"
-    logic.write_text(forced_logic(LOGIC_SUBCIRCUIT.read_text().replace("$ROOT", str(ROOT))))
+    logic.write_text(bench_logic(LOGIC_SUBCIRCUIT.read_text().replace("$ROOT", str(ROOT))))
     deck = folder / DECK_NAME
-    deck.write_text(deck_text(header.resolve(), netlist.resolve(), extra, logic, SEARCH_LIBRARY))
+    deck.write_text(fill_deck(DECK_TEMPLATE.read_text(), header.resolve(), netlist.resolve(), extra, logic, ROOT))
     return deck
 
 
@@ -447,6 +381,7 @@ def read_cycles(time, vectors, supply):
                 decision=_level(time, vectors["v(dout)"], end - DECISION_BEFORE_RISE_NS * 1e-9, supply),
                 code=decode_code(levels),
                 forced=max(_level(time, vectors[f"v({name})"], state, 1.0) for name in FORCE_MARKS),
+                logic_high=max(_level(time, vectors[f"v({name})"], state, supply) for name in LOGIC_OUTPUTS),
             ))
         except measure.MeasureError as error:
             raise BenchError(f"cycle from {start * 1e9:.2f} ns: {error}") from None
@@ -532,6 +467,44 @@ def check_sign(offset_before, hysteresis, code, margin_mv=1.0):
         raise BenchError(f"final code {code} has the wrong sign for an offset of {offset_before:.3f} mV")
 
 
+def phase_of(cycle):
+    # once rst_n has risen the latches can close at any edge, so a force there may reach nothing
+    if cycle.forced and cycle.rst_n:
+        raise BenchError(f"the largest bit is forced after the release of rst_n, in the cycle from "
+                         f"{cycle.start * 1e9:.2f} ns")
+    if not cycle.en:
+        if not cycle.rst_n:
+            raise BenchError(f"en is low with rst_n low in the cycle from {cycle.start * 1e9:.2f} ns")
+        return CALIBRATION
+    if cycle.forced:
+        return LARGEST
+    return AFTER if cycle.rst_n else BEFORE
+
+
+def split_phases(cycles):
+    """Cycles before trim, with the largest bit forced, in calibration and after it, each phase in one run."""
+    phases = [[] for _ in PHASES]
+    latest = BEFORE
+    for cycle in cycles:
+        phase = phase_of(cycle)
+        if phase < latest:
+            raise BenchError(f"a cycle {PHASES[phase]} at {cycle.start * 1e9:.2f} ns comes after the cycles "
+                             f"{PHASES[latest]}")
+        latest = phase
+        phases[phase].append(cycle)
+    missing = [PHASES[phase] for phase, found in enumerate(phases) if not found]
+    if missing:
+        raise BenchError(f"no cycles {' or '.join(missing)}")
+    return phases
+
+
+def search_trials(cycles, what):
+    """Trials of one phase's search, split by the previous decision, which must be of the same phase."""
+    if cycles[0].trial:
+        raise BenchError(f"the first read {what} is a trial with no decision of its own phase before it")
+    return trials_of(cycles, lambda cycle: True)
+
+
 def analyse(raw_path, supply):
     try:
         time, vectors = read_transient(raw_path, VECTORS)
@@ -540,36 +513,40 @@ def analyse(raw_path, supply):
     if not 0.5 < float(vectors["v(finished)"][-1]):
         raise BenchError(f"the searches did not finish within {MAX_CYCLES} cycles")
     cycles = read_cycles(time, vectors, supply)
+    before, largest, _, after = split_phases(cycles)
 
-    before = [cycle for cycle in cycles if not cycle.rst_n and cycle.en]
-    after = [cycle for cycle in cycles if cycle.rst_n and cycle.en and not cycle.forced]
-    largest = [cycle for cycle in cycles if cycle.rst_n and cycle.en and cycle.forced]
-    if not before or not after or not largest:
-        raise BenchError("no read cycles before calibration, after it or with the largest bit alone")
-    if any(cycle.forced for cycle in cycles if not (cycle.rst_n and cycle.en)):
-        raise BenchError("the largest bit is forced outside the reads after calibration")
-    if any(cycle.ctrl_busy for cycle in before + after + largest) or any(cycle.cal_busy for cycle in after + largest):
-        raise BenchError("cal_busy is high in a read cycle of the search")
+    # the latches are open until calibration ends, and hold alone after it
+    if any(cycle.ctrl_busy for cycle in before + largest + after):
+        raise BenchError("column control sees cal_busy high in a read cycle of the search")
+    if not all(cycle.cal_busy for cycle in before + largest):
+        raise BenchError("cal_busy is low in reset, so the latches do not pass the code before calibration")
+    if any(cycle.cal_busy for cycle in after):
+        raise BenchError("cal_busy is high in a read cycle after calibration")
+    if any(cycle.logic_high for cycle in after):
+        raise BenchError("an output of the logic is high after calibration, so the reads do not show the held code")
+
     if constant_code(before, "before calibration") != 0:
         raise BenchError("trim code is not zero before calibration")
-    code = constant_code(after, "after calibration")
     largest_code = constant_code(largest, "with the largest bit forced")
     if abs(largest_code) != MSB:
         raise BenchError(f"the forced code is {largest_code}, not the largest bit alone")
+    code = constant_code(after, "after calibration")
 
-    # before trim the trip point is approached after a 0 only; after calibration from both sides
-    reads = [cycle for cycle in cycles if cycle.en]
-    found = trials_of(reads, lambda cycle: not cycle.rst_n)
+    # before trim and at the largest bit the trip point is approached after a 0 only; after calibration from both
+    found = search_trials(before, PHASES[BEFORE])
     if found[1]:
         raise BenchError("the search before trim has trials after a 1; it approaches after a 0 only")
     offset_before = bracket(found[0], 0).trip_mv
-    found = trials_of(reads, lambda cycle: cycle.rst_n and not cycle.forced)
-    offset_after, hysteresis_after = offsets({side: bracket(found[side], side).trip_mv for side in (0, 1)})
-    check_sign(offset_before, hysteresis_after, code)
-    found = trials_of(reads, lambda cycle: cycle.forced)
+    if (largest_code > 0) != (offset_before >= 0):
+        raise BenchError(f"the largest bit is forced on the {'p' if largest_code > 0 else 'n'} side for an offset "
+                         f"before trim of {offset_before:.4f} mV")
+    found = search_trials(largest, PHASES[LARGEST])
     if found[1]:
         raise BenchError("the search at the largest bit has trials after a 1; it approaches after a 0 only")
     offset_largest = bracket(found[0], 0, MSB_RESOLUTION_MV).trip_mv
+    found = search_trials(after, PHASES[AFTER])
+    offset_after, hysteresis_after = offsets({side: bracket(found[side], side).trip_mv for side in (0, 1)})
+    check_sign(offset_before, hysteresis_after, code)
 
     figures = {}
     figures["offset_before_mv"] = abs(offset_before)

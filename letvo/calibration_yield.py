@@ -310,6 +310,9 @@ def prepare(folder, header, netlist, pdk_root):
     header, netlist = Path(header).resolve(), Path(netlist).resolve()
     defined = listed_netlist(header, netlist)
     decks = _strip_includes(TRIM_DECK.read_text()) + _strip_includes(NOISE_DECK.read_text())
+    drivers = {name.lower() for name in re.findall(r"(?m)^x\S+\s.*?\s(trim_driver_\w+)\s*$", decks)}
+    if drivers - defined:
+        raise BenchError(f"netlist file {netlist} has no {', '.join(sorted(drivers - defined))} (code_hold)")
     used = {name.lower() for name in re.findall(r"(?m)^x\S+\s.*?\s(sg13g2_\w+)\s*$", decks)}
     extra = bench_cells(folder, sorted(used - defined), pdk_root)
     mismatch = Path(pdk_root) / KIT_MISMATCH

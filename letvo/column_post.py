@@ -5,7 +5,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from letvo import flow, measure
+from letvo import measure
 from letvo.raw import RawFileError, read_transient
 
 CYCLE_NS = 10.0
@@ -17,7 +17,8 @@ OPERATIONS = {"reset", "cal", "idle", "write", "read", "standby"}
 ACCESSES = {"write", "read"}
 SENSE_ENABLE = "v(xcolumn.sae)"
 DATA_LINES = ("v(xcolumn.dl)", "v(xcolumn.dlb)")
-VECTORS = ["v(clk)", "v(rst_n)", "v(cal_busy)", "v(dout)", "vcolumn#branch", SENSE_ENABLE, *DATA_LINES]
+VECTORS = ["v(clk)", "v(rst_n)", "v(cal_busy)", "v(dout)", "vcolumn#branch", "vswitch#branch", SENSE_ENABLE,
+           *DATA_LINES]
 
 
 class InputError(Exception):
@@ -161,10 +162,6 @@ def dout_margin_ns(time, clk, dout, reads, supply):
     return min(margins) * 1e9
 
 
-def logic_read_current_ua(flow_work):
-    return flow.logic_currents(flow_work)[0]
-
-
 def total(figures, *names):
     missing = [name for name in names if isinstance(figures.get(name, KeyError(name)), Exception)]
     if missing:
@@ -172,11 +169,11 @@ def total(figures, *names):
     return sum(figures[name] for name in names)
 
 
-def measure_column(raw_path, schedule_path, supply, flow_work=flow.WORK):
+def measure_column(raw_path, schedule_path, supply):
     """Figures by name; a figure that can't be measured maps to its error.
 
-    read_current_ua is the column's own current plus that of the calibration logic, gated after calibration, from
-    the power report of the routed logic in flow_work.
+    read_current_ua is the column's own current plus what the switched-off calibration logic draws through its
+    header, from the deck's copy of the header with vdd_cal collapsed.
     """
     cycles = read_schedule(schedule_path)
     reads = [cycle for cycle in cycles if cycle.op == "read"]
@@ -188,7 +185,7 @@ def measure_column(raw_path, schedule_path, supply, flow_work=flow.WORK):
         ("cal_cycles", lambda: measure.cal_cycles(time, vectors["v(clk)"], vectors["v(rst_n)"],
                                                   vectors["v(cal_busy)"], supply)),
         ("read_current_column_ua", lambda: read_current_ua(time, vectors["vcolumn#branch"], reads)),
-        ("read_current_logic_ua", lambda: logic_read_current_ua(flow_work)),
+        ("read_current_logic_ua", lambda: read_current_ua(time, vectors["vswitch#branch"], reads)),
         ("read_current_ua", lambda: total(figures, "read_current_column_ua", "read_current_logic_ua")),
         ("split_at_sense_mv", lambda: split_at_sense_mv(time, vectors["v(clk)"], vectors[SENSE_ENABLE],
                                                         *(vectors[name] for name in DATA_LINES), reads, supply)),
@@ -197,7 +194,7 @@ def measure_column(raw_path, schedule_path, supply, flow_work=flow.WORK):
     for name, step in steps:
         try:
             figures[name] = step()
-        except (measure.MeasureError, flow.FlowError) as error:
+        except measure.MeasureError as error:
             figures[name] = error
     return figures
 
@@ -207,7 +204,6 @@ def main(argv=None):
     parser.add_argument("--raw", help="raw file (default: $SIGNOFF_DIR/column.raw)")
     parser.add_argument("--schedule", default="benches/column_schedule.csv")
     parser.add_argument("--vdd", help="supply in V (default: $SIGNOFF_VDD)")
-    parser.add_argument("--flow", default=str(flow.WORK), help="the flow's work folder, with the logic's power reports")
     arguments = parser.parse_args(argv)
 
     try:
@@ -217,7 +213,7 @@ def main(argv=None):
             if not os.environ.get("SIGNOFF_DIR"):
                 raise InputError("SIGNOFF_DIR is not set")
             raw_path = Path(os.environ["SIGNOFF_DIR"]) / "column.raw"
-        figures = measure_column(raw_path, arguments.schedule, supply, Path(arguments.flow))
+        figures = measure_column(raw_path, arguments.schedule, supply)
     except (RawFileError, InputError, measure.MeasureError) as error:
         print(f"column_post: {error}", file=sys.stderr)
         return 1

@@ -169,11 +169,11 @@ def test_kit_subcircuits():
 # waveforms
 
 CYCLES = [
-    # rst_n, en, busy, trial, side, split_mv, decision, trim_p
-    (0, 1, 0, 0, 0, -96.0, 0, 0),
-    (0, 1, 0, 1, 0, 0.0, 1, 0),
-    (0, 1, 0, 0, 0, -96.0, 0, 0),
-    (0, 1, 0, 1, 0, -0.5, 0, 0),
+    # rst_n, en, busy, trial, side, split_mv, decision, code, forced
+    (0, 1, 1, 0, 0, -96.0, 0, 0),
+    (0, 1, 1, 1, 0, 0.0, 1, 0),
+    (0, 1, 1, 0, 0, -96.0, 0, 0),
+    (0, 1, 1, 1, 0, -0.5, 0, 0),
     (1, 0, 1, 0, 0, 0.0, 0, 3),
 ]
 
@@ -185,7 +185,9 @@ def synthetic_vectors(cycles, supply=SUPPLY):
     vectors = {name: np.zeros_like(time) for name in calibration.VECTORS}
     phase = (time - 1e-9) % 10e-9
     vectors["v(clk)"] = np.where((time >= 1e-9) & (phase < 5e-9), supply, 0.0)
-    for index, (rst_n, en, busy, trial, side, split, decision, trim_p) in enumerate(cycles):
+    for index, row in enumerate(cycles):
+        rst_n, en, busy, trial, side, split, decision, code = row[:8]
+        forced = row[8] if len(row) > 8 else 0
         start = 1e-9 + index * 10e-9
         inside = (time >= start + 0.2e-9) & (time < start + 10.2e-9)
         vectors["v(rst_n)"][inside] = rst_n * supply
@@ -193,9 +195,10 @@ def synthetic_vectors(cycles, supply=SUPPLY):
         vectors["v(cal_busy)"][inside] = busy * supply
         vectors["v(trial)"][inside] = trial
         vectors["v(side)"][inside] = side
+        vectors["v(force_p)"][inside] = forced
         vectors["v(split)"][inside] = split * 1e-3
         for bit in range(5):
-            vectors[f"v(trim_p{bit})"][inside] = ((trim_p >> bit) & 1) * supply
+            vectors[f"v(trim_{'p' if code > 0 else 'n'}{bit})"][inside] = ((abs(code) >> bit) & 1) * supply
         # dout follows 1.5 ns after the fall and holds to the next fall
         decided = time >= start + 6.5e-9
         vectors["v(dout)"][decided] = decision * supply
@@ -224,6 +227,75 @@ def test_decision_is_taken_at_the_next_rising_edge():
     assert [cycle.decision for cycle in cycles] == [0, 1, 0, 1, 0, 1]
     found = calibration.trials_of(cycles, lambda cycle: True)
     assert [trial.previous for trial in found[0]] == [0, 1, 0, 1, 0]
+
+
+# the bench's order: before trim, largest bit, calibration, after it
+
+ORDERED = [
+    (0, 1, 1, 0, 0, -96.0, 0, 0),
+    (0, 1, 1, 1, 0, 0.0, 0, 0),
+    (0, 1, 1, 0, 0, -96.0, 0, 16, 1),
+    (0, 1, 1, 1, 0, -20.0, 1, 16, 1),
+    (1, 0, 1, 0, 0, 0.0, 0, 0),
+    (1, 0, 0, 0, 0, 0.0, 0, 5),
+    (1, 1, 0, 0, 0, -96.0, 0, 5),
+    (1, 1, 0, 1, 0, 0.5, 1, 5),
+]
+
+
+def test_phases_in_the_bench_order():
+    time, vectors = synthetic_vectors(ORDERED)
+    before, largest, calibrating, after = calibration.split_phases(calibration.read_cycles(time, vectors, SUPPLY))
+    assert [len(before), len(largest), len(calibrating), len(after)] == [2, 2, 2, 2]
+    assert {cycle.code for cycle in largest} == {16}
+    assert calibration.search_trials(largest, "at the largest bit")[0] == [Trial(-20.0, 1, 0)]
+
+
+def test_phases_refuse_a_force_after_calibration():
+    # the old order: the largest bit forced after calibration, where the latches have closed
+    rows = ORDERED[:2] + ORDERED[4:] + [(1, 1, 0, 0, 0, -96.0, 0, 16, 1), (1, 1, 0, 1, 0, -20.0, 1, 16, 1)]
+    time, vectors = synthetic_vectors(rows)
+    cycles = calibration.read_cycles(time, vectors, SUPPLY)
+    with pytest.raises(BenchError, match="forced after the release of rst_n"):
+        calibration.split_phases(cycles)
+    # a force left on into calibration
+    rows = ORDERED[:4] + [(1, 0, 1, 0, 0, 0.0, 0, 16, 1)] + ORDERED[5:]
+    time, vectors = synthetic_vectors(rows)
+    with pytest.raises(BenchError, match="forced after the release of rst_n, in the cycle from 41.00 ns"):
+        calibration.split_phases(calibration.read_cycles(time, vectors, SUPPLY))
+
+
+def test_phases_refuse_a_search_out_of_order():
+    # the largest bit forced ahead of the search before trim
+    rows = ORDERED[2:4] + ORDERED[:2] + ORDERED[4:]
+    time, vectors = synthetic_vectors(rows)
+    with pytest.raises(BenchError, match="before trim at .* comes after the cycles with the largest bit forced"):
+        calibration.split_phases(calibration.read_cycles(time, vectors, SUPPLY))
+    # reads at code zero after calibration has begun
+    rows = ORDERED[:4] + ORDERED[4:5] + [(0, 1, 1, 0, 0, -96.0, 0, 0)] + ORDERED[5:]
+    time, vectors = synthetic_vectors(rows)
+    with pytest.raises(BenchError, match="comes after the cycles in calibration"):
+        calibration.split_phases(calibration.read_cycles(time, vectors, SUPPLY))
+
+
+def test_phases_need_every_phase():
+    time, vectors = synthetic_vectors(ORDERED[:2] + ORDERED[4:])
+    with pytest.raises(BenchError, match="no cycles with the largest bit forced"):
+        calibration.split_phases(calibration.read_cycles(time, vectors, SUPPLY))
+
+
+def test_search_trials_refuse_a_trial_without_its_own_previous_decision():
+    time, vectors = synthetic_vectors(ORDERED[:2] + [ORDERED[3]] + ORDERED[4:])
+    _, largest, _, _ = calibration.split_phases(calibration.read_cycles(time, vectors, SUPPLY))
+    with pytest.raises(BenchError, match="no decision of its own phase"):
+        calibration.search_trials(largest, "at the largest bit")
+
+
+def test_read_cycles_see_the_logic_outputs():
+    time, vectors = synthetic_vectors(ORDERED)
+    vectors["v(code_n2)"][time > 71e-9] = SUPPLY
+    cycles = calibration.read_cycles(time, vectors, SUPPLY)
+    assert [cycle.logic_high for cycle in cycles] == [0] * 7 + [1]
 
 
 def test_read_cycles_rejects_level_between_rails():
@@ -273,6 +345,79 @@ def write_ascii_raw(path, time, vectors):
 def short_vectors():
     time, vectors = synthetic_vectors(CYCLES[:2])
     return time[::20], {name: values[::20] for name, values in vectors.items()}
+
+
+def search_rows(trip_mv, side, low_mv, high_mv, width_mv, state):
+    """One search of the bench on an ideal amplifier: trials after a decision equal to side, conditioned."""
+    rst_n, en, busy, code, forced = state
+    condition = 96.0 if side else -96.0
+    rows = [(rst_n, en, busy, 0, side, condition, side, code, forced)]
+    while high_mv - low_mv > width_mv:
+        middle = (low_mv + high_mv) / 2
+        decision = int(middle > trip_mv)
+        rows.append((rst_n, en, busy, 1, side, middle, decision, code, forced))
+        low_mv, high_mv = (low_mv, middle) if decision else (middle, high_mv)
+        if decision != side:
+            rows.append((rst_n, en, busy, 0, side, condition, side, code, forced))
+    return rows
+
+
+def bench_run(offset_before=7.3, unit=1.0, code=7, offset_after=0.3, after_busy=0):
+    """The bench's whole sequence on an ideal amplifier, with 200 ps between points."""
+    rows = search_rows(offset_before, 0, -32.0, 32.0, 1 / 16, (0, 1, 1, 0, 0))
+    rows += search_rows(offset_before - 16 * unit, 0, offset_before - 40.0, offset_before, 0.25, (0, 1, 1, 16, 1))
+    rows += [(1, 0, 1, 0, 0, 0.0, 0, 0)] * 3 + [(1, 0, 0, 0, 0, 0.0, 0, code)]
+    rows += search_rows(offset_after, 0, -8.0, 8.0, 1 / 16, (1, 1, after_busy, code, 0))
+    rows += search_rows(offset_after, 1, -8.0, 8.0, 1 / 16, (1, 1, after_busy, code, 0))
+    time, vectors = synthetic_vectors(rows)
+    vectors["v(finished)"][time > time[-1] - 0.5e-9] = 1.0
+    return time[::20], {name: values[::20] for name, values in vectors.items()}
+
+
+def test_analyse_on_a_known_run(tmp_path):
+    raw = tmp_path / "calibration.raw"
+    write_ascii_raw(raw, *bench_run())
+    figures, signed = calibration.analyse(raw, SUPPLY)
+    assert signed["offset_before"] == pytest.approx(7.3, abs=0.04)
+    assert signed["offset_largest"] == pytest.approx(-8.7, abs=0.13)
+    assert signed["offset_after"] == pytest.approx(0.3, abs=0.04)
+    assert figures["final_code"] == 7 and figures["model_final_code"] == 7
+    assert figures["model_code_error_steps"] == 0
+    assert figures["model_residual_error_mv"] < 0.15
+    assert figures["cal_cycles"] == 3
+
+
+def test_analyse_refuses_a_logic_still_driving_after_calibration(tmp_path):
+    time, vectors = bench_run()
+    release = time[np.argmax(vectors["v(rst_n)"] > SUPPLY / 2)]
+    vectors["v(code_p1)"][time > release + 40e-9] = SUPPLY
+    raw = tmp_path / "calibration.raw"
+    write_ascii_raw(raw, time, vectors)
+    with pytest.raises(BenchError, match="output of the logic is high after calibration"):
+        calibration.analyse(raw, SUPPLY)
+
+
+def test_analyse_refuses_cal_busy_in_the_wrong_phase(tmp_path):
+    raw = tmp_path / "calibration.raw"
+    write_ascii_raw(raw, *bench_run(after_busy=1))
+    with pytest.raises(BenchError, match="cal_busy is high in a read cycle after calibration"):
+        calibration.analyse(raw, SUPPLY)
+    time, vectors = bench_run()
+    vectors["v(cal_busy)"][time < 20e-9] = 0.0
+    write_ascii_raw(raw, time, vectors)
+    with pytest.raises(BenchError, match="latches do not pass the code before calibration"):
+        calibration.analyse(raw, SUPPLY)
+
+
+def test_analyse_refuses_the_largest_bit_on_the_wrong_side(tmp_path):
+    time, vectors = bench_run()
+    forced = vectors["v(force_p)"] > 0.5
+    vectors["v(trim_n4)"][forced] = vectors["v(trim_p4)"][forced]
+    vectors["v(trim_p4)"][forced] = 0.0
+    raw = tmp_path / "calibration.raw"
+    write_ascii_raw(raw, time, vectors)
+    with pytest.raises(BenchError, match="forced on the n side for an offset before trim of 7.28"):
+        calibration.analyse(raw, SUPPLY)
 
 
 def test_analyse_fails_on_truncated_raw(tmp_path):
@@ -337,8 +482,13 @@ def test_time_step_stop_found_with_its_time():
     assert calibration.time_step_stop("No. of Data Rows : 26397\n") is None
 
 
+def filled_deck(extra_cells=Path("/e.spice")):
+    return calibration.fill_deck(calibration.DECK_TEMPLATE.read_text(), Path("/h.spice"), Path("/n.spice"),
+                                 extra_cells, Path("/l.spice"), Path("/root"))
+
+
 def test_slow_deck_drops_only_the_xtrtol_line():
-    deck = calibration.deck_text(Path("/h.spice"), Path("/n.spice"), None, Path("/l.spice"), Path("/s.so"))
+    deck = filled_deck()
     slow = calibration.slow_deck(deck)
     assert calibration.FAST_TRTOL in deck
     assert calibration.FAST_TRTOL not in slow
@@ -347,32 +497,101 @@ def test_slow_deck_drops_only_the_xtrtol_line():
         calibration.slow_deck(slow)
 
 
-# full-scale override and the model's figures
+# the deck as filled in
 
-def test_forced_logic_renames_only_the_bridge_inputs():
+def test_fill_deck_sets_every_include_and_the_root():
+    deck = filled_deck()
+    includes = re.findall(r"(?m)^\.include (\S+)$", deck)
+    assert includes == ["/h.spice", "/n.spice", "/e.spice", "/l.spice"]
+    assert 'simulation="/root/build/search/offset_search_cosim.so"' in deck
+    assert "$" not in deck
+    # a netlist that holds every kit cell leaves the deck with no include of them
+    assert re.findall(r"(?m)^\.include (\S+)$", filled_deck(None)) == ["/h.spice", "/n.spice", "/l.spice"]
+
+
+def test_fill_deck_refuses_a_missing_or_unknown_field():
+    template = calibration.DECK_TEMPLATE.read_text()
+    with pytest.raises(BenchError, match="no \\$LOGIC_MODEL"):
+        calibration.fill_deck(template.replace("$LOGIC_MODEL", "/l.spice"), "/h", "/n", "/e", "/l", "/r")
+    with pytest.raises(BenchError, match="unknown field \\$NOKIT"):
+        calibration.fill_deck(template + "* $NOKIT\n", "/h", "/n", "/e", "/l", "/r")
+
+
+def test_deck_saves_and_writes_what_the_analysis_reads():
+    deck = filled_deck().replace("\n+", "")
+    for command in ("save", "write calibration.raw"):
+        line = re.search(rf"(?m)^{command} (.*)$", deck).group(1)
+        assert line.split() == calibration.SAVED
+    assert "stop when v(finished) > 0.5" in deck
+
+
+def test_deck_wires_code_hold_between_the_logic_and_the_amplifier():
+    deck = filled_deck().replace("\n+", "")
+    lines = {line.split()[0]: line.split() for line in deck.splitlines() if line.startswith("x")}
+    trims = calibration.TRIM_BITS
+    codes = [name.replace("trim", "code") for name in trims]
+    assert lines["xsense"][6:16] == trims
+    assert lines["xhold"][:14] == ["xhold", "clk", "rst_n", "dout", "cal_busy_l"] + codes[:9]
+    assert lines["xhold"][14:19] == [codes[9], "cal_busy", "clk_cal", "dout_cal", "release"]
+    assert lines["xhold"][19:] == trims + ["vdd_cal", "vdd", "0", "code_hold"]
+    assert lines["xcal"] == (["xcal", "clk_cal", "release", "dout_cal", "cal_busy_l"] + codes
+                             + ["vdd_cal", "0", "force_p_d", "force_n_d", "cal_busy", calibration.BENCH_LOGIC])
+    # column control sees code hold's cal_busy masked by rst_n
+    assert lines["xbusy_mask"][1:4] == ["ctrl_busy", "cal_busy", "rst_n"]
+    assert lines["xctrl"][5] == "ctrl_busy"
+    for net in ("clk_cal", "dout_cal", "release"):
+        assert lines[f"xw_{net}"] == [f"xw_{net}", net, "0", "cparasitic", "c=5f"]
+
+
+# the bench's copy of the logic
+
+def test_bench_logic_renames_only_the_bridge_inputs():
     text = (ROOT / "spice" / "letvo_cal.spice").read_text()
-    forced = calibration.forced_logic(text)
-    head = forced.split("\n* input bridges")[0]
-    assert ".subckt letvo_cal_forced" in head and head.rstrip().endswith("vss force_p_d force_n_d")
-    bridge = forced[forced.index("aout"):forced.index("cal_out")]
-    assert "trim_p0_d" not in bridge and "trim_n4_o" in bridge and "cal_busy_d" in bridge
-    # the logic still drives its own code nodes, which now feed the override
-    cosim = forced[forced.index("acal"):forced.index("cal_logic")]
-    assert "trim_p0_d" in cosim and "trim_p0_o" not in cosim
+    logic = calibration.bench_logic(text)
+    head = logic.split("\n* input bridges")[0]
+    assert ".subckt letvo_cal_bench" in head and head.rstrip().endswith("vss force_p_d force_n_d awake")
+    bridge = logic[logic.index("aout"):logic.index("cal_out")]
+    assert "trim_p0_d" not in bridge and "trim_n4_o" in bridge and "cal_busy_o" in bridge
+    assert "cal_busy_d" not in bridge
+    # the logic still drives its own nodes, which now feed the bench's gates
+    cosim = logic[logic.index("acal"):logic.index("cal_logic")]
+    assert "trim_p0_d" in cosim and "cal_busy_d" in cosim and "_o" not in cosim
+    assert re.search(r"(?m)^\.ends letvo_cal_bench", logic)
+
+
+def test_bench_logic_forces_the_largest_bit():
+    logic = calibration.bench_logic((ROOT / "spice" / "letvo_cal.spice").read_text())
     # the lower bits are cleared while either side is forced, the largest set on its own side
-    assert "akeep_n3 [trim_n3_d hold_d] trim_n3_o force_and" in forced
-    assert "akeep_n4 [trim_n4_d hold_d] trim_n4_k force_and" in forced
-    assert "aforce_n4 [trim_n4_k force_n_d] trim_n4_o force_or" in forced
-    assert "aforce_n3" not in forced and forced.count("force_or") == 3
-    assert re.search(r"(?m)^\.ends letvo_cal_forced", forced)
+    assert "akeep_n3 [trim_n3_d hold_d] trim_n3_k bench_and" in logic
+    assert "akeep_n4 [trim_n4_d hold_d] trim_n4_k bench_and" in logic
+    assert "aforce_n4 [trim_n4_k force_n_d] trim_n4_f bench_or" in logic
+    assert "aforce_n3" not in logic and logic.count("bench_or") == 3
 
 
-def test_forced_logic_fails_without_its_bridge():
+def test_bench_logic_zeroes_every_output_once_awake_falls():
+    logic = calibration.bench_logic((ROOT / "spice" / "letvo_cal.spice").read_text())
+    assert "aawake [awake] [awake_d] bench_awake" in logic
+    gated = re.findall(r"(?m)^aoff_\w+ \[(\w+) awake_d\] (\w+) bench_and$", logic)
+    assert sorted(output for _, output in gated) == sorted(["cal_busy_o"] + [f"{name}_o" for name in
+                                                             calibration.TRIM_BITS])
+    assert ("trim_p4_f", "trim_p4_o") in gated and ("trim_p3_k", "trim_p3_o") in gated
+    # every bridge and gate has its delays written out; the outputs fall once the latches have closed
+    models = dict(re.findall(r"(?m)^\.model (bench_\w+) (.*(?:\n\+.*)*)", logic))
+    assert sorted(models) == ["bench_and", "bench_awake", "bench_nor", "bench_or"]
+    assert all("rise_delay=10p" in model for model in models.values())
+    assert "fall_delay=2n" in models["bench_awake"]
+    assert all("fall_delay=10p" in models[name] for name in ("bench_and", "bench_nor", "bench_or"))
+
+
+def test_bench_logic_fails_without_its_bridge():
     text = (ROOT / "spice" / "letvo_cal.spice").read_text()
     with pytest.raises(BenchError, match="single"):
-        calibration.forced_logic(text.replace("aout ", "anokit "))
-    with pytest.raises(BenchError, match="10 trim bits"):
-        calibration.forced_logic(text.replace("trim_n4_d]", "trim_n4_x]"))
+        calibration.bench_logic(text.replace("aout ", "anokit "))
+    with pytest.raises(BenchError, match="11 outputs"):
+        calibration.bench_logic(text.replace("trim_n4_d]", "trim_n4_x]"))
+
+
+# the model's figures
 
 
 def test_model_figures_on_a_linear_sample():

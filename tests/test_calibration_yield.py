@@ -1,4 +1,5 @@
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -140,3 +141,26 @@ def test_parameter_control_alters_each_device_and_restores_it():
     assert "alter @n.xsense.x69.nsg13_lv_nmos[factuo]" not in text
     assert text.count("tran 10p 4n") == 11 + 7
     assert "echo code_n16_mv = $&code_n16_mv" in text
+
+
+# decks
+
+def test_decks_drive_each_trim_line_through_its_product_driver():
+    text = bench.parameter_deck("header.lib", "netlist.spice", None, bench.signal_devices(NETLIST))
+    assert "xdrv_p4 tp4_src trim_p4 vdd 0 trim_driver_8" in text
+    assert "xdrv_n0 tn0_src trim_n0 vdd 0 trim_driver_1" in text
+    assert not re.search(r"(?m)^x\S+ trim_[pn]\d .*sg13g2_", text)
+    assert "../spice" not in text
+    noise = bench.noise_deck("header.lib", "netlist.spice", None)
+    assert "xdrv_noise_p3 lo_src noise_trim_p3 vdd 0 trim_driver_4" in noise
+    assert "xdrv_n2 lo_src trim_n2 vdd 0 trim_driver_2" in noise
+
+
+def test_prepare_needs_the_trim_drivers_in_the_netlist(tmp_path):
+    header = tmp_path / "header.lib"
+    header.write_text("* models\n")
+    netlist = tmp_path / "netlist.spice"
+    blocks = ["column_ctrl", "precharge", "colmux", "write_driver", "sense_amp", "sr_latch", "code_hold"]
+    netlist.write_text("".join(f".subckt {name} a b\n.ends {name}\n" for name in blocks))
+    with pytest.raises(BenchError, match="no trim_driver_1, trim_driver_2, trim_driver_4, trim_driver_8"):
+        bench.prepare(tmp_path, header, netlist, tmp_path)

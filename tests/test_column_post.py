@@ -1,5 +1,4 @@
 import os
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -7,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from letvo import column_post, flow, measure
+from letvo import column_post, measure
 from letvo.column_post import Cycle, InputError
 
 ROOT = Path(__file__).parent.parent
@@ -19,15 +18,15 @@ SCHEDULE = (CASES / "column_schedule.csv").read_text()
 BIT_ERRORS = 0
 CAL_CYCLES = 4
 READ_CURRENT_COLUMN_UA = (20.0 * 20 + 40.0 * 10) / 30
-# total power of tests/cases/flow_power_typ.rpt at 1.2 V
-READ_CURRENT_LOGIC_UA = 4.388318e-06 / 1.2 * 1e6
+# the header copy's 5 nA
+READ_CURRENT_LOGIC_UA = 0.005
 SPLIT_AT_SENSE_MV = 30.0
 DOUT_MARGIN_NS = 1.98
 FIGURES = {"bit_errors": BIT_ERRORS, "cal_cycles": CAL_CYCLES, "read_current_column_ua": READ_CURRENT_COLUMN_UA,
            "read_current_logic_ua": READ_CURRENT_LOGIC_UA,
            "read_current_ua": READ_CURRENT_COLUMN_UA + READ_CURRENT_LOGIC_UA,
            "split_at_sense_mv": SPLIT_AT_SENSE_MV, "dout_margin_ns": DOUT_MARGIN_NS}
-WRITE_LINE = "write column.raw v(clk) v(rst_n) v(cal_busy) v(dout) i(vcolumn) v(xcolumn.sae)"
+WRITE_LINE = "write column.raw v(clk) v(rst_n) v(cal_busy) v(dout) i(vcolumn) i(vswitch) v(xcolumn.sae)"
 
 
 def simulate(folder, replacements=()):
@@ -49,22 +48,12 @@ def schedule(folder, text=SCHEDULE):
     return path
 
 
-def logic_flow(folder):
-    """A flow folder with the routed logic's power reports of tests/cases."""
-    work = folder / "flow"
-    work.mkdir(exist_ok=True)
-    for corner in flow.LIBERTY:
-        shutil.copy(CASES / f"flow_power_{corner}.rpt", flow.power_report(corner, work))
-    return work
-
-
-def post(folder, schedule_path, vdd="1.2", raw=None, flow_work=None):
+def post(folder, schedule_path, vdd="1.2", raw=None):
     environment = dict(os.environ, SIGNOFF_DIR=str(folder))
     environment.pop("SIGNOFF_VDD", None)
     if vdd is not None:
         environment["SIGNOFF_VDD"] = vdd
-    flow_work = logic_flow(folder) if flow_work is None else flow_work
-    command = [sys.executable, "-m", "letvo.column_post", "--schedule", str(schedule_path), "--flow", str(flow_work)]
+    command = [sys.executable, "-m", "letvo.column_post", "--schedule", str(schedule_path)]
     if raw is not None:
         command += ["--raw", str(raw)]
     return subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True, check=False)
@@ -89,7 +78,7 @@ def good_run(tmp_path_factory):
 # known waveforms
 
 def test_every_figure_exactly(good_run):
-    result = column_post.measure_column(good_run / "column.raw", schedule(good_run), 1.2, logic_flow(good_run))
+    result = column_post.measure_column(good_run / "column.raw", schedule(good_run), 1.2)
     assert result == {name: pytest.approx(value, rel=1e-9) for name, value in FIGURES.items()}
 
 
@@ -152,31 +141,27 @@ def test_read_beyond_the_raw_is_an_error_and_fails_the_current(good_run):
     late = SCHEDULE + "15,150,read,1,3,0\n"
     run = post(good_run, schedule(good_run, late))
     assert run.returncode != 0
-    assert figures(run.stdout) == {"bit_errors": 1, "cal_cycles": CAL_CYCLES,
-                                   "read_current_logic_ua": pytest.approx(READ_CURRENT_LOGIC_UA, abs=1e-4)}
-    for name in ("read_current_column_ua", "read_current_ua", "split_at_sense_mv", "dout_margin_ns"):
+    assert figures(run.stdout) == {"bit_errors": 1, "cal_cycles": CAL_CYCLES}
+    for name in ("read_current_column_ua", "read_current_logic_ua", "read_current_ua", "split_at_sense_mv",
+                 "dout_margin_ns"):
         assert name in run.stderr
 
 
 # logic current
 
-def test_missing_logic_report_fails_the_read_current(good_run, tmp_path):
-    run = post(good_run, schedule(good_run), flow_work=tmp_path)
-    assert run.returncode != 0
-    printed = figures(run.stdout)
-    assert printed["read_current_column_ua"] == pytest.approx(READ_CURRENT_COLUMN_UA, abs=1e-4)
-    for name in ("read_current_logic_ua", "read_current_ua"):
-        assert name not in printed and name in run.stderr
+def test_logic_current_follows_the_header_copy(tmp_path):
+    raw = simulate(tmp_path, [("iswitch switch 0 5n", "iswitch switch 0 pwl(0 5n 99.9n 5n 100n 8n)")])
+    result = column_post.measure_column(raw, schedule(tmp_path), 1.2)
+    assert result["read_current_logic_ua"] == pytest.approx(0.008, rel=1e-6)
+    assert result["read_current_ua"] == pytest.approx(READ_CURRENT_COLUMN_UA + 0.008, rel=1e-9)
 
 
-def test_garbled_logic_report_fails_the_read_current(good_run, tmp_path):
-    work = logic_flow(tmp_path)
-    report = flow.power_report("typ", work)
-    report.write_text(report.read_text().replace("end\n", ""))
-    run = post(good_run, schedule(good_run), flow_work=work)
+def test_missing_header_current_fails(tmp_path):
+    raw = simulate(tmp_path, [(WRITE_LINE, WRITE_LINE.replace(" i(vswitch)", ""))])
+    run = post(tmp_path, schedule(tmp_path), raw=raw)
     assert run.returncode != 0
-    assert "read_current_ua" not in figures(run.stdout)
-    assert "power_typ" in run.stderr
+    assert run.stdout == ""
+    assert "vswitch" in run.stderr
 
 
 # calibration cycles
@@ -219,7 +204,7 @@ def test_no_reads_fails(good_run):
     text = "\n".join(line for line in SCHEDULE.splitlines() if ",read," not in line) + "\n"
     run = post(good_run, schedule(good_run, text))
     assert run.returncode != 0
-    assert [line.split(" = ")[0] for line in run.stdout.splitlines()] == ["cal_cycles", "read_current_logic_ua"]
+    assert [line.split(" = ")[0] for line in run.stdout.splitlines()] == ["cal_cycles"]
 
 
 # split at sense enable and dout margin

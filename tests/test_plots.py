@@ -1,3 +1,4 @@
+import subprocess
 import sys
 from pathlib import Path
 
@@ -139,3 +140,33 @@ def test_decisions_without_the_fit_fail(tmp_path):
     write_log(tmp_path, "tt", "run.log", DECISION_LOG)
     with pytest.raises(ValueError, match="no decision_tau_ps"):
         plots.read_decisions(tmp_path)
+
+
+def write_raw(folder, name, vectors, stop_ns=100):
+    """A raw file of the named vectors from a tiny ngspice run, each a ramp of its own slope."""
+    folder.mkdir(parents=True)
+    sources = "\n".join(f"b{index} n{index} 0 v=time*{index + 1}e7" for index in range(len(vectors)))
+    saved = " ".join(f"v(n{index})" for index in range(len(vectors)))
+    deck = f"power plot test\n{sources}\nr0 n0 0 1k\n.control\ntran 1n {stop_ns}n\nwrite {name} {saved}\n.endc\n.end\n"
+    (folder / "deck.sp").write_text(deck)
+    subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, check=True, capture_output=True)
+    raw = folder / name
+    text = raw.read_bytes()
+    for index, vector in enumerate(vectors):
+        text = text.replace(f"v(n{index})".encode(), vector.encode())
+    raw.write_bytes(text)
+    return raw
+
+
+def test_power_plot_is_written(tmp_path):
+    wake = write_raw(tmp_path / "ss_cold", "wake.raw", plots.WAKE_TRACES)
+    standby = write_raw(tmp_path / "ff_hot", "standby.raw", plots.HANDOVER_TRACES)
+    plots.plot_power(wake, standby, tmp_path / "power.png")
+    assert (tmp_path / "power.png").stat().st_size > 1000
+
+
+def test_power_plot_without_a_trace_fails(tmp_path):
+    wake = write_raw(tmp_path / "ss_cold", "wake.raw", plots.WAKE_TRACES[:-1] + ["v(other)"])
+    standby = write_raw(tmp_path / "ff_hot", "standby.raw", plots.HANDOVER_TRACES)
+    with pytest.raises(Exception, match="release"):
+        plots.plot_power(wake, standby, tmp_path / "power.png")

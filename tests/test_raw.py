@@ -126,7 +126,8 @@ def test_fewer_ascii_points_than_the_header(raws, tmp_path):
 
 def test_garbled_header(raws, tmp_path):
     header, data = binary_parts(raws[0])
-    header = header.replace(b"No. Variables: 9", b"No. Variables: x")
+    assert b"No. Variables: 10" in header
+    header = header.replace(b"No. Variables: 10", b"No. Variables: x")
     with pytest.raises(RawFileError):
         read_transient(write(tmp_path / "garbled.raw", header, data))
 

@@ -20,7 +20,7 @@ Cause
   found.
 
 Fix
-  xtrtol 5 (letvo/calibration.py), and a rerun at trtol 1 of any run that still stops that way. With xtrtol 5 the
+  xtrtol 5 (benches/calibration.sp), and a rerun at trtol 1 of any run that still stops that way. With xtrtol 5 the
   20 samples at sf_cold, tt and ss_cold all finished; sample 20 at ff_hot (86.79 ns) and sample 18 at fs_hot
   (157.2 ns) stopped. The bench then drops the xtrtol line, keeps the first log as xtrtol_calibration.log, says so on
   stderr and runs the sample again: ff_hot sample 20 finished that way at 132.1 s of CPU in all. Against the slow

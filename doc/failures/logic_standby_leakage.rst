@@ -20,7 +20,7 @@ Cause
   the flip-flop figures above.
 
 Fix
-  Not made. The logic alone is over three times the limit, so fewer cells cannot close it. Either the logic is
-  switched off in standby, with its outputs clamped and a recalibration of 92 cycles at wake-up, or the six bits of
-  the final code are held in the column by long-channel latches and the rest of the logic is switched off. Both
-  change the architecture and need its review. The row stands in signoff/pending with this figure.
+  The logic runs on vdd_cal behind a header pmos in code hold (spice/code_hold.spice), which opens after calibration,
+  and ten always-on latches hold the code (doc/design_review.rst, findings on the code hold). The standby bench
+  judges that state with vdd_cal collapsed and the routed logic in transistors behind its header (see the README for
+  the figures and the run that made them).

@@ -18,11 +18,15 @@ vdlb xcolumn.dlb 0 pwl(0 1.2 101.5n 1.2 104.5n 1.1 107n 1.1 107.5n 1.2 131.5n 1.
 vcolumn supply 0 dc 1.2
 iload supply 0 pwl(0 50u 99.9n 50u 100n 10u 120n 30u 120.1n 50u 129.9n 50u 130n 40u 140n 40u 140.1n 50u)
 
+* the switched-off logic's header: 5 nA throughout
+vswitch switch 0 dc 1.2
+iswitch switch 0 5n
+
 .control
 set num_threads=1
 tran 0.05n 150n
-write column.raw v(clk) v(rst_n) v(cal_busy) v(dout) i(vcolumn) v(xcolumn.sae) v(xcolumn.dl) v(xcolumn.dlb)
+write column.raw v(clk) v(rst_n) v(cal_busy) v(dout) i(vcolumn) i(vswitch) v(xcolumn.sae) v(xcolumn.dl) v(xcolumn.dlb)
 set filetype=ascii
-write column_ascii.raw v(clk) v(rst_n) v(cal_busy) v(dout) i(vcolumn) v(xcolumn.sae) v(xcolumn.dl) v(xcolumn.dlb)
+write column_ascii.raw v(clk) v(rst_n) v(cal_busy) v(dout) i(vcolumn) i(vswitch) v(xcolumn.sae) v(xcolumn.dl) v(xcolumn.dlb)
 .endc
 .end
