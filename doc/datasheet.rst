@@ -10,7 +10,9 @@ The sense amplifier trims its own input offset at start-up. Each integration nod
 line is at vss and both nodes carry the same load; a set bit lifts its line to vdd, which unloads its node, so that
 side discharges sooner. After rst_n is released, the calibration logic runs a six-step sign-magnitude
 successive-approximation search on the trim code. Each step takes the majority of 15 decisions of the amplifier with
-its inputs shorted by the equalized bitlines, so calibration ends 92 cycles after the release.
+its inputs shorted by the equalized bitlines. The logic runs only while it calibrates, on its own supply vdd_cal
+behind a header switch, and ten always-on latches in code hold keep the final code on the trim lines, so
+calibration ends 96 rising edges after the release of rst_n and the logic is switched off in reads and standby.
 
 Circuit figures on this page come from ngspice. The sense amplifier and the precharge are simulated from their
 extracted layouts (see Layout), every other block from its schematic with junction areas and estimated wire loads on
@@ -35,7 +37,7 @@ Ports
      - 100 MHz. High is the access phase, low is the sense phase.
    * - rst_n
      - input
-     - Calibration reset, active low. Its release starts calibration.
+     - Calibration reset, active low, 4 ns or longer. Its fall powers the logic and its release starts calibration.
    * - en
      - input
      - High in a cycle that reads or writes, low for standby.
@@ -56,7 +58,8 @@ Ports
      - Read data, 1 when bl is above blb. Valid from 2 ns after clk falls until the next fall.
    * - cal_busy
      - output
-     - High from the release of rst_n until the trim code is final. No access may be issued while it is high.
+     - High from the fall of rst_n until the rising edge after the trim code is final, when the latches close. No
+       access may be issued while it is high.
 
 Timing
 ------
@@ -162,16 +165,20 @@ mode and kickback. The logic samples dout at each rising edge of clk.
 
    * - Step
      - Action
+   * - Release
+     - Three gated edges after rst_n rises, the last once the logic's cal_busy_l reads high, code hold releases the
+       logic's reset.
    * - Synchronizer
-     - Two cycles after the release of rst_n.
+     - Two cycles.
    * - Sign
      - 15 decisions at code 0. The sign is set against the majority.
    * - Magnitude
      - Five steps, from the largest bit. Each sets its bit, takes 15 decisions, and clears the bit where the majority
        has turned.
    * - Done
-     - cal_busy falls and the code holds. At the next falling edge a flip-flop closes the clock gate, a NOR of the
-       inverted clock, until the next reset.
+     - The logic's cal_busy_l falls and its clock gate closes at the next falling edge.
+   * - Hand-over
+     - At the next rising edge awake falls, the latches close, cal_busy falls, and the header opens.
 
 Characteristics
 ---------------

@@ -362,6 +362,15 @@ weight, are not built yet.
        calibration. awake clears at the edge after cal_busy_l falls.
      - wake bench at ss_cold, ff_hot and fs_hot (wake_time, release_margin); second-reset bench at tt, ss_cold and
        ff_hot (recalibration_cycles, reads_after_recalibration, recalibrated_code_held)
+   * - Found by the wake bench's probes: a rst_n pulse of about 1.26 ns at ss_cold (1.30 ns at fs_hot) resets the
+       awake flop but not the release stages, because the flops need different widths to reset. awake rises, the
+       latches open onto the dead logic, and awake clears at the next gated edge with no calibration.
+     - blocks offset_after
+     - The awake flop is reset only once every release stage has been cleared, and awake is the flop's held node,
+       which moves only when its reset has taken. A pulse now restarts the whole sequence or leaves the held code
+       alone. rst_n must be low for 4 ns or more to restart it.
+     - reset_pulse bench at tt, ss_cold and ff_hot (reset_all_or_nothing, ten widths from 0.5 to 10 ns); probe
+       sweeps of code hold alone at all five corners (README)
    * - The calibration bench forced the largest bit between the logic and its bridges, ahead of the closed
        latches, and its bridges kept driving the code after the switch opened, so a latch that lost a bit would
        pass every row.

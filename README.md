@@ -3,7 +3,9 @@
 Letvo is the read column of an L1 data SRAM on IHP SG13G2, built from sg13_lv devices for 1.08 to 1.32 V and 0 to
 85 C. Its StrongARM sense amplifier trims its own offset at start-up: a six-step sign-magnitude successive
 approximation, each step decided by a majority of 15 decisions, sets a 5-bit trim code on one side of the input
-pair. The column then reads a 30 mV bitline split at 100 MHz.
+pair. The column then reads a 30 mV bitline split at 100 MHz. The calibration logic runs only while it calibrates,
+on a supply of its own behind a header switch. Ten always-on latches in code hold keep the final code on the trim
+lines, so in reads and standby the logic is switched off.
 
 ```
         wl[15:0] (shared by both columns)
@@ -16,10 +18,12 @@ pair. The column then reads a 30 mV bitline split at 100 MHz.
                       |   data lines dl / dlb
           +-----------+-----------+
           |                       |
-   write driver            sense amplifier, trim banks    <-- trim_p[4:0], trim_n[4:0]
-                                  |  outp / outn
-                              SR latch --> dout --> calibration logic (d_cosim)
-                                                          | cal_busy, trim code
+   write driver            sense amplifier, trim banks  <-- trim lines [4:0] a side
+                                  |  outp / outn                  |
+                              SR latch --> dout          code hold (always on): ten latches and line drivers,
+                                            |            release counter, awake flop, gated inputs, header switch
+                                            +--> dout_cal --> calibration logic (d_cosim) on vdd_cal
+                                                              | cal_busy_l, code_p[4:0], code_n[4:0]
    column control: clk, en, we, sel, cal_busy --> pre_n, mux enables, sae, write enable,
                    wl_en --> row decoder (bench) --> wl[15:0]
 ```
@@ -111,19 +115,20 @@ build/flow). Yosys reads the RTL with its slang frontend, and the flow repairs a
 fast (1.32 V, -40 C) Liberty corners at once. flow/config.mk holds the flow's settings, flow/constraint.sdc the
 constraints, with a 5% derate early and late, and flow/pre_cts.tcl names the gate's output as the clock tree's root.
 
-| Port | Direction | Timing at 100 MHz |
-|---|---|---|
-| clk | in | 10 ns period, 50% duty |
-| rst_n | in | asynchronous, released through two flops; a false path |
-| dout | in | valid 3 ns before the rising edge (input delay 7 ns), never changes before the falling edge (5 ns) |
-| cal_busy, trim_p[4:0], trim_n[4:0] | out | settled 4 ns after the rising edge (output delay 6 ns), 10 fF each |
+| Port | Net in the column | Direction | Timing at 100 MHz |
+|---|---|---|---|
+| clk | clk_cal | in | 10 ns period, 50% duty, gated by code hold |
+| rst_n | release | in | asynchronous, from code hold's release counter, then through two flops; a false path |
+| dout | dout_cal | in | valid 3 ns before the rising edge (input delay 7 ns), never changes before the falling edge (5 ns) |
+| cal_busy, trim_p[4:0], trim_n[4:0] | cal_busy_l, code_p[4:0], code_n[4:0] | out | settled 4 ns after the rising edge (output delay 6 ns), 10 fF each |
 
 The flow bench (`python3 -m letvo.flow figures`) times the routed netlist with its extracted parasitics in OpenSTA,
-one Liberty corner at a time. The power reports in build/flow hold every net static but clk. The column bench adds
-the logic's read-time current at typ_1p20V_25C to the column's own. The standby bench simulates the routed netlist
-in the kit's transistors beside the column, held in reset, because no Liberty file is characterised at 85 C and the
-cells leak about ten times more at ff, 1.32 V and 85 C than the largest Liberty figure (doc/failures/logic_standby_leakage.rst).
-`make flow` takes about 55 s.
+one Liberty corner at a time. The flow's power report at typ_1p20V_25C gives the logic's current while it
+calibrates, for comparison. In reads and standby the logic is switched off, so what it draws then is the header's
+off current, which the column and standby benches simulate. The standby and wake benches use the routed netlist in
+the kit's transistors (build/flow/letvo_cal_routed.spice, written by letvo/routed_netlist.py), because no Liberty
+file is characterised at 85 C and the cells leak about ten times more at ff, 1.32 V and 85 C than the largest
+Liberty figure (doc/failures/logic_standby_leakage.rst). `make flow` takes about 55 s.
 
 | Figure | Value | Source |
 |---|---|---|
@@ -131,9 +136,52 @@ cells leak about ten times more at ff, 1.32 V and 85 C than the largest Liberty 
 | worst_slack_slow_ns | 0.294 (hold; setup 1.732) | flow bench |
 | worst_slack_fast_ns | 0.124 (hold; setup 2.465) | flow bench |
 | cells, cell area | 149, 2582 um2 in a 7265 um2 core | flow bench |
-| logic read current | 1.57 uA at typ_1p20V_25C | build/flow/power_typ.rpt |
-| logic leakage, largest Liberty figure | 137.2 nA at slow_1p08V_125C, for comparison only | build/flow/power_slow.rpt |
-| logic standby current | 1309.1 nA at ff_hot (clock stopped low; 1215.7 nA high), in reset | standby bench |
+| logic current while it calibrates | 1.57 uA at typ_1p20V_25C | build/flow/power_typ.rpt |
+| logic leakage, powered, in reset | 1309.1 nA at ff_hot (the earlier standby bench, with the logic on the column's supply) | doc/failures/logic_standby_leakage.rst |
+
+## Code hold and the logic's supply
+
+spice/code_hold.spice is always on. Ten latches, one a trim line, are transparent while awake is high and hold
+while it is low. Each latch writes through a transmission gate, so the outputs of a switched-off logic meet only
+junctions, and drives its line through an output stage whose nmos has the width of the kit buffer that the trim
+bank was sized with. The logic's supply vdd_cal comes through a 40 um by 0.3 um header pmos, decoupled by 2000 um2
+of thin-oxide nmos. Every always-on gate is hand-sized with minimum-length nmos and pmos of 0.2 or 0.5 um, because
+in this kit an lv nmos leaks more as its channel grows longer.
+
+| Port | Direction | Function |
+|---|---|---|
+| clk, rst_n, dout | in | The column's clock, reset and read data |
+| cal_busy_l, code_p[4:0], code_n[4:0] | in | The logic's busy flag and trim code, on vdd_cal |
+| cal_busy | out | awake, to column control and the array: high from rst_n low until the code is held |
+| clk_cal, dout_cal | out | clk and dout to the logic, held low while awake is low |
+| release | out | The logic's reset, released three gated edges after rst_n rises once cal_busy_l reads high |
+| trim_p[4:0], trim_n[4:0] | out | The trim lines to the amplifier's banks |
+| vdd_cal | supply out | The logic's switched supply |
+
+At start-up, or at any later reset:
+
+| Step | Event |
+|---|---|
+| rst_n falls | The release stages clear, then awake rises. The header's gate falls through a 0.15 um nmos, so vdd_cal charges over about 15 to 21 ns, and the latches open. |
+| rst_n rises | clk gated by awake clocks the release stages. The third edge releases the logic only while cal_busy_l reads high, so a dead or half-powered logic is never released. |
+| Release plus 92 edges | The logic's two-flop synchroniser, then six steps of 15 decisions. The edge that makes the code final drops cal_busy_l. |
+| The next rising edge | awake falls, the latches close, cal_busy falls, and the header opens a gate delay later. |
+
+So calibration ends 96 rising edges after rst_n rises, and reads follow with the logic off. A second reset
+recalibrates from scratch. rst_n must be low for 4 ns or more. A shorter pulse either restarts the whole sequence
+or changes nothing but the release stages and leaves the held code on the lines, because awake rises only once every
+release stage has been cleared and moves only when its own reset has taken. Probe runs of code hold alone, with
+pulses in steps of 0.25 ns (5 ps near the edge at ss_cold), restarted it from 2.92 ns at ss_cold, 2.75 to 3.0 ns at
+fs_hot, 2.5 to 2.75 ns at sf_cold, 2.0 to 2.25 ns at tt and 1.75 to 2.0 ns at ff_hot, and the reset_pulse bench
+checks ten widths from 0.5 to 10 ns at tt, ss_cold and ff_hot in CI.
+
+![A wake of vdd_cal and a hand-over](doc/power_switch.png)
+
+The figure shows a wake of vdd_cal at ss_cold from the wake bench, and a hand-over followed by the bench discharge of
+vdd_cal at ff_hot from the standby bench. In the column, calibration and second-reset benches the logic is the
+co-simulated RTL, whose outputs swing to vdd whatever vdd_cal does. These benches show the sequence of awake, release,
+latches and gated inputs, and nothing of the header. The standby and wake benches run the routed logic in the kit's
+transistors behind the header.
 
 ## Model
 
@@ -147,9 +195,9 @@ used, never read from another bench's files.
 | input_noise | sigma = S_white sqrt((f_high - f_low) + f_c ln(f_high / f_low)) | white density, flicker corner and band 100 Hz to 1/(2 t_int) from .noise: noise deck, an estimate |
 | search | the six-step search, each step the majority of 15 votes, each vote 1 with probability Phi(-offset / sigma) | as above |
 
-The calibration bench, after the offset before trim, calibration and the offset after trim, forces the largest bit
-alone on the side that the offset before trim calls for and finds its trip point, in the same ngspice session and
-mismatch sample. The model's noise-free search on that sample's o0 and unit gives model_code_error_steps (final
+The calibration bench, after the offset before trim and with rst_n still low, forces the largest bit alone on the
+side that the offset before trim calls for and finds its trip point, in the same ngspice session and mismatch sample.
+The latches are open then, so the forced bit reaches the trim lines through code hold's latches and line drivers. The model's noise-free search on that sample's o0 and unit gives model_code_error_steps (final
 codes apart) and model_residual_error_mv. The yield bench (letvo/calibration_yield.py) runs at ss, 1.08 V and
 85 C: single-bit weights from the trip points at codes 0, +-1, 2, 4, 8 and 16; the offset spread from each of the
 amplifier's 20 signal devices, shifted by 10 mV of threshold and 5% of current factor one at a time and weighted by
