@@ -300,23 +300,23 @@ Calibration logic
    * - Port
      - Direction
      - Timing at 100 MHz
-   * - clk
+   * - clk (clk_cal)
      - input
-     - 10 ns period. The registers take the rising edge of the gated clock.
-   * - rst_n
+     - 10 ns period, gated by code hold. The registers take the rising edge of the logic's own gated clock.
+   * - rst_n (release)
      - input
-     - Asynchronous, active low, released through two flip-flops.
-   * - dout
+     - Asynchronous, active low, from code hold's release stages, then through two flip-flops.
+   * - dout (dout_cal)
      - input
-     - Sampled at the rising edge, valid 3 ns before it.
-   * - cal_busy, trim_p[4:0], trim_n[4:0]
+     - Sampled at the rising edge, valid 3 ns before it. Held low by code hold while the logic is off.
+   * - cal_busy (cal_busy_l), trim_p[4:0], trim_n[4:0] (code_p, code_n)
      - output
-     - Change at the rising edge and settle within 4 ns. One side of the code is zero.
+     - Change at the rising edge and settle within 4 ns. One side of the code is zero. On vdd_cal.
 
 The routed logic (``make flow``, the kit's stock OpenROAD flow with slow and fast Liberty corners and a 5% derate)
 has 149 cells (2582 um2 in a 7265 um2 core), no route violation, and a worst slack of 0.294 ns at the slow corner and
-0.124 ns at the fast one, both in hold. With calibration done only the clock gate sees clk, and the logic draws
-1.57 uA at typ_1p20V_25C. The self-checking bench (4000 cases against a reference fed the same decisions) finds no
+0.124 ns at the fast one, both in hold. While it calibrates it draws 1.57 uA at typ_1p20V_25C, and once the code is
+held it is switched off. The self-checking bench (4000 cases against a reference fed the same decisions) finds no
 failure, and the reset bench no unknown output in 4946 cycles after 50 releases of rst_n.
 
 Model
@@ -417,12 +417,12 @@ with 15 votes and 1.79 mV with one.
 Layout
 ------
 
-The sense amplifier with its trim banks and drivers, and the precharge, are drawn from the kit's PCells and standard
-cells by layout/sense_amp.py and layout/precharge.py. The input pair is split into two halves a side, placed A B B A
+The sense amplifier with its trim banks, and the precharge, are drawn from the kit's PCells by layout/sense_amp.py
+and layout/precharge.py. The trim lines end in labelled Metal2 risers, where code hold's line drivers are to abut. The input pair is split into two halves a side, placed A B B A
 with a dummy at each end, and x1 and x2 change tracks on the axis, as outp and outn do, so that both nodes see the
 same wiring. The input tracks change over on the axis too, and sae climbs on both sides of the core rather than
 along it, because the inputs float while the amplifier decides. The two trim banks mirror each other about the same
-axis, bit 4 nearest the drivers, and each bit is 2^k fingers of one unit (0.15 um by 0.195 um) on one poly bar.
+axis, bit 4 nearest the line drivers' side, and each bit is 2^k fingers of one unit (0.15 um by 0.195 um) on one poly bar.
 Every other block of the column is simulated from its schematic with estimated wire loads on the nets between
 blocks.
 
@@ -455,7 +455,7 @@ simulated with its parallel fingers merged into one device of ng fingers with th
 (layout/merge_fingers.py); every capacitor is kept (doc/failures/extracted_trim_step.rst).
 
 .. image:: sense_amp_layout.png
-   :alt: Layout of the sense amplifier, trim banks and trim line drivers
+   :alt: Layout of the sense amplifier and its trim banks
 
 .. image:: precharge_layout.png
    :alt: Layout of the bitline precharge and equalizer
@@ -469,10 +469,12 @@ A capacitive trim unit weighs in proportion to the pair's overdrive, so the step
 ff_hot than at ss_cold (trim staircase above). The step grows slightly with the code, because each set bit takes
 capacitance off its node.
 
-The calibration logic runs in d_cosim in the transistor runs. Its read-time current is taken from the flow's power
-report at typ_1p20V_25C, and its standby current from its routed netlist in the kit's transistors, held in reset,
-which reads about 4% below the calibrated state. That leakage, 1309 nA at ff_hot, puts the standby row at four times
-its limit (doc/failures/logic_standby_leakage.rst).
+The calibration logic runs in d_cosim in the column, calibration and second-reset benches, whose output bridges swing
+to vdd whatever vdd_cal does, so those benches show nothing of the header. The standby and wake benches run its
+routed netlist in the kit's transistors, without wire capacitance, so the charge that it switches at a step end, and
+with it the dip of vdd_cal, is somewhat low. The standby bench starts late in a calibration, with code hold's release
+stages set by initial conditions, and discharges vdd_cal through a bench nmos after the hand-over
+(doc/failures/standby_bench_cpu.rst).
 
 Calibration trims the offset seen through column A's mux and precharge. A read of column B passes the other
 transmission gate and precharge, whose mismatch shifts the trip point by up to 1.43 mV over 20 samples at tt

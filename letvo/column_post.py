@@ -218,18 +218,7 @@ def main(argv=None):
         print(f"column_post: {error}", file=sys.stderr)
         return 1
 
-    # print every figure that was measured, so the log shows it, and still
-    # exit non-zero when one of them could not be
-    failed = False
-    for name, value in figures.items():
-        if isinstance(value, Exception):
-            print(f"column_post: {name} not measured: {value}", file=sys.stderr)
-            failed = True
-        elif isinstance(value, int):
-            print(f"{name} = {value}")
-        else:
-            print(f"{name} = {value:.4f}")
-    return 1 if failed else 0
+    return 1 if measure.print_figures(figures, "column_post") else 0
 
 
 if __name__ == "__main__":

@@ -1,4 +1,5 @@
 import math
+import sys
 
 import numpy as np
 
@@ -176,3 +177,18 @@ def parse_supply(text):
     if not 0 < supply < 10:
         raise MeasureError(f"supply {text!r} V is out of range")
     return supply
+
+
+def print_figures(figures, program):
+    """Print every figure that was measured as name = value, so the log shows it, and each one that was not as an
+    error on stderr; True when one was not."""
+    failed = False
+    for name, value in figures.items():
+        if isinstance(value, Exception):
+            print(f"{program}: {name} not measured: {value}", file=sys.stderr)
+            failed = True
+        elif isinstance(value, (int, np.integer)):
+            print(f"{name} = {value}")
+        else:
+            print(f"{name} = {value:.4f}")
+    return failed

@@ -268,16 +268,7 @@ def main(argv=None):
         print(f"wake_post: {error}", file=sys.stderr)
         return 1
 
-    failed = False
-    for name, value in figures.items():
-        if isinstance(value, Exception):
-            print(f"wake_post: {name} not measured: {value}", file=sys.stderr)
-            failed = True
-        elif isinstance(value, (int, np.integer)):
-            print(f"{name} = {value}")
-        else:
-            print(f"{name} = {value:.4f}")
-    return 1 if failed else 0
+    return 1 if measure.print_figures(figures, "wake_post") else 0
 
 
 if __name__ == "__main__":
