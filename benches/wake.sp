@@ -14,16 +14,17 @@ vclk_src clk_src 0 pulse(0 {vdd} 4.95n 100p 100p 4.9n 10n)
 xclk_drv clk clk_src vbench 0 sg13g2_buf_4
 
 * short reset
-* rst_n falls for 2 ns and rises 1.5 ns before the rising edge at 5 ns, the first that the release counter counts,
-* so the logic leaves reset about as soon after rst_n falls as any pulse allows.
-vrst_src rst_src 0 pwl(0 {vdd} 1.45n {vdd} 1.55n 0 3.45n 0 3.55n {vdd})
+* rst_n falls for 4 ns, the shortest that the datasheet allows, and rises 1.5 ns before the rising edge at 15 ns,
+* the first that the release counter counts, so the logic leaves reset about as soon after rst_n falls as any pulse
+* allows.
+vrst_src rst_src 0 pwl(0 {vdd} 9.45n {vdd} 9.55n 0 13.45n 0 13.55n {vdd})
 xrst_drv rst_n rst_src vbench 0 sg13g2_buf_2
 
 * dout as the amplifier gives it, changing 1 ns after each falling edge
-* The logic votes at the rising edges from 55 to 195 ns, and its first step sees 8 ones of 15, the closest majority.
-vdout_src dout_src 0 pwl(0 0 11n 0 11.1n {vdd} 31n {vdd} 31.1n 0 41n 0 41.1n {vdd} 61n {vdd} 61.1n 0 71n 0 71.1n {vdd}
-+ 91n {vdd} 91.1n 0 111n 0 111.1n {vdd} 121n {vdd} 121.1n 0 131n 0 131.1n {vdd} 151n {vdd} 151.1n 0 161n 0
-+ 161.1n {vdd} 171n {vdd} 171.1n 0 191n 0 191.1n {vdd} 211n {vdd} 211.1n 0)
+* The logic votes at the rising edges from 65 to 205 ns, and its first step sees 8 ones of 15, the closest majority.
+vdout_src dout_src 0 pwl(0 0 21n 0 21.1n {vdd} 41n {vdd} 41.1n 0 51n 0 51.1n {vdd} 71n {vdd} 71.1n 0 81n 0 81.1n {vdd}
++ 101n {vdd} 101.1n 0 121n 0 121.1n {vdd} 131n {vdd} 131.1n 0 141n 0 141.1n {vdd} 161n {vdd} 161.1n 0 171n 0
++ 171.1n {vdd} 181n {vdd} 181.1n 0 201n 0 201.1n {vdd} 221n {vdd} 221.1n 0)
 xdout_drv dout dout_src vbench 0 sg13g2_buf_2
 
 * code hold and the routed logic behind its switch
@@ -62,7 +63,7 @@ xbusy_load busy_next cal_busy vbench 0 sg13g2_inv_1
 save v(clk) v(rst_n) v(vdd_cal) v(clk_cal) v(dout_cal) v(release) v(cal_busy_l) v(cal_busy)
 + v(code_p0) v(code_p1) v(code_p2) v(code_p3) v(code_p4) v(code_n0) v(code_n1) v(code_n2) v(code_n3) v(code_n4)
 + i(vhold)
-tran 100p 225n
+tran 100p 235n
 write wake.raw v(clk) v(rst_n) v(vdd_cal) v(clk_cal) v(dout_cal) v(release) v(cal_busy_l) v(cal_busy)
 + v(code_p0) v(code_p1) v(code_p2) v(code_p3) v(code_p4) v(code_n0) v(code_n1) v(code_n2) v(code_n3) v(code_n4)
 + i(vhold)

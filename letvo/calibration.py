@@ -60,6 +60,9 @@ STOP_MET = "condition met: stop"
 # the deck's trtol for the analog part with code models present, and ngspice's stop that sends a run back to trtol 1
 FAST_TRTOL = "set xtrtol=5"
 TIME_STEP_STOP = re.compile(r"timestep too small; time = ([-+0-9.eE]+)", re.IGNORECASE)
+# ngspice's stop when no operating point is found, and the shunt that the run is repeated with
+OPERATING_POINT_FAILED = re.compile(r"timestep too small; initial timepoint", re.IGNORECASE)
+SHUNT = "rshunt=1e12"
 
 
 class BenchError(Exception):
@@ -314,13 +317,32 @@ def _run(folder):
     return run_ngspice(folder, DECK_NAME, LOG_NAME)
 
 
+def shunted_deck(text):
+    """The deck with a 1 Tohm shunt from every node to ground added to its options."""
+    lines = text.split("\n")
+    options = [index for index, line in enumerate(lines) if re.match(r"(?i)\s*\.options\s", line)]
+    if len(options) != 1 or SHUNT in lines[options[0]]:
+        raise BenchError("the deck has no single .options line without the shunt")
+    lines[options[0]] += " " + SHUNT
+    return "\n".join(lines)
+
+
 def simulate(folder):
     """Run the deck in folder; returns the CPU seconds that ngspice took.
 
-    A run that stops with a time step too small at xtrtol is run once more with
-    trtol 1, ngspice's own setting with code models (doc/failures/calibration_timestep.rst).
+    A run that finds no operating point is run once more with a 1 Tohm shunt on every node
+    (doc/failures/calibration_operating_point.rst). A run that stops with a time step too small at
+    xtrtol is run once more with trtol 1, ngspice's own setting with code models
+    (doc/failures/calibration_timestep.rst).
     """
     status, log, seconds = _run(folder)
+    if status != 0 and OPERATING_POINT_FAILED.search(log):
+        (folder / LOG_NAME).rename(folder / ("operating_point_" + LOG_NAME))
+        deck = folder / DECK_NAME
+        deck.write_text(shunted_deck(deck.read_text()))
+        print(f"calibration: ngspice found no operating point; run again with {SHUNT}", file=sys.stderr)
+        status, log, more = _run(folder)
+        seconds += more
     stop = time_step_stop(log) if status != 0 else None
     if stop is not None:
         (folder / LOG_NAME).rename(folder / ("xtrtol_" + LOG_NAME))

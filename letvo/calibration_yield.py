@@ -8,11 +8,13 @@ from pathlib import Path
 import numpy as np
 
 from letvo import model
-from letvo.calibration import BenchError, bench_cells, environment, listed_netlist, parse_supply, run_ngspice
+from letvo.calibration import (BenchError, bench_cells, environment, kit_subcircuits, listed_netlist, parse_supply,
+                               run_ngspice, subcircuit_names)
 
 ROOT = Path(__file__).resolve().parents[1]
 TRIM_DECK = ROOT / "benches" / "trim.sp"
 NOISE_DECK = ROOT / "benches" / "noise.sp"
+HOLD_FILE = ROOT / "spice" / "code_hold.spice"
 KIT_MISMATCH = Path("ihp-sg13g2") / "libs.tech" / "ngspice" / "models" / "sg13g2_moslv_mismatch.lib"
 
 PARAMETER_NAME = "parameters"
@@ -306,15 +308,34 @@ def _run(folder, name, text):
     return log
 
 
+def bench_drivers(folder, drivers, defined, extra):
+    """The benches' trim line drivers, taken from spice/code_hold.spice and added to the bench's cells file.
+
+    They are built from code hold's output stages but are no part of code hold itself, so the netlist file, which
+    holds what the listed cells use, leaves them out; the stages inside them must be in it.
+    """
+    try:
+        text = kit_subcircuits(HOLD_FILE.read_text(), drivers)
+    except BenchError:
+        raise BenchError(f"{HOLD_FILE} has no {', '.join(drivers)}") from None
+    inside = {name.lower() for name in re.findall(r"(?m)^x\S+\s.*?\s(\w+)\s*$", text)} - {"sg13_lv_nmos", "sg13_lv_pmos"}
+    missing = sorted(inside - defined - subcircuit_names(text))
+    if missing:
+        raise BenchError(f"the netlist file has no {', '.join(missing)} (code_hold)")
+    path = folder / "bench_cells.spice"
+    path.write_text((extra.read_text() if extra else "") + text)
+    return path
+
+
 def prepare(folder, header, netlist, pdk_root):
     header, netlist = Path(header).resolve(), Path(netlist).resolve()
     defined = listed_netlist(header, netlist)
     decks = _strip_includes(TRIM_DECK.read_text()) + _strip_includes(NOISE_DECK.read_text())
-    drivers = {name.lower() for name in re.findall(r"(?m)^x\S+\s.*?\s(trim_driver_\w+)\s*$", decks)}
-    if drivers - defined:
-        raise BenchError(f"netlist file {netlist} has no {', '.join(sorted(drivers - defined))} (code_hold)")
     used = {name.lower() for name in re.findall(r"(?m)^x\S+\s.*?\s(sg13g2_\w+)\s*$", decks)}
     extra = bench_cells(folder, sorted(used - defined), pdk_root)
+    drivers = sorted({name.lower() for name in re.findall(r"(?m)^x\S+\s.*?\s(trim_driver_\w+)\s*$", decks)} - defined)
+    if drivers:
+        extra = bench_drivers(folder, drivers, defined, extra)
     mismatch = Path(pdk_root) / KIT_MISMATCH
     if not mismatch.is_file():
         raise BenchError(f"{mismatch} is missing")

@@ -497,6 +497,29 @@ def test_slow_deck_drops_only_the_xtrtol_line():
         calibration.slow_deck(slow)
 
 
+# the rerun with a shunt after a failed operating point
+
+NO_OPERATING_POINT_LOG = """Warning: source stepping failed
+Error: Transient op failed, timestep too small
+doAnalyses: TRAN:  Timestep too small; initial timepoint: cause unrecorded.
+"""
+
+
+def test_failed_operating_point_is_told_from_a_time_step_stop():
+    assert calibration.OPERATING_POINT_FAILED.search(NO_OPERATING_POINT_LOG)
+    assert calibration.time_step_stop(NO_OPERATING_POINT_LOG) is None
+    assert not calibration.OPERATING_POINT_FAILED.search(STOPPED_LOG)
+
+
+def test_shunted_deck_adds_the_shunt_to_the_options_once():
+    deck = filled_deck()
+    shunted = calibration.shunted_deck(deck)
+    assert ".options method=gear reltol=1e-4 rshunt=1e12" in shunted
+    assert len(shunted.splitlines()) == len(deck.splitlines())
+    with pytest.raises(BenchError, match="no single"):
+        calibration.shunted_deck(shunted)
+
+
 # the deck as filled in
 
 def test_fill_deck_sets_every_include_and_the_root():

@@ -1,4 +1,5 @@
 import math
+import os
 import re
 from pathlib import Path
 
@@ -156,11 +157,19 @@ def test_decks_drive_each_trim_line_through_its_product_driver():
     assert "xdrv_n2 lo_src trim_n2 vdd 0 trim_driver_2" in noise
 
 
-def test_prepare_needs_the_trim_drivers_in_the_netlist(tmp_path):
+def test_prepare_needs_the_stages_of_the_trim_drivers_in_the_netlist(tmp_path):
     header = tmp_path / "header.lib"
     header.write_text("* models\n")
     netlist = tmp_path / "netlist.spice"
     blocks = ["column_ctrl", "precharge", "colmux", "write_driver", "sense_amp", "sr_latch", "code_hold"]
     netlist.write_text("".join(f".subckt {name} a b\n.ends {name}\n" for name in blocks))
-    with pytest.raises(BenchError, match="no trim_driver_1, trim_driver_2, trim_driver_4, trim_driver_8"):
-        bench.prepare(tmp_path, header, netlist, tmp_path)
+    with pytest.raises(BenchError, match="no hold_inv, trim_stage_1, trim_stage_2, trim_stage_4, trim_stage_8"):
+        bench.prepare(tmp_path, header, netlist, os.environ["PDK_ROOT"])
+
+
+def test_bench_drivers_come_from_code_hold_around_its_stages(tmp_path):
+    defined = {"hold_inv", "trim_stage_1", "trim_stage_8"}
+    path = bench.bench_drivers(tmp_path, ["trim_driver_1", "trim_driver_8"], defined, None)
+    text = path.read_text()
+    assert bench.subcircuit_names(text) == {"trim_driver_1", "trim_driver_8"}
+    assert "xstage in_b line vdd vss trim_stage_8" in text
