@@ -184,7 +184,8 @@ Characteristics
 ---------------
 
 All figures are from the spec check of the whole ``signoff run signoff/letvo.toml`` that .ci/run made on a fresh
-clone of commit d9e4cc4, with the sense amplifier and the precharge extracted. Corners are tt
+clone of commit d59e546, with the sense amplifier and the precharge extracted, except where a row names another run
+(the README lists the three results mended after that run and the runs that replaced them). Corners are tt
 (1.2 V, 27 C), ss_cold (1.08 V, 0 C), ff_hot (1.32 V, 85 C), sf_cold (1.08 V, 0 C) and fs_hot (1.08 V, 85 C).
 
 .. list-table::
@@ -201,27 +202,44 @@ clone of commit d9e4cc4, with the sense amplifier and the precharge extracted. C
      - 0
    * - Calibration time from the release of rst_n
      - every corner
-     - 92 cycles
+     - 96 cycles
      - 150 cycles or fewer
-   * - Supply current, continuous reads at 100 MHz, column and gated logic
+   * - Supply current, continuous reads at 100 MHz, column with code hold and the logic's header off
      - tt
-     - 24.67 uA (23.10 + 1.57)
+     - 23.197 uA
      - 25 uA or less
-   * - Standby current, column calibrated at code +31 and the routed logic in reset, clock stopped high or low
+   * - Standby current, logic switched off and vdd_cal collapsed, worst of code zero and +31 with the clock stopped
+       high and low
      - ff_hot
-     - 1598.7 nA (289.6 + 1309.1), missed
+     - 230.6 nA (code +31, clock low), of which the header 17.1 nA
      - 400 nA or less
+   * - Recalibration after a one-cycle rst_n pulse with the logic off (second-reset bench)
+     - tt, ss_cold, ff_hot
+     - 96 cycles, 0 bit errors after
+     - 150 cycles or fewer
+   * - Shortest rst_n pulse that restarts calibration (probes of code hold alone)
+     - ff_hot to ss_cold
+     - 1.75 to 2.92 ns
+     - 4 ns or more required
+   * - vdd_cal from rst_n falling to within 5% of vdd (wake bench, 4 ns pulse)
+     - ss_cold, fs_hot
+     - 22.2, 23.6 ns
+     - no limit (project's row 25 ns)
+   * - Dip of vdd_cal while the logic calibrates (wake bench)
+     - ss_cold, fs_hot, ff_hot
+     - 3.16, 3.61, 3.68% of vdd
+     - no limit (project's row 5%)
    * - Decision time, sense enable to output at half supply, 30 mV input
      - ff_hot to ss_cold
      - 0.095 to 0.206 ns
      - 2 ns or less
    * - Input offset after calibration, worst of 20 samples
      - tt, ss_cold, ff_hot, sf_cold, fs_hot
-     - 1.56, 0.84, 1.97, 0.78, 1.22 mV
+     - 1.28, 0.97, 1.97, 0.97, 1.19 mV
      - 4 mV or less
    * - Input offset before trim, worst of 20 samples
      - tt, ss_cold, ff_hot, sf_cold, fs_hot
-     - 16.5, 13.5, 21.5, 14.2, 16.7 mV
+     - 18.5, 17.5, 21.0, 17.8, 18.5 mV
      - reported
    * - Trim step, average over codes 0 to 31 (trim bench)
      - tt, ss_cold, ff_hot, sf_cold, fs_hot
@@ -253,11 +271,11 @@ clone of commit d9e4cc4, with the sense amplifier and the precharge extracted. C
      - 0.7 mV rms (stretch)
    * - Model's final code against the transistors, each of 20 samples (model)
      - every corner
-     - 1 step at most (20 of 100 samples one code apart)
+     - 1 step at most (21 of 100 samples one code apart)
      - 1 step or less
    * - Model's offset after calibration against the transistors, each of 20 samples (model)
      - tt, ss_cold, ff_hot, sf_cold, fs_hot
-     - 1.31, 0.83, 1.81, 0.71, 1.13 mV
+     - 1.27, 0.64, 1.41, 0.74, 0.88 mV
      - 2.5 mV or less
    * - Calibrations with offset plus three sigma of noise under 8 mV, 10,000 trials (model)
      - ss, 1.08 V, 85 C
@@ -318,6 +336,63 @@ has 149 cells (2582 um2 in a 7265 um2 core), no route violation, and a worst sla
 0.124 ns at the fast one, both in hold. While it calibrates it draws 1.57 uA at typ_1p20V_25C, and once the code is
 held it is switched off. The self-checking bench (4000 cases against a reference fed the same decisions) finds no
 failure, and the reset bench no unknown output in 4946 cycles after 50 releases of rst_n.
+
+Code hold
+---------
+
+Code hold is always on. Ten latches, one a trim line, are transparent while awake (the cal_busy port) is high and
+hold while it is low, and each drives its line through an output stage. The calibration logic runs on vdd_cal
+through a 40 um by 0.3 um header pmos with 2000 um2 of MOS decoupling, and sees clk and dout only while awake is high.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 12 62
+
+   * - Port
+     - Direction
+     - Function
+   * - clk, rst_n, dout
+     - input
+     - The column's clock, reset and read data.
+   * - cal_busy_l, code_p[4:0], code_n[4:0]
+     - input
+     - The logic's busy flag and trim code, on vdd_cal.
+   * - cal_busy
+     - output
+     - awake: high from rst_n low until the code is held.
+   * - clk_cal, dout_cal, release
+     - output
+     - The logic's clock, read data and reset, held low while the logic is off (release from the release stages).
+   * - trim_p[4:0], trim_n[4:0]
+     - output
+     - The trim lines.
+   * - vdd_cal
+     - supply
+     - The logic's switched supply.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 74
+
+   * - Event
+     - Code hold
+   * - rst_n falls, 4 ns or longer
+     - The release stages clear, then awake rises, the latches open and the header turns on over a few ns.
+   * - rst_n rises
+     - The third gated edge releases the logic, and only while cal_busy_l reads high.
+   * - 92 edges later
+     - The logic's last code bit and the fall of cal_busy_l share an edge.
+   * - The next rising edge
+     - awake falls, the latches close, cal_busy falls and the header opens.
+
+Calibration therefore ends 96 rising edges after rst_n rises. A shorter rst_n pulse restarts the whole sequence or
+changes nothing but the release stages; it never opens the latches without a calibration (reset_pulse bench).
+
+.. image:: power_switch.png
+   :alt: A wake of vdd_cal at ss_cold and a hand-over at ff_hot
+
+The left half is a wake at ss_cold from the wake bench, the routed logic in transistors behind the header; the right
+half a hand-over at ff_hot from the standby bench, followed by the bench's discharge of vdd_cal.
 
 Model
 -----
@@ -407,12 +482,12 @@ alone.
 
 In each sample of the calibration bench the model runs its noise-free search on the offset before trim and the unit
 of that sample's largest bit, both found in the same ngspice session. Its final code was at most one step from the
-transistors' (20 of 100 samples one code apart), and its offset after calibration within 1.81 mV of theirs (ff_hot).
+transistors' (21 of 100 samples one code apart), and its offset after calibration within 1.41 mV of theirs (ff_hot).
 The yield bench simulates the model's parameters at ss, 1.08 V and 85 C: u of 0.90 and 0.92 mV, a trim range of
-27.9 mV, an offset at code zero of -4.82 mV with a sigma of 6.36 mV over the amplifier's 20 signal devices (from
+28.0 mV, an offset at code zero of -4.82 mV with a sigma of 6.37 mV over the amplifier's 20 signal devices (from
 their trip-point shifts and the kit's per-device sigmas), and a noise sigma of 0.41 mV. All 10,000 calibrations met
 the 8 mV bound, with 15 votes and with one. The majority shows in the offset left: its 99.9th percentile is 1.20 mV
-with 15 votes and 1.79 mV with one.
+with 15 votes and 1.80 mV with one (yield run of de695cb's files).
 
 Layout
 ------

@@ -31,28 +31,33 @@ lines, so in reads and standby the logic is switched off.
 ## Results
 
 Every figure below is from the spec checks of the `signoff run` commands that .ci/run made on a fresh clone of commit
-d9e4cc4 (five corners, 20 fixed-seed mismatch samples a corner for the calibration bench), unless a row says
-otherwise. Circuit figures are from ngspice. The sense amplifier and the precharge are drawn (layout/) and every
-bench simulates them extracted, with capacitance only and the amplifier's parallel fingers merged; every other block
-is simulated from its schematic, with junction areas and estimated wire loads on the nets between blocks. Since most
-blocks of the column are still schematic, signoff labels these rows "on the schematic". Model figures come from
-letvo/model.py with parameters that the same bench simulated at the same corner; logic figures come from Icarus and
-the kit's OpenROAD flow.
+d59e546 (five corners, 20 fixed-seed mismatch samples a corner for the calibration bench), unless a row says
+otherwise. Three results of that run were mended after it, and their figures come from runs of the mended files,
+which commit de695cb holds: the wake bench at ss_cold and fs_hot, whose 2 ns rst_n pulse code hold now ignores
+(`signoff sim signoff/letvo.toml wake --corner C`), the yield bench, whose deck lacked the line drivers
+(`signoff sim signoff/letvo.toml yield --corner ss_cold`), and calibration sample 8 at ss_cold, which found no
+operating point and was run by hand through letvo/calibration.py with its header and netlist files
+(doc/failures/calibration_operating_point.rst). Circuit figures are from ngspice. The sense amplifier and the
+precharge are drawn (layout/) and every bench simulates them extracted, with capacitance only and the amplifier's
+parallel fingers merged; every other block, code hold among them, is simulated from its schematic, with junction
+areas and estimated wire loads on the nets between blocks. Since most blocks of the column are still schematic,
+signoff labels these rows "on the schematic". Model figures come from letvo/model.py with parameters that the same
+bench simulated at the same corner; logic figures come from Icarus and the kit's OpenROAD flow.
 
 | Row | Specification | Result | Bench |
 |---|---|---|---|
 | read_tt | 0 bit errors at tt | 0, met | column |
 | checkerboard | 0 bit errors at every corner | 0 at all five corners, met | column |
-| cal_cycles | 150 cycles or fewer | 92 at all five corners, met | column |
-| read_current | 25 uA or less at tt | 24.67 uA (column 23.10 uA, gated logic 1.57 uA from the flow's power report), met | column |
-| standby_current | 400 nA or less at ff_hot | 1598.7 nA (column 289.6 nA, routed logic 1309.1 nA in the kit's transistors), missed, in signoff/pending | standby |
+| cal_cycles | 150 cycles or fewer | 96 at all five corners, met | column |
+| read_current | 25 uA or less at tt | 23.197 uA (column with code hold 23.1967 uA, the logic's header off 0.3 nA), met | column |
+| standby_current | 400 nA or less at ff_hot | 230.6 nA (code +31, clock stopped low; 228.2 nA at code zero), met | standby |
 | decision_time | 2 ns or less | 0.095 ns (ff_hot) to 0.206 ns (ss_cold), met | decision |
-| offset_after | 4 mV or less, worst of 20 samples | 1.56 mV (tt), 0.84 mV (ss_cold), 1.97 mV (ff_hot), 0.78 mV (sf_cold), 1.22 mV (fs_hot), met | calibration |
-| offset_before | reported | worst 16.5 mV (tt), 13.5 mV (ss_cold), 21.5 mV (ff_hot), 14.2 mV (sf_cold), 16.7 mV (fs_hot) | calibration |
+| offset_after | 4 mV or less, worst of 20 samples | 1.28 mV (tt), 0.97 mV (ss_cold, 19 samples; sample 8 0.81 mV by hand), 1.97 mV (ff_hot), 0.97 mV (sf_cold), 1.19 mV (fs_hot), met | calibration |
+| offset_before | reported | worst 18.5 mV (tt), 17.5 mV (ss_cold, sample 8 by hand), 21.0 mV (ff_hot), 17.8 mV (sf_cold), 18.5 mV (fs_hot) | calibration |
 | input_noise (stretch) | 0.7 mV rms or less | 0.30 mV rms (ss_cold) to 0.46 mV rms (ff_hot), an estimate from .noise at the read's integration state, met | noise |
-| model_code | one step or less, each sample | at most 1 step at every corner (20 of 100 samples one code apart), met (model against the extracted core) | calibration |
-| model_residual | 2.5 mV or less, each sample | 1.31 mV (tt), 0.83 mV (ss_cold), 1.81 mV (ff_hot), 0.71 mV (sf_cold), 1.13 mV (fs_hot), met | calibration |
-| calibration_yield (stretch) | 99.9% at ss, 85 C | 100% of 10,000 (also with one vote a step), met (model) | yield |
+| model_code | one step or less, each sample | at most 1 step at every corner (21 of 100 samples one code apart), met (model against the extracted core) | calibration |
+| model_residual | 2.5 mV or less, each sample | 1.27 mV (tt), 0.64 mV (ss_cold), 1.41 mV (ff_hot), 0.74 mV (sf_cold), 0.88 mV (fs_hot), met | calibration |
+| calibration_yield (stretch) | 99.9% at ss, 85 C | 100% of 10,000 (also with one vote a step), met (model; run of de695cb's files) | yield |
 | logic_bench | 0 failures | 0 of 4000 cases, met (Icarus) | logic_bench |
 | logic_reset | 0 unknown outputs | 0 over 4946 checked cycles and 50 releases, met (Icarus) | logic_reset |
 | route_violations | 0 | 0, met (routed logic) | flow |
@@ -60,44 +65,59 @@ the kit's OpenROAD flow.
 
 The project's own rows in signoff/letvo.toml, on the same run:
 
-| Row | Limit | Result (extracted core) | Bench |
+| Row | Limit | Result | Bench |
 |---|---|---|---|
 | trim_monotonic | smallest step 0.1 mV or more | 0.70 mV (ss_cold) to 1.79 mV (ff_hot), met | trim |
-| trim_step | largest step 2.5 mV or less | 0.79 mV (ss_cold) to 2.09 mV (ff_hot), met | trim |
+| trim_step | largest step 2.5 mV or less | 0.79 mV (ss_cold) to 2.10 mV (ff_hot), met | trim |
 | precharge_overlap | mux on to precharge off, 0.5 ns or more | 0.691 ns (ff_hot) to 1.057 ns (fs_hot), met | edges |
 | word_line_after_precharge | precharge off to word line on, 0 or more | 0.296 ns (ff_hot) to 0.771 ns (ss_cold), met | edges |
 | precharge_after_word_line | word line off to precharge on, 0 or more | 0.151 ns (ff_hot) to 0.216 ns (ss_cold), met | edges |
 | sense_after_mux | mux off to sense enable, 0 or more | 0.250 ns (ff_hot) to 0.434 ns (ss_cold), met | edges |
 | column_b_shift | 1.8 mV or less, 20 samples at tt | 0.02 to 1.43 mV, met | column_b |
-| model_weights | 0.5 steps or less | 0.159 (ss_cold) to 0.189 steps (fs_hot), met | trim_weights |
+| model_weights | 0.5 steps or less | 0.139 (sf_cold) to 0.207 steps (ff_hot), met | trim_weights |
+| held_lines | a held trim line 2% of vdd or less from its rail, ff_hot | 0.0008%, met | standby |
+| switch_off | the logic's header off, vdd_cal collapsed, 20 nA or less at ff_hot | 17.1 nA, met | standby |
+| reset_all_or_nothing | rst_n pulses of 0.5 to 10 ns that skip a calibration, 0 | 0 at tt, ss_cold and ff_hot, met | reset_pulse |
+| recalibration_cycles | a one-cycle rst_n pulse with the logic off, 150 cycles or fewer | 96 at tt, ss_cold and ff_hot, met | second_reset |
+| reads_after_recalibration | 0 bit errors | 0 at tt, ss_cold and ff_hot, met | second_reset |
+| recalibrated_code_held | held lines against the logic's code, 0 | 0 at tt, ss_cold and ff_hot, met | second_reset |
+| wake_time | rst_n falling to vdd_cal within 5%, 25 ns or less | 22.2 ns (ss_cold), 23.6 ns (fs_hot), runs of de695cb's files; 16.0 ns (ff_hot, 2 ns pulse), met | wake |
+| release_margin | vdd_cal settled to the logic's first edge out of reset, 5 ns or more | 13.7 ns (ss_cold), 12.2 ns (fs_hot), runs of de695cb's files; 17.7 ns (ff_hot, 2 ns pulse), met | wake |
+| vdd_cal_dip | 5% of vdd or less | 3.16% (ss_cold), 3.61% (fs_hot), 3.68% (ff_hot), met | wake |
+| output_mismatches | the routed logic's outputs against the RTL's, 0 | 0 at ss_cold, fs_hot and ff_hot, met | wake |
 
 The drawn blocks' own configurations, of kind analog, judge each block alone at tt, ss_cold and ff_hot, extracted:
 
 | Configuration | Checks | Row | Result |
 |---|---|---|---|
-| signoff/sense_amp.toml | DRC, LVS (61 devices, 17 ports), extraction | decision_time: 30 mV split into the SR latch's input inverters, 2 ns or less | met, 0.085 ns (ff_hot) to 0.169 ns (ss_cold) |
+| signoff/sense_amp.toml | DRC, LVS (21 devices, 17 ports), extraction | decision_time: 30 mV split into the SR latch's input inverters, 2 ns or less | met, 0.085 ns (ff_hot) to 0.169 ns (ss_cold) |
 | signoff/precharge.toml | DRC, LVS (3 devices, 4 ports), extraction | bitline_restore: a fully discharged bitline back within 3 mV of its pair and 5% of supply, 2 ns or less | met, 0.124 ns (ff_hot) to 0.281 ns (ss_cold) |
 
-The trim bench finds the trip point at codes 0 to 31 on each side through precharge and mux, with no mismatch. Its
-average step is 1.32 mV at tt, 0.75 mV at ss_cold, 1.99 mV at ff_hot, 0.88 mV at sf_cold and 1.29 mV at fs_hot, and
-31 steps span 40.8, 23.2, 61.2, 27.1 and 39.7 mV. At ss_cold that range is 1.08 times the largest offset before trim
-of the 100 samples (21.5 mV, at ff_hot), short of the quarter of margin that the plan asks for, and 1.7 times the
-largest at ss_cold. At code zero the extracted amplifier has a systematic offset of -5.2 mV at tt (-5.4 mV at
-ss_cold, -4.7 mV at ff_hot) from its input wiring (doc/failures/input_wiring_offset.rst), which the trim absorbs.
-After calibration the trip point approached after a 0 and after a 1 differs by 0.0625 mV at most
-(hysteresis_after_mv), the search's resolution. The column bench's smallest bitline split at sense enable is 1019 mV
-(fs_hot) to 1238 mV (ff_hot), since the word line drives the bitlines near full swing, so its 0 bit errors say nothing
-about a 30 mV split; the decision and calibration benches cover that. dout is valid 3.59 ns (ss_cold) to 4.34 ns
-(ff_hot) before the edge that samples it. A read of column B shifts the trip point by up to 1.43 mV against column A
-over 20 samples at tt (column_b bench), so with the worst offset after calibration (1.97 mV) a read of either column
-stays within 4 mV.
+The standby bench measures the column with the logic switched off and vdd_cal collapsed: 223.0 and 228.2 nA at code
+zero with the clock stopped high and low, 225.5 and 230.6 nA at code +31, vdd_cal at 5 mV, and the header's off
+current 17.1 nA of it. The column bench's read current at tt, 23.197 uA, misses the plan's 23 uA target by 0.2 uA
+and meets the specification's 25 uA; code hold adds about 0.1 uA to the column's 23.10 uA of the earlier run, the
+nand of its clock gate and its leakage. The wake bench's inrush into an empty vdd_cal is 2.1 mA at ss_cold and
+fs_hot and 4.1 mA at ff_hot.
+
+The trim bench finds the trip point at codes 0 to 31 on each side through precharge and mux, with no mismatch, now
+with each line driven by code hold's output stage. Runs of it by `signoff sim` at tt, ss_cold and ff_hot gave figures
+within the search's resolution of the earlier run's: an average step of 1.33 mV at tt, 0.75 mV at ss_cold and
+1.99 mV at ff_hot, 31 steps spanning 40.8, 23.2 and 61.4 mV, and at code zero a systematic offset of -5.2 mV at tt (-5.4 mV at ss_cold, -4.7 mV at ff_hot) from the
+extracted amplifier's input wiring (doc/failures/input_wiring_offset.rst), which the trim absorbs. After calibration
+the trip point approached after a 0 and after a 1 differs by 0.125 mV at most (hysteresis_after_mv). The column
+bench's smallest bitline split at sense enable is 1019 mV (fs_hot) to 1239 mV (ff_hot), since the word line drives
+the bitlines near full swing, so its 0 bit errors say nothing about a 30 mV split; the decision and calibration
+benches cover that. dout is valid 3.58 ns (ss_cold) to 4.33 ns (ff_hot) before the edge that samples it. A read of
+column B shifts the trip point by up to 1.43 mV against column A over 20 samples at tt (column_b bench), so with the
+worst offset after calibration (1.97 mV) a read of either column stays within 4 mV.
 
 The drawn core passes the project's own check of two kit rules that the DRC deck does not judge (layout/kit_rules.py,
-`make kit-rules`): every N+ area outside a well lies within 5.39 um of a substrate tie (LU.b allows 20 um), and no
+`make kit-rules`): every N+ area outside a well lies within 6.66 um of a substrate tie (LU.b allows 20 um), and no
 line is closer than the wide-line spacing to a wide line.
 
-What is not met stands in signoff/pending, which `make test` prints: the standby row alone, at 1598.7 nA. The datasheet is
-doc/datasheet.rst, and doc/design_review.rst holds the review's findings and the run that covers each.
+Every row is met and signoff/pending is empty. The datasheet is doc/datasheet.rst, and doc/design_review.rst holds
+the review's findings and the run that covers each.
 
 ## Calibration logic
 
@@ -162,7 +182,7 @@ At start-up, or at any later reset:
 
 | Step | Event |
 |---|---|
-| rst_n falls | The release stages clear, then awake rises. The header's gate falls through a 0.15 um nmos, so vdd_cal charges over about 15 to 21 ns, and the latches open. |
+| rst_n falls | The release stages clear, then awake rises. The header's gate falls through a 0.15 um nmos, so vdd_cal is within 5% of vdd 16 to 24 ns after rst_n falls, and the latches open. |
 | rst_n rises | clk gated by awake clocks the release stages. The third edge releases the logic only while cal_busy_l reads high, so a dead or half-powered logic is never released. |
 | Release plus 92 edges | The logic's two-flop synchroniser, then six steps of 15 decisions. The edge that makes the code final drops cal_busy_l. |
 | The next rising edge | awake falls, the latches close, cal_busy falls, and the header opens a gate delay later. |
@@ -216,11 +236,11 @@ noisy calibrations from a fixed seed at 1 to 15 votes a step.
 
 t_int is taken from sense enable to the falling output at 0.9 of the supply, so A is the fitted ratio of the output
 split at that moment to the input split (9.4e-4 at tt), not the input pair's gain alone. At ss, 1.08 V and 85 C the
-yield bench gave a unit of 0.90 (p) and 0.92 mV (n), a trim range of 27.9 mV, an offset before trim of -4.82 mV
-(input wiring) with a sigma of 6.36 mV (the two latch NMOS and the two input devices contribute about 3.1 mV each),
+yield bench gave a unit of 0.90 (p) and 0.92 mV (n), a trim range of 28.0 mV, an offset before trim of -4.82 mV
+(input wiring) with a sigma of 6.37 mV (the two latch NMOS and the two input devices contribute about 3.1 mV each),
 and a noise sigma of 0.405 mV (0.388 mV from ngspice's own integral). Every one of the 10,000 calibrations met
 offset plus three sigma of noise under 8 mV, with 15 votes and with one; the 99.9th percentile of the offset left is
-1.20 mV with 15 votes and 1.79 mV with one vote a step, which is where the majority shows.
+1.20 mV with 15 votes and 1.80 mV with one vote a step, which is where the majority shows (yield run of de695cb's files).
 
 ## Running it
 
