@@ -17,7 +17,8 @@ Cause
 Fix
   The awake flop is reset only while every release stage is cleared (a nand of rst and the stages' held nodes), and
   awake is taken from the flop's held node, which moves only when its reset has taken. Probes of code hold alone
-  then showed either no change but cleared release stages, or a whole restart, for every width from 0.9 to 4.5 ns at
-  all five corners (5 ps steps near the edge at ss_cold, which lies at 2.92 ns). The shortest pulse that restarts
+  then showed either no change but cleared release stages, or a whole restart, for every width tried: 1.5 to 4.5 ns
+  in 0.25 ns steps at all five corners, and at ss_cold 0.9 to 3.5 ns in 0.02 to 0.1 ns steps with 5 ps steps near
+  its edge at 2.92 ns. The shortest pulse that restarts
   calibration grew to 1.75 to 2.92 ns, so the datasheet asks for 4 ns. The reset_pulse bench checks ten widths at tt,
   ss_cold and ff_hot.
