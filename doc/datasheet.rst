@@ -184,8 +184,7 @@ Characteristics
 ---------------
 
 All figures are from the spec check of the whole ``signoff run signoff/letvo.toml`` that .ci/run made on a fresh
-clone of commit d59e546, with the sense amplifier and the precharge extracted, except where a row names another run
-(the README lists the three results mended after that run and the runs that replaced them). Corners are tt
+clone of commit de695cb, with the sense amplifier and the precharge extracted. Corners are tt
 (1.2 V, 27 C), ss_cold (1.08 V, 0 C), ff_hot (1.32 V, 85 C), sf_cold (1.08 V, 0 C) and fs_hot (1.08 V, 85 C).
 
 .. list-table::
@@ -222,8 +221,8 @@ clone of commit d59e546, with the sense amplifier and the precharge extracted, e
      - 1.75 to 2.92 ns
      - 4 ns or more required
    * - vdd_cal from rst_n falling to within 5% of vdd (wake bench, 4 ns pulse)
-     - ss_cold, fs_hot
-     - 22.2, 23.6 ns
+     - ss_cold, fs_hot, ff_hot
+     - 22.2, 23.6, 16.5 ns
      - no limit (project's row 25 ns)
    * - Dip of vdd_cal while the logic calibrates (wake bench)
      - ss_cold, fs_hot, ff_hot
@@ -487,7 +486,7 @@ The yield bench simulates the model's parameters at ss, 1.08 V and 85 C: u of 0.
 28.0 mV, an offset at code zero of -4.82 mV with a sigma of 6.37 mV over the amplifier's 20 signal devices (from
 their trip-point shifts and the kit's per-device sigmas), and a noise sigma of 0.41 mV. All 10,000 calibrations met
 the 8 mV bound, with 15 votes and with one. The majority shows in the offset left: its 99.9th percentile is 1.20 mV
-with 15 votes and 1.80 mV with one (yield run of de695cb's files).
+with 15 votes and 1.80 mV with one.
 
 Layout
 ------
