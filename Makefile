@@ -73,7 +73,10 @@ $(FLOW_REPORT): rtl/letvo_cal.sv $(wildcard flow/*) letvo/flow.py
 	$(PYTHON) -m letvo.flow run
 
 # the drawn core, from the kit's PCells and cells; the GDS stays in build/
+# The kit's PCell library writes its preprocessed modules into the temporary folder under fixed names and deletes
+# them, so two KLayout runs at once (signoff's fault builds) can remove each other's files; each run gets its own.
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+PRIVATE_TMP = tmp=$$(mktemp -d) && TMPDIR=$$tmp
 GDS := build/gds/sense_amp.gds build/gds/precharge.gds
 
 # Magic lumps a shared diffusion on one finger and PSP subtracts every finger's gate edge from its perimeter, so
@@ -92,7 +95,7 @@ build/extracted/sense_amp_merged.spice: build/magic/sense_amp.spice layout/merge
 build/gds/%.gds: layout/%.py
 	mkdir -p build/gds
 	rm -f $@
-	$(KLAYOUT) -r $< -rd out=$@
+	$(PRIVATE_TMP) $(KLAYOUT) -r $< -rd out=$@; status=$$?; rm -rf $$tmp; exit $$status
 	test -f $@
 
 .PHONY: layout-plots
@@ -103,7 +106,7 @@ LAYOUT_PLOTS := doc/precharge_layout.png doc/sense_amp_layout.png
 layout-plots: $(LAYOUT_PLOTS)
 
 doc/%_layout.png: build/gds/%.gds layout/render.py
-	$(KLAYOUT) -r layout/render.py -rd gds=$< -rd png=$@
+	$(PRIVATE_TMP) $(KLAYOUT) -r layout/render.py -rd gds=$< -rd png=$@; status=$$?; rm -rf $$tmp; exit $$status
 	test -f $@
 
 .PHONY: plots

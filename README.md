@@ -31,13 +31,9 @@ lines, so in reads and standby the logic is switched off.
 ## Results
 
 Every figure below is from the spec checks of the `signoff run` commands that .ci/run made on a fresh clone of commit
-d59e546 (five corners, 20 fixed-seed mismatch samples a corner for the calibration bench), unless a row says
-otherwise. Three results of that run were mended after it, and their figures come from runs of the mended files,
-which commit de695cb holds: the wake bench at ss_cold and fs_hot, whose 2 ns rst_n pulse code hold now ignores
-(`signoff sim signoff/letvo.toml wake --corner C`), the yield bench, whose deck lacked the line drivers
-(`signoff sim signoff/letvo.toml yield --corner ss_cold`), and calibration sample 8 at ss_cold, which found no
-operating point and was run by hand through letvo/calibration.py with its header and netlist files
-(doc/failures/calibration_operating_point.rst). Circuit figures are from ngspice. The sense amplifier and the
+de695cb (five corners, 20 fixed-seed mismatch samples a corner for the calibration bench), unless a row says
+otherwise. In that run sample 8 at ss_cold found no operating point at first and was run again with a 1 Tohm shunt
+on every node (doc/failures/calibration_operating_point.rst). Circuit figures are from ngspice. The sense amplifier and the
 precharge are drawn (layout/) and every bench simulates them extracted, with capacitance only and the amplifier's
 parallel fingers merged; every other block, code hold among them, is simulated from its schematic, with junction
 areas and estimated wire loads on the nets between blocks. Since most blocks of the column are still schematic,
@@ -52,12 +48,12 @@ bench simulated at the same corner; logic figures come from Icarus and the kit's
 | read_current | 25 uA or less at tt | 23.197 uA (column with code hold 23.1967 uA, the logic's header off 0.3 nA), met | column |
 | standby_current | 400 nA or less at ff_hot | 230.6 nA (code +31, clock stopped low; 228.2 nA at code zero), met | standby |
 | decision_time | 2 ns or less | 0.095 ns (ff_hot) to 0.206 ns (ss_cold), met | decision |
-| offset_after | 4 mV or less, worst of 20 samples | 1.28 mV (tt), 0.97 mV (ss_cold, 19 samples; sample 8 0.81 mV by hand), 1.97 mV (ff_hot), 0.97 mV (sf_cold), 1.19 mV (fs_hot), met | calibration |
-| offset_before | reported | worst 18.5 mV (tt), 17.5 mV (ss_cold, sample 8 by hand), 21.0 mV (ff_hot), 17.8 mV (sf_cold), 18.5 mV (fs_hot) | calibration |
+| offset_after | 4 mV or less, worst of 20 samples | 1.28 mV (tt), 0.97 mV (ss_cold), 1.97 mV (ff_hot), 0.97 mV (sf_cold), 1.19 mV (fs_hot), met | calibration |
+| offset_before | reported | worst 18.5 mV (tt), 17.5 mV (ss_cold), 21.0 mV (ff_hot), 17.8 mV (sf_cold), 18.5 mV (fs_hot) | calibration |
 | input_noise (stretch) | 0.7 mV rms or less | 0.30 mV rms (ss_cold) to 0.46 mV rms (ff_hot), an estimate from .noise at the read's integration state, met | noise |
 | model_code | one step or less, each sample | at most 1 step at every corner (21 of 100 samples one code apart), met (model against the extracted core) | calibration |
 | model_residual | 2.5 mV or less, each sample | 1.27 mV (tt), 0.64 mV (ss_cold), 1.41 mV (ff_hot), 0.74 mV (sf_cold), 0.88 mV (fs_hot), met | calibration |
-| calibration_yield (stretch) | 99.9% at ss, 85 C | 100% of 10,000 (also with one vote a step), met (model; run of de695cb's files) | yield |
+| calibration_yield (stretch) | 99.9% at ss, 85 C | 100% of 10,000 (also with one vote a step), met (model) | yield |
 | logic_bench | 0 failures | 0 of 4000 cases, met (Icarus) | logic_bench |
 | logic_reset | 0 unknown outputs | 0 over 4946 checked cycles and 50 releases, met (Icarus) | logic_reset |
 | route_violations | 0 | 0, met (routed logic) | flow |
@@ -81,8 +77,8 @@ The project's own rows in signoff/letvo.toml, on the same run:
 | recalibration_cycles | a one-cycle rst_n pulse with the logic off, 150 cycles or fewer | 96 at tt, ss_cold and ff_hot, met | second_reset |
 | reads_after_recalibration | 0 bit errors | 0 at tt, ss_cold and ff_hot, met | second_reset |
 | recalibrated_code_held | held lines against the logic's code, 0 | 0 at tt, ss_cold and ff_hot, met | second_reset |
-| wake_time | rst_n falling to vdd_cal within 5%, 25 ns or less | 22.2 ns (ss_cold), 23.6 ns (fs_hot), runs of de695cb's files; 16.0 ns (ff_hot, 2 ns pulse), met | wake |
-| release_margin | vdd_cal settled to the logic's first edge out of reset, 5 ns or more | 13.7 ns (ss_cold), 12.2 ns (fs_hot), runs of de695cb's files; 17.7 ns (ff_hot, 2 ns pulse), met | wake |
+| wake_time | rst_n falling to vdd_cal within 5%, 25 ns or less | 22.2 ns (ss_cold), 23.6 ns (fs_hot), 16.5 ns (ff_hot), met | wake |
+| release_margin | vdd_cal settled to the logic's first edge out of reset, 5 ns or more | 13.7 ns (ss_cold), 12.2 ns (fs_hot), 19.2 ns (ff_hot), met | wake |
 | vdd_cal_dip | 5% of vdd or less | 3.16% (ss_cold), 3.61% (fs_hot), 3.68% (ff_hot), met | wake |
 | output_mismatches | the routed logic's outputs against the RTL's, 0 | 0 at ss_cold, fs_hot and ff_hot, met | wake |
 
@@ -98,7 +94,7 @@ zero with the clock stopped high and low, 225.5 and 230.6 nA at code +31, vdd_ca
 current 17.1 nA of it. The column bench's read current at tt, 23.197 uA, misses the plan's 23 uA target by 0.2 uA
 and meets the specification's 25 uA; code hold adds about 0.1 uA to the column's 23.10 uA of the earlier run, the
 nand of its clock gate and its leakage. The wake bench's inrush into an empty vdd_cal is 2.1 mA at ss_cold and
-fs_hot and 4.1 mA at ff_hot.
+fs_hot and 4.2 mA at ff_hot.
 
 The trim bench finds the trip point at codes 0 to 31 on each side through precharge and mux, with no mismatch, now
 with each line driven by code hold's output stage. Runs of it by `signoff sim` at tt, ss_cold and ff_hot gave figures
@@ -240,7 +236,7 @@ yield bench gave a unit of 0.90 (p) and 0.92 mV (n), a trim range of 28.0 mV, an
 (input wiring) with a sigma of 6.37 mV (the two latch NMOS and the two input devices contribute about 3.1 mV each),
 and a noise sigma of 0.405 mV (0.388 mV from ngspice's own integral). Every one of the 10,000 calibrations met
 offset plus three sigma of noise under 8 mV, with 15 votes and with one; the 99.9th percentile of the offset left is
-1.20 mV with 15 votes and 1.80 mV with one vote a step, which is where the majority shows (yield run of de695cb's files).
+1.20 mV with 15 votes and 1.80 mV with one vote a step, which is where the majority shows.
 
 ## Running it
 
@@ -282,30 +278,32 @@ Raw files are read with spicelib's `RawRead`, a maintained reader of ngspice's b
 
 ## Run times
 
-Times are from the whole signoff run of .ci/run on a fresh clone of commit f15bfb0 on this project's machine kind (8
-cores), one ngspice thread a run and eight runs at once, with the drawn core extracted; its figures are those of the
-d9e4cc4 run above. The calibration bench reports ngspice's own CPU time. The others are the wall time of each run,
-which is close to its CPU time because each run has a core of its own.
+Times are from the whole signoff run of .ci/run on a fresh clone of commit de695cb on this project's machine kind (8
+cores), one ngspice thread a run and up to eight runs at once, with the drawn core extracted; its figures are those
+above. The calibration bench reports ngspice's own CPU time. The others are the wall time of each run folder, which
+is close to its CPU time because each run has a core of its own.
 
 | Bench | Runs | Time a run |
 |---|---|---|
-| column | 5 (one a corner) | 636 to 670 s |
-| calibration | 100 (20 samples at each corner) | 70.9 to 212.5 s of CPU, median 82.8 s; 7 runs took over 90 s, 2 of them run again at trtol 1 |
-| trim | 5 | 228 to 262 s |
-| trim_weights | 5 | 88 to 100 s |
-| yield | 1 (ss_cold at 85 C) | 357 s, of which the parameter deck 346 s of CPU |
-| standby | 1 (ff_hot) | 348 s, with the routed logic's transistors |
-| edges | 5 | 21 to 30 s |
-| decision | 5 | 22 to 23 s |
-| noise | 5 | 11 to 14 s |
-| column_b | 20 (samples at tt) | 15 to 22 s |
-| logic_bench, logic_reset | 1 each | 6 s and 1 s |
-| faults | trim_bank_wrong_node and trim_bit_units (the core drawn again and the trim_weights bench at 5 corners each), majority_seven (logic_bench) | 306 s for the check |
+| column | 5 (one a corner) | 795 to 867 s |
+| calibration | 100 (20 samples at each corner) | 160.7 to 461.1 s of CPU, median 193.2 s, 19,580 s in all; ss_cold sample 8 run again with the shunt, none at trtol 1 |
+| trim | 5 | 197 to 222 s |
+| trim_weights | 5 | 79 to 85 s |
+| yield | 1 (ss_cold at 85 C) | 321 s, of which the parameter deck 309 s of CPU |
+| standby | 1 (ff_hot) | 1014 s, two codes with the routed logic's transistors behind the header |
+| second_reset | 3 (tt, ss_cold, ff_hot) | 332 to 356 s |
+| wake | 3 (ss_cold, ff_hot, fs_hot) | 138 to 165 s |
+| reset_pulse | 3 (tt, ss_cold, ff_hot) | 128 to 135 s |
+| edges | 5 | 22 to 25 s |
+| decision | 5 | 22 to 24 s |
+| noise | 5 | 11 to 13 s |
+| column_b | 20 (samples at tt) | 15 to 18 s |
+| faults | trim_bank_wrong_node and trim_bit_units (the core drawn again and the trim_weights bench at 5 corners each), majority_seven (logic_bench), latches_transparent (standby at ff_hot) | 1504 s for the check, of which latches_transparent 1503 s (its standby run ends held_lines at 100%) |
 | signoff/sense_amp.toml, signoff/precharge.toml | DRC, LVS, extraction, 3 short runs and the layout fault | about 20 s each |
 
-`make flow` takes about 55 s before the signoff runs. The calibration bench's target of 90 s of CPU a run holds for
-the median but not for every run: the search after calibration covers +-8 mV and the largest bit's trip point is
-found to 0.25 mV, and the rest is the calibration's own 92 cycles.
+`make flow` takes about 55 s before the signoff runs. The calibration bench misses its target of 90 s of CPU a run:
+code hold adds 240 devices to a deck of about 190, and ngspice evaluates every device at every iteration, so a run
+costs about 2.3 times what it did before code hold (doc/failures/calibration_cpu_code_hold.rst).
 
 The trim bench runs each decision at a largest time step of 100 ps, which halved it against ngspice's default of
 10 ps; at tt and ff_hot on the schematic every step and the range came out within 0.02 and 0.3 mV of the default. Magic's netlist of the
@@ -329,8 +327,12 @@ gave the same code and offsets for tt sample 1 and took 75 s of CPU in place of 
 4 of 20 samples at sf_cold stopped with a time step too small, and at xtrtol 5 one sample in 20 at ff_hot and at
 fs_hot still did; such a run is run again at trtol 1 and says so (doc/failures/calibration_timestep.rst).
 
-On a fresh clone of commit f15bfb0 with an empty HOME, .ci/run took 2351 s (39 minutes) from its start to the end of
-the last signoff run: the spec check of signoff/letvo.toml took 1909 s and its fault check 306 s. The run of d9e4cc4
-took 2661 s, with the wrong-node fault still aimed at the trim bench (649 s for the fault check). The last run, on a
-fresh clone of commit ff8a851, took 2427 s (40 minutes; spec check 1962 s, fault check 304 s) with the same figures;
-its calibration runs took 72.4 to 247.2 s of CPU, median 86.6 s, 36 of 100 over 90 s and 2 run again at trtol 1.
+On a fresh clone of commit de695cb with an empty HOME, .ci/run took 5363 s (89 minutes) of wall time and 31,368 s
+(8.7 hours) of CPU, user and system, over its own processes and their children: the spec check of signoff/letvo.toml
+took 3720 s and its fault check 1504 s. That is twice the 45 minutes that CI is allowed on eight cores, and on a
+machine of two cores it would run past CI's 120 minutes. The calibration bench alone took 19,580 s of CPU. The run
+ended in an error of the fault check: the build of trim_bank_wrong_node failed when two KLayout runs of signoff's
+fault builds removed each other's files in the kit's PCell library, which writes them into the temporary folder
+under fixed names. The Makefile now gives each KLayout run a temporary folder of its own; three runs at once then
+drew the amplifier without an error. The other three faults were caught (trim_bit_units and majority_seven miss
+their rows, latches_transparent misses held_lines at 100%), and the spec check passed all 32 items.
