@@ -76,7 +76,7 @@ $(FLOW_REPORT): rtl/letvo_cal.sv $(wildcard flow/*) letvo/flow.py
 # The kit's PCell library writes its preprocessed modules into the temporary folder under fixed names and deletes
 # them, so two KLayout runs at once (signoff's fault builds) can remove each other's files; each run gets its own.
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
-PRIVATE_TMP = tmp=$$(mktemp -d) && TMPDIR=$$tmp
+klayout = tmp=$$(mktemp -d) && TMPDIR=$$tmp $(KLAYOUT) $(1); status=$$?; rm -rf $$tmp; exit $$status
 GDS := build/gds/sense_amp.gds build/gds/precharge.gds
 
 # Magic lumps a shared diffusion on one finger and PSP subtracts every finger's gate edge from its perimeter, so
@@ -95,7 +95,7 @@ build/extracted/sense_amp_merged.spice: build/magic/sense_amp.spice layout/merge
 build/gds/%.gds: layout/%.py
 	mkdir -p build/gds
 	rm -f $@
-	$(PRIVATE_TMP) $(KLAYOUT) -r $< -rd out=$@; status=$$?; rm -rf $$tmp; exit $$status
+	$(call klayout,-r $< -rd out=$@)
 	test -f $@
 
 .PHONY: layout-plots
@@ -106,7 +106,7 @@ LAYOUT_PLOTS := doc/precharge_layout.png doc/sense_amp_layout.png
 layout-plots: $(LAYOUT_PLOTS)
 
 doc/%_layout.png: build/gds/%.gds layout/render.py
-	$(PRIVATE_TMP) $(KLAYOUT) -r layout/render.py -rd gds=$< -rd png=$@; status=$$?; rm -rf $$tmp; exit $$status
+	$(call klayout,-r layout/render.py -rd gds=$< -rd png=$@)
 	test -f $@
 
 .PHONY: plots
