@@ -7,7 +7,8 @@ PERIOD = 10.0
 FIRST_RISE = 2.0
 EDGE = 0.1
 RESET_CYCLES = 3
-CAL_CYCLES = 100
+# two steps of 15 votes and four of 8 after release, with code hold's hand-over
+CAL_CYCLES = 70
 STANDBY_CYCLES = 10
 ROWS = 16
 HELD_READS = [(0, 0, 0), (1, 0, 1)]
@@ -129,6 +130,9 @@ def main():
     lines = stimulus(cycles, [(start(reset - 1) + 6.0, 0), (start(reset) + 6.0, 1)], {"rst_n": 1})
     lines += checkerboard_state()
     lines.append(f".param t_stop={start(len(cycles)) :.1f}n")
+    # the held code is compared with the logic's in the last read, once both have settled
+    last_read = [index for index, (op, _) in enumerate(cycles) if op == "read"][-1]
+    lines.append(f".csparam t_check={start(last_read) + 3.0:.1f}n")
     (folder / "second_reset_stimulus.inc").write_text("\n".join(lines) + "\n")
     write_schedule(folder / "second_reset_schedule.csv", cycles)
 

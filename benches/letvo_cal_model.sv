@@ -108,8 +108,9 @@ module letvo_amp (
 endmodule
 
 // Reference search. It counts the rising edges of clk after rst_n is
-// released and takes the decisions at edges 3 to 92, after the two edges of
-// the synchroniser, so it sees exactly the decisions that the logic samples.
+// released and takes the decisions from edge 3 on, after the two edges of the
+// synchroniser, so it sees exactly the decisions that the logic samples. Each
+// step ends on the vote that brings either count to 8.
 module letvo_search_model (
     input logic clk,
     input logic rst_n,
@@ -123,15 +124,21 @@ module letvo_search_model (
 
     integer     edges;
     integer     ones;
+    integer     zeros;
     integer     step;
+    integer     end_edge;
     logic       sign;
     logic [4:0] magnitude;
     logic       done;
+    logic       decision;
     integer     ones_count [0:VOTES];
+    integer     votes_count [0:VOTES];
 
     initial begin
-        for (int count = 0; count <= VOTES; count++)
+        for (int count = 0; count <= VOTES; count++) begin
             ones_count[count] = 0;
+            votes_count[count] = 0;
+        end
     end
 
     function automatic integer code();
@@ -143,25 +150,37 @@ module letvo_search_model (
         if (!rst_n) begin
             edges = 0;
             ones = 0;
+            zeros = 0;
             step = 0;
+            end_edge = -1;
             sign = 1'b0;
             magnitude = 5'd0;
             done = 1'b0;
         end else begin
             edges = edges + 1;
             if (!done && edges >= FIRST_EDGE) begin
-                ones = ones + (dout === 1'b1);
-                if ((edges - FIRST_EDGE) % VOTES == VOTES - 1) begin
-                    ones_count[ones] = ones_count[ones] + 1;
+                if (dout === 1'b1)
+                    ones = ones + 1;
+                else
+                    zeros = zeros + 1;
+                if (ones == MAJORITY || zeros == MAJORITY) begin
+                    decision = ones == MAJORITY;
+                    votes_count[ones + zeros] = votes_count[ones + zeros] + 1;
+                    // ones of the steps that split 7 to 7 before their last vote
+                    if (ones + zeros == VOTES)
+                        ones_count[ones] = ones_count[ones] + 1;
                     if (step == 0)
-                        sign = ones >= MAJORITY;
-                    else if ((ones >= MAJORITY) != sign)
+                        sign = decision;
+                    else if (decision != sign)
                         magnitude[STEPS - 1 - step] = 1'b0;
                     if (step < STEPS - 1)
                         magnitude[STEPS - 2 - step] = 1'b1;
                     step = step + 1;
                     done = step == STEPS;
+                    if (done)
+                        end_edge = edges;
                     ones = 0;
+                    zeros = 0;
                 end
             end
         end

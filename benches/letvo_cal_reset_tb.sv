@@ -9,7 +9,8 @@ module letvo_cal_reset_lane #(
 
     import letvo_bench::*;
 
-    localparam integer CAL_CYCLES = 92;
+    // the amplifier is noise-free, so every vote of a step agrees and a step takes 8
+    localparam integer CAL_CYCLES = 50;
     localparam integer TIMEOUT_CYCLES = 200;
     localparam integer LISTED_UNKNOWN = 20;
     localparam integer INTERRUPTS = 10;
@@ -80,19 +81,19 @@ module letvo_cal_reset_lane #(
         end
     end
 
-    // rising edges after release: synchroniser, sign step, then one a magnitude bit and the last decision
+    // rising edges after release: synchroniser, sign step and its end, then one a magnitude bit and the last decision
     function automatic integer interrupt_cycle(input integer index);
         case (index)
             0: return 1;
             1: return 2;
-            2: return 10;
-            3: return 17;
-            4: return 25;
-            5: return 40;
-            6: return 55;
-            7: return 70;
-            8: return 85;
-            default: return 91;
+            2: return 6;
+            3: return 10;
+            4: return 14;
+            5: return 22;
+            6: return 30;
+            7: return 38;
+            8: return 46;
+            default: return 49;
         endcase
     endfunction
 

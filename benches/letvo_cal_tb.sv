@@ -6,8 +6,10 @@ module letvo_cal_tb;
 
     localparam integer NOISE_FREE_CASES = 1000;
     localparam integer NOISY_CASES = 3000;
-    localparam integer CAL_CYCLES = 92;
-    localparam integer WINDOW_CYCLES = CAL_CYCLES + 8;
+    // the code is final 2 + 6 x 8 cycles after release when every vote agrees, 2 + 6 x 15 at the most
+    localparam integer AGREEING_CYCLES = 50;
+    localparam integer LONGEST_CYCLES = 92;
+    localparam integer WINDOW_CYCLES = LONGEST_CYCLES + 8;
     localparam real    UNIT_LOW_MV = 0.75;
     localparam real    UNIT_HIGH_MV = 2.1;
     localparam real    RANGE_STEPS = 1.5 * 31;
@@ -111,7 +113,8 @@ module letvo_cal_tb;
             ideal_misses = ideal_misses + 1;
             missed = 1'b1;
         end
-        if (busy_falls != 1 || busy_rises != 0 || fall_edge != CAL_CYCLES || cal_busy !== 1'b0) begin
+        if (busy_falls != 1 || busy_rises != 0 || fall_edge != search.end_edge || cal_busy !== 1'b0
+                || (!with_noise && fall_edge != AGREEING_CYCLES)) begin
             busy_misses = busy_misses + 1;
             missed = 1'b1;
         end
@@ -153,6 +156,8 @@ module letvo_cal_tb;
         $display("saturated_cases = %0d", saturated);
         $display("steps_with_7_ones = %0d", search.ones_count[7]);
         $display("steps_with_8_ones = %0d", search.ones_count[8]);
+        $display("steps_of_8_votes = %0d", search.votes_count[8]);
+        $display("steps_of_15_votes = %0d", search.votes_count[15]);
         $display("code_misses = %0d", code_misses);
         $display("ideal_misses = %0d", ideal_misses);
         $display("busy_misses = %0d", busy_misses);

@@ -58,14 +58,17 @@ save v(xcolumn.trim_n0) v(xcolumn.trim_n1) v(xcolumn.trim_n2) v(xcolumn.trim_n3)
 save v(xcolumn.code_p0) v(xcolumn.code_p1) v(xcolumn.code_p2) v(xcolumn.code_p3) v(xcolumn.code_p4)
 save v(xcolumn.code_n0) v(xcolumn.code_n1) v(xcolumn.code_n2) v(xcolumn.code_n3) v(xcolumn.code_n4)
 save v(clk) v(rst_n) v(cal_busy) v(dout) v(xcolumn.sae) v(xcolumn.dl) v(xcolumn.dlb) i(vcolumn) i(vswitch)
+* xtrtol 5, as in the column bench: at tt 131 s in place of 212 s, with the same bits, cycles and held code, the
+* split at sense 13 mV lower and the dout margin 0.03 ns shorter
+set xtrtol=5
 run
 write column.raw v(clk) v(rst_n) v(cal_busy) v(dout) v(xcolumn.sae) v(xcolumn.dl) v(xcolumn.dlb) i(vcolumn) i(vswitch)
 
 * each held trim line against the code that the logic drives after recalibration
 let held_errors = 0
 foreach line p0 p1 p2 p3 p4 n0 n1 n2 n3 n4
-  meas tran held find v(xcolumn.trim_$line) at=1115n
-  meas tran driven find v(xcolumn.code_$line) at=1115n
+  meas tran held find v(xcolumn.trim_$line) at=$&t_check
+  meas tran driven find v(xcolumn.code_$line) at=$&t_check
   let held_errors = held_errors + (abs(held - driven) gt 0.5 * @vcolumn[dc])
 end
 echo held_code_errors = $&held_errors

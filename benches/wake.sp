@@ -21,7 +21,8 @@ vrst_src rst_src 0 pwl(0 {vdd} 9.45n {vdd} 9.55n 0 13.45n 0 13.55n {vdd})
 xrst_drv rst_n rst_src vbench 0 sg13g2_buf_2
 
 * dout as the amplifier gives it, changing 1 ns after each falling edge
-* The logic votes at the rising edges from 65 to 205 ns, and its first step sees 8 ones of 15, the closest majority.
+* The logic votes at the rising edges from 65 to 205 ns. Its first step splits 7 to 7 and ends on its 15th vote,
+* where both vote counts clear and every register of the logic switches.
 vdout_src dout_src 0 pwl(0 0 21n 0 21.1n {vdd} 41n {vdd} 41.1n 0 51n 0 51.1n {vdd} 71n {vdd} 71.1n 0 81n 0 81.1n {vdd}
 + 101n {vdd} 101.1n 0 121n 0 121.1n {vdd} 131n {vdd} 131.1n 0 141n 0 141.1n {vdd} 161n {vdd} 161.1n 0 171n 0
 + 171.1n {vdd} 181n {vdd} 181.1n 0 201n 0 201.1n {vdd} 221n {vdd} 221.1n 0)

@@ -10,9 +10,10 @@ The sense amplifier trims its own input offset at start-up. Each integration nod
 line is at vss and both nodes carry the same load; a set bit lifts its line to vdd, which unloads its node, so that
 side discharges sooner. After rst_n is released, the calibration logic runs a six-step sign-magnitude
 successive-approximation search on the trim code. Each step takes the majority of 15 decisions of the amplifier with
-its inputs shorted by the equalized bitlines. The logic runs only while it calibrates, on its own supply vdd_cal
+its inputs shorted by the equalized bitlines, and ends as soon as 8 of them agree. The logic runs only while it calibrates, on its own supply vdd_cal
 behind a header switch, and ten always-on latches in code hold keep the final code on the trim lines, so
-calibration ends 96 rising edges after the release of rst_n and the logic is switched off in reads and standby.
+calibration ends 54 to 96 rising edges after the release of rst_n and the logic is switched off in reads and
+standby.
 
 Circuit figures on this page come from ngspice. The sense amplifier and the precharge are simulated from their
 extracted layouts (see Layout), every other block from its schematic with junction areas and estimated wire loads on
@@ -171,10 +172,12 @@ mode and kickback. The logic samples dout at each rising edge of clk.
    * - Synchronizer
      - Two cycles.
    * - Sign
-     - 15 decisions at code 0. The sign is set against the majority.
+     - Decisions at code 0 until one value has 8 of them. The sign is set against that majority.
    * - Magnitude
-     - Five steps, from the largest bit. Each sets its bit, takes 15 decisions, and clears the bit where the majority
-       has turned.
+     - Five steps, from the largest bit. Each sets its bit, takes decisions until one value has 8, and clears the bit
+       where the majority has turned.
+   * - Step length
+     - 8 decisions when they agree, 15 when the first 14 split 7 to 7. The decision is always the majority of 15.
    * - Done
      - The logic's cal_busy_l falls and its clock gate closes at the next falling edge.
    * - Hand-over
@@ -379,12 +382,12 @@ through a 40 um by 0.3 um header pmos with 2000 um2 of MOS decoupling, and sees 
      - The release stages clear, then awake rises, the latches open and the header turns on over a few ns.
    * - rst_n rises
      - The third gated edge releases the logic, and only while cal_busy_l reads high.
-   * - 92 edges later
+   * - 50 to 92 edges later
      - The logic's last code bit and the fall of cal_busy_l share an edge.
    * - The next rising edge
      - awake falls, the latches close, cal_busy falls and the header opens.
 
-Calibration therefore ends 96 rising edges after rst_n rises. A shorter rst_n pulse restarts the whole sequence or
+Calibration therefore ends 54 to 96 rising edges after rst_n rises. A shorter rst_n pulse restarts the whole sequence or
 changes nothing but the release stages; it never opens the latches without a calibration (reset_pulse bench).
 
 .. image:: power_switch.png
@@ -417,7 +420,8 @@ simulates at its own corner.
      - sigma = S_white sqrt((f_high - f_low) + f_c ln(f_high / f_low)), an estimate
      - S_white and f_c from .noise on the linearized input phase, band 100 Hz to 1/(2 t_int)
    * - Calibration
-     - six steps, each the majority of 15 votes, each vote 1 with probability Phi(-o(c) / sigma)
+     - six steps, each the majority of 15 votes, taken one a cycle and ended once 8 agree, each vote 1 with
+       probability Phi(-o(c) / sigma)
      - as above
 
 .. list-table::

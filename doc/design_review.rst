@@ -108,7 +108,7 @@ reviewer who had only the specification and the changed plan.
      - blocks recalibration
      - done is cleared asynchronously by rst_n, and the latch of the gate is transparent while clk is low.
      - tests/test_clock_gate.py: reset while clk is high gives cal_busy = 1 and code 0, and a second calibration
-       takes 92 cycles
+       takes as many cycles as the first (78 on the bench's pseudo-random votes)
    * - A trim unit weighs differently with its buffer's output resistance and the tail's fall, and the trim sign
        can reverse between corners.
      - blocks offset_after at some corners
@@ -402,3 +402,58 @@ weight, are not built yet.
      - costs read-current margin
      - None made here. A word line cut short by a replica bitline and leaner control come after the specification.
      - column bench at tt (read_current)
+
+Findings on the early majority
+------------------------------
+
+A step of the search now ends on the vote that gives one value 8 of its 15, which is the majority of all 15, so a
+noiseless calibration takes 54 cycles from rst_n rising in place of 96 and every bench that calibrates runs shorter.
+The changed plan was reviewed by a reviewer who had only the specification and the plan. A second changed plan, in
+which the calibration bench ran code hold's always-on control as digital gates to save CPU, was reviewed the same
+way and dropped: code hold is a transistor block of the column, and an ideal stand-in for it breaks the
+specification's rule on ideal parts between the analog blocks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 12 30 26
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A calibration run that still covered its old length would save no CPU.
+     - costs CI time
+     - None needed. The bench's transient stops when its search sets finished after the second search after trim,
+       so a shorter calibration shortens the run (139 s of CPU at tt in place of 171 s, two samples).
+     - calibration bench (README run times)
+   * - A model that drew a whole step at once and moved only its end would give the next step a different history
+       from the logic's.
+     - tests nothing
+     - The model draws its votes one a cycle, ends a step once 8 agree and takes the step's decision from those
+       same draws. It has no amplifier memory. The bench bounds the memory by the searches after a 0 and after a 1.
+     - tests/test_model.py (scripted votes that end on the 8th one, the 8th zero and a 7-to-7 split either way, and
+       2000 random steps against the majority of all 15)
+   * - A reset inside a step that left its vote counts would shorten the first step after it, and no output goes
+       unknown.
+     - tests nothing
+     - Both counts clear on rst_n. The reset bench interrupts calibrations inside every step and requires each
+       later one to end 50 cycles after release on the noise-free code.
+     - logic_reset bench (reset_codes, reset_cycles); tests/test_logic_bench.py plants counts that a reset leaves
+   * - With every vote agreeing, a step end switches only the winning count's flops, so the wake bench would no
+       longer load vdd_cal with every register at once.
+     - costs margin
+     - The wake bench's dout splits the first step 7 to 7, so it ends on its 15th vote, where both counts clear.
+       wake_post finds the step end from the votes.
+     - wake bench (vdd_cal_dip, output_mismatches); tests/test_wake_post.py
+   * - A latch enable that closed an edge early or late could leave a held code other than the logic's final one,
+       within the offset limit when only the last bit is lost.
+     - tests nothing
+     - The calibration bench compares the held lines after trim with the code that the logic drives at the fall
+       of cal_busy_l and fails on any bit.
+     - calibration bench at every corner; tests/test_calibration.py
+
+Checked and found sound by the reviewer: the 3-bit counts never wrap, because a count at 7 that meets its own value
+ends the step; the step's decision is the vote sampled at its end; the hand-over at 52 and 53 cycles; 54 cycles when
+every vote agrees and 96 at the most, both within 150; the column schedule's 70 cycles, which hold two split steps;
+and the planted fault with a threshold of 7, which ends noise-free calibrations at 48 cycles and is caught by the
+logic bench.

@@ -288,9 +288,10 @@ def yields(offset_nominal, sigma_offset, weights_p, weights_n, sigma_noise, seed
     offsets = offset_nominal + sigma_offset * rng.standard_normal(trials)
     found = {}
     for votes in VOTE_COUNTS:
-        share, _, residual = model.calibration_yield(offsets, weights_p, weights_n, sigma_noise, LIMIT_MV,
-                                                     votes=votes, rng=np.random.default_rng(seed + votes))
-        found[votes] = (100 * share, float(np.percentile(np.abs(residual), 99.9)))
+        share, _, residual, cycles = model.calibration_yield(offsets, weights_p, weights_n, sigma_noise, LIMIT_MV,
+                                                             votes=votes, rng=np.random.default_rng(seed + votes))
+        found[votes] = (100 * share, float(np.percentile(np.abs(residual), 99.9)), float(np.mean(cycles)),
+                        int(np.max(cycles)))
     return found
 
 
@@ -373,6 +374,8 @@ def main(argv=None):
         "yield_one_vote_pct": found[1][0],
         "residual_999_mv": found[model.VOTES][1],
         "residual_999_one_vote_mv": found[1][1],
+        "logic_cycles_mean": found[model.VOTES][2],
+        "logic_cycles_max": found[model.VOTES][3],
         **{f"yield_votes_{votes}_pct": found[votes][0] for votes in VOTE_COUNTS},
         **{f"residual_999_votes_{votes}_mv": found[votes][1] for votes in VOTE_COUNTS},
         "offset_nominal_mv": abs(offset_nominal),

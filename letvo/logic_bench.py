@@ -3,7 +3,8 @@ import sys
 from letvo.icarus import ROOT, BenchError, main as run_command
 
 BENCH = ROOT / "benches" / "letvo_cal_tb.sv"
-REQUIRED = ["failures", "cases", "noise_free_cases", "noisy_cases", "steps_with_7_ones", "steps_with_8_ones"]
+REQUIRED = ["failures", "cases", "noise_free_cases", "noisy_cases", "steps_with_7_ones", "steps_with_8_ones",
+            "steps_of_8_votes", "steps_of_15_votes"]
 
 
 def check(output):

@@ -6,6 +6,8 @@ from scipy import optimize, special
 TRIM_BITS = 5
 FULL_SCALE = 2**TRIM_BITS - 1
 VOTES = 15
+# rising edges of the reset synchroniser ahead of the first vote
+SYNC_CYCLES = 2
 
 
 class ModelError(Exception):
@@ -100,23 +102,43 @@ def vote_probability(residual, sigma):
     return 0.5 * special.erfc(residual / (sigma * math.sqrt(2)))
 
 
-def search(offset_before, weights_p, weights_n, sigma=0.0, votes=VOTES, rng=None):
-    """Final signed trim codes of the six-step search, for an array of offsets before trim.
+def step_votes(chance, votes=VOTES, rng=None):
+    """Decision and length of one step of the search for each trial.
 
-    The first step sets the sign against the majority at code zero (a majority of ones
-    trims the n side), and each later step sets one magnitude bit from the largest and
-    clears it where the majority has turned.
+    The votes come one a cycle, and the step ends on the vote that brings either count to a majority of votes, so
+    the decision is that of all of them and a step takes from votes // 2 + 1 to votes cycles.
+    """
+    chance = np.asarray(chance, dtype=float)
+    needed = votes // 2 + 1
+    if rng is None:
+        if np.any((chance > 0) & (chance < 1)):
+            raise ModelError("a noisy search needs a seeded generator")
+        draws = np.broadcast_to(chance[..., None] > 0.5, chance.shape + (votes,))
+    else:
+        draws = rng.random(chance.shape + (votes,)) < chance[..., None]
+    ones = np.cumsum(draws, axis=-1)
+    zeros = np.arange(1, votes + 1) - ones
+    ended = (ones >= needed) | (zeros >= needed)
+    return ones[..., -1] >= needed, np.argmax(ended, axis=-1) + 1
+
+
+def search_cycles(offset_before, weights_p, weights_n, sigma=0.0, votes=VOTES, rng=None):
+    """Final signed trim codes of the six-step search and the cycles from release to the final code.
+
+    The first step sets the sign against the majority at code zero (a majority of ones trims the n side), and each
+    later step sets one magnitude bit from the largest and clears it where the majority has turned.
     """
     offset_before = np.atleast_1d(np.asarray(offset_before, dtype=float))
     if sigma > 0 and rng is None:
         raise ModelError("a noisy search needs a seeded generator")
-    needed = votes // 2 + 1
+    cycles = np.full(offset_before.shape, SYNC_CYCLES)
 
     def majority(code):
+        nonlocal cycles
         chance = vote_probability(offset_mv(code, offset_before, weights_p, weights_n), sigma)
-        if sigma <= 0:
-            return chance > 0.5
-        return rng.binomial(votes, chance) >= needed
+        decision, length = step_votes(chance, votes, rng if sigma > 0 else None)
+        cycles = cycles + length
+        return decision
 
     zero = np.zeros(offset_before.shape, dtype=int)
     sign_n = majority(zero)
@@ -126,11 +148,16 @@ def search(offset_before, weights_p, weights_n, sigma=0.0, votes=VOTES, rng=None
         code = np.where(sign_n, -magnitude, magnitude)
         turned = majority(code) != sign_n
         magnitude = np.where(turned, magnitude & ~(1 << bit), magnitude)
-    return np.where(sign_n, -magnitude, magnitude)
+    return np.where(sign_n, -magnitude, magnitude), cycles
+
+
+def search(offset_before, weights_p, weights_n, sigma=0.0, votes=VOTES, rng=None):
+    """Final signed trim codes of the six-step search, for an array of offsets before trim."""
+    return search_cycles(offset_before, weights_p, weights_n, sigma=sigma, votes=votes, rng=rng)[0]
 
 
 def calibration_yield(offset_before, weights_p, weights_n, sigma, limit_mv, votes=VOTES, rng=None):
     """Share of calibrations whose offset plus three sigma of noise stays under limit_mv."""
-    code = search(offset_before, weights_p, weights_n, sigma=sigma, votes=votes, rng=rng)
+    code, cycles = search_cycles(offset_before, weights_p, weights_n, sigma=sigma, votes=votes, rng=rng)
     residual = offset_mv(code, offset_before, weights_p, weights_n)
-    return float(np.mean(np.abs(residual) + 3 * sigma < limit_mv)), code, residual
+    return float(np.mean(np.abs(residual) + 3 * sigma < limit_mv)), code, residual, cycles

@@ -178,12 +178,18 @@ class Wake:
         inside = (self.time >= self.reset_fall) & (self.time <= self.wake)
         return float(-self.vectors["vhold#branch"][inside].min() * 1e3)
 
-    def first_step_end(self):
-        """Index of the edge at which the first step ends: two edges of synchroniser, then the votes."""
-        end = self.first_running + SYNC_EDGES + VOTES - 1
-        if end >= self.edges.size:
-            raise measure.MeasureError("the run ends before the first step does")
-        return end
+    def first_step_end(self, douts):
+        """Index of the edge at which the first step ends: two edges of synchroniser, then the votes up to the one
+        that brings either count to a majority of VOTES."""
+        first = self.first_running + SYNC_EDGES
+        needed = VOTES // 2 + 1
+        ones = zeros = 0
+        for index in range(first, min(first + VOTES, len(douts))):
+            ones += douts[index] == 1
+            zeros += douts[index] == 0
+            if max(ones, zeros) == needed:
+                return index
+        raise measure.MeasureError("the run ends before the first step does")
 
 
 def rtl_outputs(resets, douts, folder, logic=icarus.LOGIC):
@@ -220,11 +226,11 @@ def measure_wake(raw_path, supply, folder, logic=icarus.LOGIC):
         transistor = wake.outputs()
         rtl = rtl_outputs(resets, douts, folder, logic)
         compared = wake.compared()
-        end = wake.first_step_end()
+        end = wake.first_step_end(douts)
         if end not in compared:
             raise measure.MeasureError("the first step end falls before vdd_cal settles")
         figures["compared_cycles"] = len(compared)
-        figures["first_step_ones"] = sum(douts[end - VOTES + 1:end + 1])
+        figures["first_step_ones"] = sum(douts[wake.first_running + SYNC_EDGES:end + 1])
         if transistor[end] == UNKNOWN:
             figures["first_step_code"] = measure.MeasureError("the code after the first step end is unknown")
         else:

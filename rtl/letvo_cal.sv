@@ -9,7 +9,6 @@ module letvo_cal (
     output logic [4:0] trim_n
 );
 
-    localparam logic [3:0] LAST_VOTE = 4'd14;
     localparam logic [3:0] MAJORITY = 4'd8;
     localparam logic [4:0] TOP_BIT = 5'b10000;
 
@@ -18,14 +17,15 @@ module letvo_cal (
     logic       gated_clk;
     (* keep *) logic gated_clk_n;
     logic [1:0] release_sync;
-    logic [3:0] vote;
-    logic [3:0] ones;
+    logic [2:0] ones;
+    logic [2:0] zeros;
     logic [4:0] trial;
     logic       sign;
     logic       done;
 
     logic       running;
     logic [3:0] ones_total;
+    logic [3:0] zeros_total;
     logic       majority;
     logic       step_end;
     logic [4:0] magnitude;
@@ -61,9 +61,12 @@ module letvo_cal (
     assign running = release_sync[1] & !done;
 
     // vote count
-    assign ones_total = ones + {3'b000, dout};
-    assign majority = ones_total >= MAJORITY;
-    assign step_end = running && vote == LAST_VOTE;
+    // A step ends on the vote that brings either count to 8, because the votes left of its 15 can no longer turn
+    // the majority. That vote is the majority.
+    assign ones_total = {1'b0, ones} + {3'b000, dout};
+    assign zeros_total = {1'b0, zeros} + {3'b000, !dout};
+    assign majority = dout;
+    assign step_end = running && (ones_total == MAJORITY || zeros_total == MAJORITY);
 
     // search
     assign magnitude = trim_p | trim_n;
@@ -91,8 +94,8 @@ module letvo_cal (
 
     always_ff @(posedge gated_clk or negedge rst_n) begin
         if (!rst_n) begin
-            vote <= '0;
             ones <= '0;
+            zeros <= '0;
             trial <= '0;
             sign <= 1'b0;
             done <= 1'b0;
@@ -103,8 +106,8 @@ module letvo_cal (
             cal_busy <= !done_next;
 
             if (running) begin
-                vote <= step_end ? 4'd0 : vote + 4'd1;
-                ones <= step_end ? 4'd0 : ones_total;
+                ones <= step_end ? 3'd0 : ones_total[2:0];
+                zeros <= step_end ? 3'd0 : zeros_total[2:0];
             end
 
             sign <= sign_next;

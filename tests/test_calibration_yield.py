@@ -120,7 +120,6 @@ def test_parse_figures_reads_echo_lines_and_rejects_nan():
 # yield
 
 def test_yields_rise_with_votes_and_repeat():
-    weights = model.binary_weights(1.0)
     weights = model.binary_weights(2.0)
     first = bench.yields(-5.0, 6.0, weights, weights, 1.5, trials=2000)
     second = bench.yields(-5.0, 6.0, weights, weights, 1.5, trials=2000)
@@ -128,8 +127,11 @@ def test_yields_rise_with_votes_and_repeat():
     assert first[15][0] > first[1][0]
     assert first[15][1] < first[1][1]
     # noise-free with the offsets inside the range: every residual is under one step
-    share, residual = bench.yields(0.0, 3.0, weights, weights, 0.0, trials=2000)[15]
+    share, residual, mean_cycles, most_cycles = bench.yields(0.0, 3.0, weights, weights, 0.0, trials=2000)[15]
     assert share == 100.0 and residual < 2.0
+    assert mean_cycles == 50.0 and most_cycles == 50
+    # with noise some steps split and run past their 8th vote
+    assert 50.0 < first[15][2] < first[15][3] <= 92
     # beyond the range the residual grows past the limit
     assert bench.yields(80.0, 1.0, weights, weights, 0.0, trials=200)[15][0] == 0.0
 

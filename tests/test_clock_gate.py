@@ -10,12 +10,12 @@ ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "tests" / "cases" / "letvo_cal_gate_tb.sv"
 LOGIC = ROOT / "rtl" / "letvo_cal.sv"
 EXPECTED = {
-    "first_cal_cycles": 92,
+    "first_cal_cycles": 78,
     "first_gated_edges_after_done": 0,
     "first_code_changes_after_done": 0,
     "reset_busy": 1,
     "reset_code": 0,
-    "second_cal_cycles": 92,
+    "second_cal_cycles": 78,
     "second_gated_edges_after_done": 0,
     "second_code_changes_after_done": 0,
 }
@@ -69,7 +69,7 @@ def test_bench_sees_a_reset_that_leaves_the_gate_shut(tmp_path):
     text, count = re.subn(r"    logic       done;", "    logic       done = 1'b0;", text)
     assert count == 1
     figures = run_bench(tmp_path, text)
-    assert figures["first_cal_cycles"] == 92
+    assert figures["first_cal_cycles"] == 78
     assert figures["second_cal_cycles"] == 1
 
 

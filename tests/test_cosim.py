@@ -13,7 +13,7 @@ SUBCIRCUIT = ROOT / "spice" / "letvo_cal.spice"
 LIBRARY = ROOT / "build" / "cosim" / "letvo_cal_cosim.so"
 
 STEP_MV = 1.0
-EDGE_NAMES = ["t_release", "t_edge1", "t_edge2", "t_edge92", "t_edge93", "t_busy_fall"]
+EDGE_NAMES = ["t_release", "t_edge1", "t_edge2", "t_edge50", "t_edge51", "t_busy_fall"]
 BIT_NAMES = [f"v_trim_{side}{bit}" for side in "pn" for bit in range(5)]
 MEASURE_NAMES = EDGE_NAMES + BIT_NAMES + ["v_busy_release", "half_supply"]
 
@@ -91,13 +91,13 @@ def decode_code(measures):
 
 def timing_faults(measures):
     faults = []
-    edges = [measures[name] for name in ("t_release", "t_edge1", "t_edge2", "t_edge92", "t_edge93")]
+    edges = [measures[name] for name in ("t_release", "t_edge1", "t_edge2", "t_edge50", "t_edge51")]
     if any(later <= earlier for earlier, later in zip(edges, edges[1:])):
         faults.append("edges out of order")
     if measures["v_busy_release"] < 1.8 * measures["half_supply"]:
         faults.append("cal_busy is not high at the release of rst_n")
-    if not measures["t_edge92"] < measures["t_busy_fall"] < measures["t_edge93"]:
-        faults.append("cal_busy does not fall between edges 92 and 93")
+    if not measures["t_edge50"] < measures["t_busy_fall"] < measures["t_edge51"]:
+        faults.append("cal_busy does not fall between edges 50 and 51")
     return faults
 
 
@@ -107,10 +107,10 @@ KNOWN_LOG = """\
 t_release           =  3.610897e-08
 t_edge1             =  4.007095e-08
 t_edge2             =  5.007089e-08
-t_edge92            =  9.500709e-07
-t_edge93            =  9.600709e-07
+t_edge50            =  5.300709e-07
+t_edge51            =  5.400709e-07
 v_busy_release      =  1.200000e+00
-t_busy_fall         =  9.502970e-07
+t_busy_fall         =  5.302970e-07
 v_trim_p0           =  5.915810e-08
 v_trim_p1           =  5.915810e-08
 v_trim_p2           =  5.915810e-08
@@ -150,20 +150,20 @@ def test_busy_low_in_reset_or_early_fall_fails():
     low = dict(measures, v_busy_release=0.0)
     early = dict(measures, t_busy_fall=measures["t_edge1"] + 0.2e-9)
     assert timing_faults(low) == ["cal_busy is not high at the release of rst_n"]
-    assert timing_faults(early) == ["cal_busy does not fall between edges 92 and 93"]
+    assert timing_faults(early) == ["cal_busy does not fall between edges 50 and 51"]
 
 
 def test_busy_one_edge_late_or_early_fails():
     measures = parse_measures(KNOWN_LOG)
-    late = dict(measures, t_busy_fall=measures["t_edge93"] + 0.2e-9)
-    early = dict(measures, t_busy_fall=measures["t_edge92"] - 9.8e-9)
-    assert timing_faults(late) == ["cal_busy does not fall between edges 92 and 93"]
-    assert timing_faults(early) == ["cal_busy does not fall between edges 92 and 93"]
+    late = dict(measures, t_busy_fall=measures["t_edge51"] + 0.2e-9)
+    early = dict(measures, t_busy_fall=measures["t_edge50"] - 9.8e-9)
+    assert timing_faults(late) == ["cal_busy does not fall between edges 50 and 51"]
+    assert timing_faults(early) == ["cal_busy does not fall between edges 50 and 51"]
 
 
 def test_swapped_clock_edges_fail():
     measures = parse_measures(KNOWN_LOG)
-    measures["t_edge92"], measures["t_edge93"] = measures["t_edge93"], measures["t_edge92"]
+    measures["t_edge50"], measures["t_edge51"] = measures["t_edge51"], measures["t_edge50"]
     assert "edges out of order" in timing_faults(measures)
 
 
@@ -175,11 +175,11 @@ def test_truncated_log_fails():
 
 def test_garbled_log_fails():
     with pytest.raises(MeasureError, match="no number"):
-        parse_measures(KNOWN_LOG.replace("9.502970e-07", "9.50#970e-07"))
+        parse_measures(KNOWN_LOG.replace("5.302970e-07", "5.30#970e-07"))
     with pytest.raises(MeasureError, match="twice"):
         parse_measures(KNOWN_LOG + "t_edge1 = 4.0e-08\n")
     with pytest.raises(MeasureError, match="not finite"):
-        parse_measures(KNOWN_LOG.replace("9.502970e-07", "nan"))
+        parse_measures(KNOWN_LOG.replace("5.302970e-07", "nan"))
 
 
 def test_output_between_rails_fails():

@@ -42,8 +42,9 @@ def test_bench_output_gives_its_figures():
     assert output.misses == []
     assert output.figures["failures"] == 0
     assert output.figures["cases"] == 4000
-    assert output.figures["steps_with_7_ones"] == 203
-    assert output.figures["steps_with_8_ones"] == 201
+    assert output.figures["steps_with_7_ones"] == 105
+    assert output.figures["steps_with_8_ones"] == 89
+    assert output.figures["steps_of_8_votes"] == 20943
 
 
 def test_bench_output_lists_its_misses():
@@ -148,3 +149,19 @@ def test_reset_bench_catches_a_register_without_reset(tmp_path, capsys):
     logic = planted(tmp_path, r"            trim_p <= '0;\n", "")
     assert logic_reset.main(["--folder", str(tmp_path), "--logic", str(logic)]) == 0
     assert printed_figures(capsys.readouterr().out)["unknown_outputs"] > 0
+
+
+def test_reset_bench_catches_counts_that_a_reset_leaves(tmp_path, capsys):
+    # A deliberate test bug on a copy of the logic: the vote counts start at zero once and are cleared only at a
+    # step end, so a reset inside a step leaves its votes to the sign step after it.
+    text, count = re.subn(r"            ones <= '0;\n            zeros <= '0;\n", "", LOGIC.read_text())
+    assert count == 1
+    text, count = re.subn(r"    logic \[2:0\] ones;\n    logic \[2:0\] zeros;\n",
+                          "    logic [2:0] ones = '0;\n    logic [2:0] zeros = '0;\n", text)
+    assert count == 1
+    logic = tmp_path / "letvo_cal.sv"
+    logic.write_text(text)
+    assert logic_reset.main(["--folder", str(tmp_path), "--logic", str(logic)]) == 0
+    figures = printed_figures(capsys.readouterr().out)
+    assert figures["unknown_outputs"] == 0
+    assert figures["wrong_cycles"] > 0

@@ -135,11 +135,63 @@ def test_noisy_search_needs_a_generator():
 
 def test_calibration_yield_easy_cases():
     offsets = np.linspace(-25.0, 25.0, 101)
-    share, codes, residual = model.calibration_yield(offsets, UNIT, UNIT, 0.01, 4.0,
-                                                     rng=np.random.default_rng(3))
+    share, codes, residual, cycles = model.calibration_yield(offsets, UNIT, UNIT, 0.01, 4.0,
+                                                             rng=np.random.default_rng(3))
     assert share == 1.0
     assert np.max(np.abs(residual)) < 1.1
     assert codes.shape == offsets.shape
-    share, _, _ = model.calibration_yield(np.full(10, 100.0), UNIT, UNIT, 0.01, 4.0,
-                                          rng=np.random.default_rng(3))
+    assert cycles.shape == offsets.shape
+    share, _, _, _ = model.calibration_yield(np.full(10, 100.0), UNIT, UNIT, 0.01, 4.0,
+                                             rng=np.random.default_rng(3))
     assert share == 0.0
+
+
+class ScriptedDraws:
+    """Uniform draws given in advance, one row of votes a trial."""
+
+    def __init__(self, rows):
+        self.rows = np.asarray(rows, dtype=float)
+
+    def random(self, shape):
+        assert shape == self.rows.shape
+        return self.rows
+
+
+def test_step_ends_on_the_eighth_agreeing_vote():
+    # a draw below the chance is a one
+    ones_first = [0.1] * 8 + [0.9] * 7
+    zeros_first = [0.9] * 8 + [0.1] * 7
+    decision, length = model.step_votes([0.5, 0.5], rng=ScriptedDraws([ones_first, zeros_first]))
+    assert decision.tolist() == [True, False]
+    assert length.tolist() == [8, 8]
+
+
+def test_split_step_ends_on_its_fifteenth_vote_either_way():
+    split = [0.1, 0.9] * 7
+    decision, length = model.step_votes([0.5, 0.5], rng=ScriptedDraws([split + [0.1], split + [0.9]]))
+    assert decision.tolist() == [True, False]
+    assert length.tolist() == [15, 15]
+
+
+def test_early_majority_is_the_majority_of_all_votes():
+    rng = np.random.default_rng(5)
+    chance = rng.random(2000)
+    draws = np.random.default_rng(6).random((2000, model.VOTES))
+    decision, length = model.step_votes(chance, rng=ScriptedDraws(draws))
+    votes = draws < chance[:, None]
+    assert decision.tolist() == (votes.sum(axis=1) >= 8).tolist()
+    counted = np.array([max(row[:end].sum(), end - row[:end].sum()) for row, end in zip(votes, length)])
+    assert np.all(counted == 8)
+    assert length.min() == 8 and length.max() == 15
+
+
+def test_noise_free_search_takes_eight_votes_a_step():
+    codes, cycles = model.search_cycles([13.4, -40.0, 0.4], UNIT, UNIT)
+    assert codes.tolist() == [13, -31, 0]
+    assert cycles.tolist() == [50, 50, 50]
+
+
+def test_noise_free_step_needs_no_generator_but_a_noisy_one_does():
+    assert model.step_votes([1.0, 0.0])[1].tolist() == [8, 8]
+    with pytest.raises(ModelError):
+        model.step_votes([0.3])

@@ -98,11 +98,12 @@ def test_unknown_output_is_a_mismatch(tmp_path):
 
 
 def test_seven_ones_turn_the_sign_in_the_rtl(tmp_path):
-    # the vote at 75 ns becomes a 0, so the RTL trims the p side where the test outputs keep the n side
+    # the vote at 75 ns becomes a 0, so the 8th zero comes with the 14th vote: the RTL ends the step there and trims
+    # the p side, an edge before the test outputs move to the n side
     raw = simulate(tmp_path, [("61n 1.2 61.1n 0 71n 0 71.1n 1.2 91n 1.2", "61n 1.2 61.1n 0 81n 0 81.1n 1.2 91n 1.2")])
     result = wake_post.measure_wake(raw, SUPPLY, tmp_path)
-    assert result["first_step_ones"] == 7
-    assert result["output_mismatches"] == 2
+    assert result["first_step_ones"] == 6
+    assert result["output_mismatches"] == 3
 
 
 # inrush

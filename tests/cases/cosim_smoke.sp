@@ -53,8 +53,8 @@ tran 100p $&t_stop
 meas tran t_release when v(rst_n)=$&half rise=1
 meas tran t_edge1 when v(clk)=$&half rise=1 td=$&t_release
 meas tran t_edge2 when v(clk)=$&half rise=2 td=$&t_release
-meas tran t_edge92 when v(clk)=$&half rise=92 td=$&t_release
-meas tran t_edge93 when v(clk)=$&half rise=93 td=$&t_release
+meas tran t_edge50 when v(clk)=$&half rise=50 td=$&t_release
+meas tran t_edge51 when v(clk)=$&half rise=51 td=$&t_release
 meas tran v_busy_release find v(cal_busy) at=$&t_release
 meas tran t_busy_fall when v(cal_busy)=$&half fall=1
 

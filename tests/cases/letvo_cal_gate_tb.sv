@@ -2,7 +2,7 @@
 
 // Clock gate of the calibration logic: no edge reaches the registers once the
 // code is final, and a reset, even one that starts while clk is high, reopens
-// the gate and calibrates again in 92 cycles.
+// the gate and calibrates again, in 78 cycles on the same pseudo-random votes.
 module letvo_cal_gate_tb;
 
     logic       clk = 1'b0;

@@ -2,8 +2,8 @@
 
 Letvo is the read column of an L1 data SRAM on IHP SG13G2, built from sg13_lv devices for 1.08 to 1.32 V and 0 to
 85 C. Its StrongARM sense amplifier trims its own offset at start-up: a six-step sign-magnitude successive
-approximation, each step decided by a majority of 15 decisions, sets a 5-bit trim code on one side of the input
-pair. The column then reads a 30 mV bitline split at 100 MHz. The calibration logic runs only while it calibrates,
+approximation, each step decided by a majority of 15 decisions and ended as soon as 8 of them agree, sets a 5-bit
+trim code on one side of the input pair. The column then reads a 30 mV bitline split at 100 MHz. The calibration logic runs only while it calibrates,
 on a supply of its own behind a header switch. Ten always-on latches in code hold keep the final code on the trim
 lines, so in reads and standby the logic is switched off.
 
@@ -180,10 +180,11 @@ At start-up, or at any later reset:
 |---|---|
 | rst_n falls | The release stages clear, then awake rises. The header's gate falls through a 0.15 um nmos, so vdd_cal is within 5% of vdd 16 to 24 ns after rst_n falls, and the latches open. |
 | rst_n rises | clk gated by awake clocks the release stages. The third edge releases the logic only while cal_busy_l reads high, so a dead or half-powered logic is never released. |
-| Release plus 92 edges | The logic's two-flop synchroniser, then six steps of 15 decisions. The edge that makes the code final drops cal_busy_l. |
+| Release plus 50 to 92 edges | The logic's two-flop synchroniser, then six steps. A step ends on the vote that gives one value 8 of its 15, so it takes 8 to 15 decisions. The edge that makes the code final drops cal_busy_l. |
 | The next rising edge | awake falls, the latches close, cal_busy falls, and the header opens a gate delay later. |
 
-So calibration ends 96 rising edges after rst_n rises, and reads follow with the logic off. A second reset
+So calibration ends 54 to 96 rising edges after rst_n rises, 54 when every vote of a step agrees, as it does in the
+noiseless transistor benches, and reads follow with the logic off. A second reset
 recalibrates from scratch. rst_n must be low for 4 ns or more. A shorter pulse either restarts the whole sequence
 or changes nothing but the release stages and leaves the held code on the lines, because awake rises only once every
 release stage has been cleared and moves only when its own reset has taken. Probe runs of code hold alone, with
@@ -209,7 +210,7 @@ used, never read from another bench's files.
 | offset_mv | offset(c) = o0 - sum of the set bits' weights (p side, c > 0), o0 + sum (n side) | o0 and the weights 2^k u, u a 16th of the largest bit alone: calibration bench (each sample), trim_weights bench, yield bench |
 | decision_time | t = t_int + tau ln(V_swing / (A \|split - offset\|)), V_swing half the supply | t_int read off each decision; tau, A and the offset fitted to eight decisions at +-60, 30, 15 and 10 mV: decision bench (letvo/decision_post.py) |
 | input_noise | sigma = S_white sqrt((f_high - f_low) + f_c ln(f_high / f_low)) | white density, flicker corner and band 100 Hz to 1/(2 t_int) from .noise: noise deck, an estimate |
-| search | the six-step search, each step the majority of 15 votes, each vote 1 with probability Phi(-offset / sigma) | as above |
+| search_cycles | the six-step search, each step the majority of 15 votes, taken one a cycle and ended once 8 agree, each vote 1 with probability Phi(-offset / sigma); cycles = 2 + the votes taken | as above |
 
 The calibration bench, after the offset before trim and with rst_n still low, forces the largest bit alone on the
 side that the offset before trim calls for and finds its trip point, in the same ngspice session and mismatch sample.
