@@ -13,9 +13,10 @@ vbench vbench 0 {vdd}
 vclk_src clk_src 0 pulse(0 {vdd} 1n 100p 100p 4.9n 10n)
 xclk_drv clk clk_src vbench 0 sg13g2_buf_2
 vlo lo_src 0 0
-xwe_drv we lo_src vbench 0 sg13g2_buf_1
-xdin_drv din lo_src vbench 0 sg13g2_buf_1
-xsel_drv sel lo_src vbench 0 sg13g2_buf_1
+* we, din and sel stay low, so a source resistance near a buf_1's stands for its driver
+rwe we lo_src 2k
+rdin din lo_src 2k
+rsel sel lo_src 2k
 xrst_n_drv rst_n rst_n_src vbench 0 sg13g2_buf_1
 xen_drv en en_src vbench 0 sg13g2_buf_1
 

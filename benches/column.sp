@@ -44,6 +44,10 @@ xheader_off 0 switch switch cal_switch
 .tran 200p {t_stop}
 .control
 save v(clk) v(rst_n) v(cal_busy) v(dout) v(xcolumn.sae) v(xcolumn.dl) v(xcolumn.dlb) i(vcolumn) i(vswitch)
+* With code models present ngspice cuts trtol to 1. At xtrtol 5 a run at tt took 435 s in place of about 780 s,
+* with the read current 0.13% higher (23.228 against 23.197 uA), the split at sense 2 mV lower and the dout margin
+* 0.03 ns shorter.
+set xtrtol=5
 run
 write column.raw v(clk) v(rst_n) v(cal_busy) v(dout) v(xcolumn.sae) v(xcolumn.dl) v(xcolumn.dlb) i(vcolumn) i(vswitch)
 .endc

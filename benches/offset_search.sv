@@ -15,7 +15,9 @@ module offset_search (
 );
 
     // split in steps of 1/16 mV; the window before trim is +-32 mV, above the largest offset before trim of the
-    // 100 samples, and +-8 mV after it, twice the offset_after limit. An offset outside fails the bench.
+    // 100 samples, and +-8 mV after it, twice the offset_after limit. The trip point after a 1 is searched within
+    // 1 mV of the one after a 0, five times the hysteresis that the design allows. An offset outside fails the
+    // bench.
     // Before trim the trip point is approached after a 0 only: the offset before trim is reported, and the
     // amplifier's memory shows in the two searches after calibration.
     // The largest bit alone is forced while rst_n is still low, so that code hold's latches are open and pass it to
@@ -25,6 +27,7 @@ module offset_search (
     localparam logic signed [11:0] CONDITION = 12'sd1536;
     localparam logic signed [12:0] RANGE_BEFORE = 13'sd512;
     localparam logic signed [12:0] RANGE_AFTER = 13'sd128;
+    localparam logic signed [12:0] RANGE_HYSTERESIS = 13'sd16;
     localparam logic signed [12:0] RANGE_MSB = 13'sd640;
     localparam logic signed [12:0] WIDTH_MSB = 13'sd4;
 
@@ -112,8 +115,8 @@ module offset_search (
                     AFTER_ZERO: begin
                         stage <= AFTER_ONE;
                         side <= 1'b1;
-                        low <= -RANGE_AFTER;
-                        high <= RANGE_AFTER;
+                        low <= middle_next - RANGE_HYSTERESIS;
+                        high <= middle_next + RANGE_HYSTERESIS;
                         split <= CONDITION;
                     end
                     default: begin

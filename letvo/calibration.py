@@ -468,6 +468,20 @@ def cal_cycles(time, vectors, supply):
     return count
 
 
+def logic_final_code(time, vectors, supply):
+    """The code that the logic drives at the edge where cal_busy_l falls, the one that makes its code final."""
+    falls = measure.crossings(time, vectors["v(cal_busy_l)"], supply / 2, "fall")
+    if falls.size != 1:
+        raise BenchError(f"cal_busy_l falls {falls.size} times, not once")
+    moment = falls[0] + STATE_SAMPLE_NS * 1e-9
+    try:
+        levels = {name: _level(time, vectors[f"v({name.replace('trim', 'code')})"], moment, supply)
+                  for name in TRIM_BITS}
+    except measure.MeasureError as error:
+        raise BenchError(f"the logic's final code: {error}") from None
+    return decode_code(levels)
+
+
 def offsets(trips):
     """Offset and hysteresis, signed, from the trip points after a 0 and after a 1."""
     return (trips[0] + trips[1]) / 2, trips[0] - trips[1]
@@ -553,6 +567,9 @@ def analyse(raw_path, supply):
     if abs(largest_code) != MSB:
         raise BenchError(f"the forced code is {largest_code}, not the largest bit alone")
     code = constant_code(after, "after calibration")
+    final = logic_final_code(time, vectors, supply)
+    if final != code:
+        raise BenchError(f"the held code {code:+d} is not the logic's final code {final:+d}")
 
     # before trim and at the largest bit the trip point is approached after a 0 only; after calibration from both
     found = search_trials(before, PHASES[BEFORE])

@@ -362,15 +362,24 @@ def search_rows(trip_mv, side, low_mv, high_mv, width_mv, state):
     return rows
 
 
-def bench_run(offset_before=7.3, unit=1.0, code=7, offset_after=0.3, after_busy=0):
+def bench_run(offset_before=7.3, unit=1.0, code=7, offset_after=0.3, after_busy=0, logic_code=None):
     """The bench's whole sequence on an ideal amplifier, with 200 ps between points."""
+    logic_code = code if logic_code is None else logic_code
     rows = search_rows(offset_before, 0, -32.0, 32.0, 1 / 16, (0, 1, 1, 0, 0))
     rows += search_rows(offset_before - 16 * unit, 0, offset_before - 40.0, offset_before, 0.25, (0, 1, 1, 16, 1))
+    first = len(rows)
     rows += [(1, 0, 1, 0, 0, 0.0, 0, 0)] * 3 + [(1, 0, 0, 0, 0, 0.0, 0, code)]
     rows += search_rows(offset_after, 0, -8.0, 8.0, 1 / 16, (1, 1, after_busy, code, 0))
-    rows += search_rows(offset_after, 1, -8.0, 8.0, 1 / 16, (1, 1, after_busy, code, 0))
+    rows += search_rows(offset_after, 1, offset_after - 1.0, offset_after + 1.0, 1 / 16, (1, 1, after_busy, code, 0))
     time, vectors = synthetic_vectors(rows)
     vectors["v(finished)"][time > time[-1] - 0.5e-9] = 1.0
+    # the logic: busy from the release, its final code with the fall of cal_busy_l a cycle ahead of awake, and
+    # zero 2 ns after awake falls
+    final = 1e-9 + (first + 2) * 10e-9 + 0.2e-9
+    vectors["v(cal_busy_l)"][(time >= 1e-9 + first * 10e-9) & (time < final)] = SUPPLY
+    driven = (time >= final) & (time < final + 12e-9)
+    for bit in range(5):
+        vectors[f"v(code_{'p' if logic_code > 0 else 'n'}{bit})"][driven] = ((abs(logic_code) >> bit) & 1) * SUPPLY
     return time[::20], {name: values[::20] for name, values in vectors.items()}
 
 
@@ -385,6 +394,14 @@ def test_analyse_on_a_known_run(tmp_path):
     assert figures["model_code_error_steps"] == 0
     assert figures["model_residual_error_mv"] < 0.15
     assert figures["cal_cycles"] == 3
+
+
+@pytest.mark.parametrize("logic_code", [6, -7])
+def test_analyse_refuses_a_held_code_that_is_not_the_logic_s(tmp_path, logic_code):
+    raw = tmp_path / "calibration.raw"
+    write_ascii_raw(raw, *bench_run(logic_code=logic_code))
+    with pytest.raises(BenchError, match=re.escape(f"held code +7 is not the logic's final code {logic_code:+d}")):
+        calibration.analyse(raw, SUPPLY)
 
 
 def test_analyse_refuses_a_logic_still_driving_after_calibration(tmp_path):

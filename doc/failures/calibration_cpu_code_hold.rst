@@ -18,7 +18,23 @@ Cause
 Fix
   Partly made. Code hold lost 58 devices: the clock gate is a nand of clk and awake (doc/failures/code_hold_clock_gate.rst),
   the last release stage takes cal_busy_l in place of a separate armed flop, and each latch drives its line's
-  output stage from its inverted node. The rest needs the deck itself to change: the always-on control could be
-  co-simulated as logic in this bench, as the calibration logic is, with the latches and line drivers kept in
-  transistors, and a majority decided once 8 of 15 votes agree would take about 40 cycles off every calibration.
-  Neither is made, so CI's run time stays over its 45 minutes.
+  output stage from its inverted node. Then, measured on two samples at tt (build/signoff/em.cal.tt and
+  build/signoff/v2.cal.tt):
+
+  - A step of the search ends once 8 of its 15 votes agree, which is still the majority of 15 (design review,
+    findings on the early majority). The run simulates 108 cycles in place of 150 and took 139 s of CPU in place of
+    171 s, with the same codes and offsets. The column and second-reset benches calibrate in 54 cycles too, and
+    their schedules give calibration 70 cycles in place of 100.
+  - The trip point after a 1 is searched within 1 mV of the one after a 0, and the three bench drivers of inputs
+    that stay low (we, din, sel) became source resistances.
+
+  Tried and not kept:
+
+  - Trapezoidal integration took 104 s in place of 138 s at tt, but at sf_cold it moved the offset before trim of
+    one sample by 0.31 mV and its offset after trim by 0.44 mV against gear, which the slow settings had matched to
+    0.0625 mV.
+  - Code hold's always-on control as digital gates in this bench took a run to 103 s. It was dropped because code
+    hold is a transistor block of the column and the specification allows no ideal stand-in between its blocks.
+
+  A run still takes about 100 s of CPU against the plan's 90 s, and the bench's 100 runs remain the largest part of
+  CI's CPU time.
