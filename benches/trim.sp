@@ -14,7 +14,7 @@ vbench vbench 0 {vdd}
 
 * One decision a transient. The clock starts high, so the operating point has the amplifier in reset, the
 * precharge off and the split settled on the data lines; the fall then fires the amplifier as in a read.
-vclk_src clk_src 0 pwl(0 {vdd} 2n {vdd} 2.1n 0)
+vclk_src clk_src 0 pwl(0 {vdd} 0.2n {vdd} 0.3n 0)
 xclk clk clk_src vbench 0 sg13g2_buf_2
 vhi hi_src 0 {vdd}
 vlo lo_src 0 0
@@ -122,9 +122,9 @@ foreach side p n
       alter vblb dc = $&blb
       * A 100 ps largest step halves the run against the default of 10 ps: at tt and ff_hot every step and the
       * range came out within 0.02 and 0.3 mV of it.
-      tran 10p 4n 0 100p
-      meas tran outp_end find v(outp) at=3.9n
-      meas tran outn_end find v(outn) at=3.9n
+      tran 10p 2.2n 0 100p
+      meas tran outp_end find v(outp) at=2.1n
+      meas tran outn_end find v(outn) at=2.1n
       let resolved = abs(outp_end - outn_end) gt 0.5 * supply
       let one = outp_end gt outn_end
       set one = $&one

@@ -119,7 +119,9 @@ foreach side p n
         let blb = supply - (abs(split) + split) / 2
         alter vbl dc = $&bl
         alter vblb dc = $&blb
-        tran 10p 2.2n 0 100p
+        * Steps are kept to 50 ps, because at sf_cold a split a few uV from the trip point held the amplifier until
+        * 1.5 ns and took off within one 100 ps step, after which no shorter step converged and the transient stopped.
+        tran 10p 2.2n 0 50p
         meas tran outp_end find v(outp) at=2.1n
         meas tran outn_end find v(outn) at=2.1n
         let resolved = abs(outp_end - outn_end) gt 0.5 * supply
