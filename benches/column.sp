@@ -12,7 +12,7 @@ Letvo column: calibration, checkerboard and inverse through both mux positions a
 .include row_decoder.spice
 .options method=gear reltol=1e-3
 
-* reltol 1e-3 and a 200 ps step cap keep 240 cycles of the whole column near ten minutes; the figures here are
+* reltol 1e-3 and a 200 ps step cap keep 212 cycles of the whole column near seven minutes; the figures here are
 * large-signal (bits, an average current), and the offset benches keep 1e-4
 
 * supplies: the column alone on vcolumn, the bench drivers on vbench

@@ -10,7 +10,11 @@ Letvo column standby current: the calibration logic switched off, its code held,
 .include ../spice/letvo_column.spice
 .include ../build/flow/letvo_cal_routed.spice
 .include row_decoder.spice
-.options method=gear reltol=1e-4
+* KLU, because Sparse spent a third of the run factoring the 8300 equations, two thirds of them in the routed
+* logic. KLU warns of a singular matrix at a few gmin steps, from which the stepping recovers. The direct attempt
+* at the operating point fails here, so noopiter starts with gmin stepping. noinit keeps the initial solution's
+* 8300 values out of the log.
+.options method=gear reltol=1e-4 klu noopiter noinit
 
 * supplies: the column alone on vcolumn, the bench drivers on vbench
 vcolumn vdd 0 {vdd}
@@ -123,7 +127,10 @@ foreach full 0 1
       alter vstand_p{$bit} dc = 0
     end
   end
-  tran 100p 822n
+  * A largest step of 2 ns lifts ngspice's default cap at the 100 ps print step, which spent four fifths of the
+  * run's iterations on the quiet part after the hand-over. vdd_cal, still creeping up on the header's leakage,
+  * ends 0.3% below a run at 100 ps, and the currents agree to 0.01%.
+  tran 100p 822n 0 2n
   meas tran busy_fall when v(cal_busy)=0.5 fall=1
   meas tran high_current avg i(vcolumn) from=322n to=422n
   meas tran low_current avg i(vcolumn) from=722n to=822n
