@@ -53,14 +53,26 @@ build: cosim search
 column: setup build layout flow
 	signoff sim signoff/letvo.toml column --corner tt
 
+# The column's sign-off takes most of the run, so it starts first and the tests and the drawn blocks' sign-off run
+# beside it. Its report is printed last, and the target fails if any part does.
+COLUMN_LOG := build/signoff/letvo.log
+COLUMN_STATUS := build/signoff/letvo.status
+
 test: setup build layout flow
-	$(PYTHON) -m pytest -q tests
-	$(MAKE) kit-rules
-	@echo "open items (signoff/pending):"
-	@cat signoff/pending
-	signoff run signoff/sense_amp.toml
-	signoff run signoff/precharge.toml
-	signoff run signoff/letvo.toml
+	@mkdir -p build/signoff
+	@rm -f $(COLUMN_LOG) $(COLUMN_STATUS)
+	@( signoff run signoff/letvo.toml > $(COLUMN_LOG) 2>&1; echo $$? > $(COLUMN_STATUS) ) & \
+	failed=0; \
+	$(PYTHON) -m pytest -q tests || failed=1; \
+	$(MAKE) kit-rules || failed=1; \
+	echo "open items (signoff/pending):"; \
+	cat signoff/pending || failed=1; \
+	signoff run signoff/sense_amp.toml || failed=1; \
+	signoff run signoff/precharge.toml || failed=1; \
+	wait; \
+	echo "signoff run signoff/letvo.toml"; \
+	cat $(COLUMN_LOG); \
+	test "$$(cat $(COLUMN_STATUS))" = 0 && test $$failed = 0
 
 .PHONY: layout
 

@@ -57,8 +57,11 @@ LOG_FAULTS = re.compile(
     re.IGNORECASE,
 )
 STOP_MET = "condition met: stop"
-# the deck's trtol for the analog part with code models present, and ngspice's stop that sends a run back to trtol 1
+# the deck's trtol for the analog part with code models present and its largest step, and ngspice's stop that sends
+# a run back with a shorter largest step, then to trtol 1
 FAST_TRTOL = "set xtrtol=5"
+TRANSIENT = "tran 100p 2001n 0 1n"
+SHORT_STEP = "tran 100p 2001n 0 250p"
 TIME_STEP_STOP = re.compile(r"timestep too small; time = ([-+0-9.eE]+)", re.IGNORECASE)
 # ngspice's stop when no operating point is found, and the shunt that the run is repeated with
 OPERATING_POINT_FAILED = re.compile(r"timestep too small; initial timepoint", re.IGNORECASE)
@@ -297,6 +300,16 @@ def slow_deck(text):
     return "\n".join(kept)
 
 
+def short_step_deck(text):
+    """The deck with its transient's largest step cut from 1 ns to 250 ps."""
+    lines = text.split("\n")
+    found = [index for index, line in enumerate(lines) if line.strip() == TRANSIENT]
+    if len(found) != 1:
+        raise BenchError(f"the deck has no single '{TRANSIENT}' line to shorten")
+    lines[found[0]] = SHORT_STEP
+    return "\n".join(lines)
+
+
 def time_step_stop(log):
     """Time in s at which ngspice stopped with a time step too small, or None."""
     match = TIME_STEP_STOP.search(log)
@@ -331,9 +344,9 @@ def simulate(folder):
     """Run the deck in folder; returns the CPU seconds that ngspice took.
 
     A run that finds no operating point is run once more with a 1 Tohm shunt on every node
-    (doc/failures/calibration_operating_point.rst). A run that stops with a time step too small at
-    xtrtol is run once more with trtol 1, ngspice's own setting with code models
-    (doc/failures/calibration_timestep.rst).
+    (doc/failures/calibration_operating_point.rst). A run that stops with a time step too small is run
+    once more with a largest step of 250 ps, and if that stops too, with trtol 1, ngspice's own setting
+    with code models (doc/failures/calibration_timestep.rst).
     """
     status, log, seconds = _run(folder)
     if status != 0 and OPERATING_POINT_FAILED.search(log):
@@ -343,13 +356,16 @@ def simulate(folder):
         print(f"calibration: ngspice found no operating point; run again with {SHUNT}", file=sys.stderr)
         status, log, more = _run(folder)
         seconds += more
-    stop = time_step_stop(log) if status != 0 else None
-    if stop is not None:
-        (folder / LOG_NAME).rename(folder / ("xtrtol_" + LOG_NAME))
+    for saved, change, what in (("long_step_", short_step_deck, "a largest step of 250 ps"),
+                                ("xtrtol_", slow_deck, "trtol 1")):
+        stop = time_step_stop(log) if status != 0 else None
+        if stop is None:
+            break
+        (folder / LOG_NAME).rename(folder / (saved + LOG_NAME))
         deck = folder / DECK_NAME
-        deck.write_text(slow_deck(deck.read_text()))
+        deck.write_text(change(deck.read_text()))
         print(f"calibration: ngspice stopped with a time step too small at {stop * 1e9:.2f} ns after "
-              f"{seconds:.1f} s of CPU; run again with trtol 1", file=sys.stderr)
+              f"{seconds:.1f} s of CPU; run again with {what}", file=sys.stderr)
         status, log, more = _run(folder)
         seconds += more
     if status != 0:

@@ -514,6 +514,53 @@ def test_slow_deck_drops_only_the_xtrtol_line():
         calibration.slow_deck(slow)
 
 
+def test_short_step_deck_changes_only_the_transient_line():
+    deck = filled_deck()
+    short = calibration.short_step_deck(deck)
+    assert calibration.TRANSIENT in deck and calibration.SHORT_STEP not in deck
+    assert calibration.SHORT_STEP in short and calibration.TRANSIENT not in short
+    assert len(short.splitlines()) == len(deck.splitlines())
+    with pytest.raises(BenchError, match="no single"):
+        calibration.short_step_deck(short)
+
+
+def scripted_runs(monkeypatch, folder, results):
+    """_run replaced by results in order, each (status, log); records the deck that each run saw."""
+    decks = []
+
+    def run(place):
+        decks.append((place / calibration.DECK_NAME).read_text())
+        status, log = results[len(decks) - 1]
+        (place / calibration.LOG_NAME).write_text(log)
+        return status, log, 10.0
+
+    monkeypatch.setattr(calibration, "_run", run)
+    (folder / calibration.DECK_NAME).write_text(filled_deck())
+    return decks
+
+
+def test_stopped_run_goes_to_a_shorter_step_then_to_trtol_1(tmp_path, monkeypatch):
+    decks = scripted_runs(monkeypatch, tmp_path, [(1, STOPPED_LOG), (1, STOPPED_LOG), (0, "")])
+    assert calibration.simulate(tmp_path) == pytest.approx(30.0)
+    assert calibration.TRANSIENT in decks[0] and calibration.FAST_TRTOL in decks[0]
+    assert calibration.SHORT_STEP in decks[1] and calibration.FAST_TRTOL in decks[1]
+    assert calibration.SHORT_STEP in decks[2] and calibration.FAST_TRTOL not in decks[2]
+    assert (tmp_path / ("long_step_" + calibration.LOG_NAME)).is_file()
+    assert (tmp_path / ("xtrtol_" + calibration.LOG_NAME)).is_file()
+
+
+def test_run_that_a_shorter_step_rescues_keeps_xtrtol(tmp_path, monkeypatch):
+    decks = scripted_runs(monkeypatch, tmp_path, [(1, STOPPED_LOG), (0, "")])
+    assert calibration.simulate(tmp_path) == pytest.approx(20.0)
+    assert len(decks) == 2 and calibration.FAST_TRTOL in decks[1]
+
+
+def test_run_that_stops_at_every_setting_fails(tmp_path, monkeypatch):
+    scripted_runs(monkeypatch, tmp_path, [(1, STOPPED_LOG)] * 3)
+    with pytest.raises(BenchError, match="exited with status 1"):
+        calibration.simulate(tmp_path)
+
+
 # the rerun with a shunt after a failed operating point
 
 NO_OPERATING_POINT_LOG = """Warning: source stepping failed

@@ -26,3 +26,12 @@ Fix
   stderr and runs the sample again: ff_hot sample 20 finished that way at 132.1 s of CPU in all. Against the slow
   settings (trtol 1, reltol 1e-4, 100 ps), sample 1 at tt, ss_cold and ff_hot gave the same code and offsets within
   0.0625 mV at xtrtol 5, at about 40% of the CPU time.
+
+  With the early majority and the narrower search after a 1, the .ci/run of commit 7227efa stopped 5 of 100 samples
+  at xtrtol 5 (tt 5, ss_cold 16, sf_cold 13, fs_hot 10 and 11, between 257 and 907 ns), and each rerun at trtol 1
+  took 190 s of CPU more on average. The same deck of fs_hot sample 10 with a largest step of 250 ps in place of
+  1 ns finished at xtrtol 5 in 108 s, with the same code (-5) and offset before trim as the rerun at trtol 1 and the
+  offset after trim 0.125 mV away, and on tt sample 1 and ff_hot sample 2, which finished at 1 ns, 250 ps gave the
+  same codes and offsets within 0.0625 mV before trim and 0.031 mV after. A stopped run is now run again with a
+  largest step of 250 ps first, kept as long_step_calibration.log, and only a run that stops there too goes to
+  trtol 1.
