@@ -187,7 +187,7 @@ Characteristics
 ---------------
 
 All figures are from the spec check of the whole ``signoff run signoff/letvo.toml`` that .ci/run made on a fresh
-clone of commit de695cb, with the sense amplifier and the precharge extracted. Corners are tt
+clone of commit 76bf6d2, with the sense amplifier and the precharge extracted. Corners are tt
 (1.2 V, 27 C), ss_cold (1.08 V, 0 C), ff_hot (1.32 V, 85 C), sf_cold (1.08 V, 0 C) and fs_hot (1.08 V, 85 C).
 
 .. list-table::
@@ -204,20 +204,20 @@ clone of commit de695cb, with the sense amplifier and the precharge extracted. C
      - 0
    * - Calibration time from the release of rst_n
      - every corner
-     - 96 cycles
+     - 54 cycles (every vote of a step agrees in the transient; 54 to 96 with noise)
      - 150 cycles or fewer
    * - Supply current, continuous reads at 100 MHz, column with code hold and the logic's header off
      - tt
-     - 23.197 uA
+     - 23.228 uA
      - 25 uA or less
    * - Standby current, logic switched off and vdd_cal collapsed, worst of code zero and +31 with the clock stopped
        high and low
      - ff_hot
-     - 230.6 nA (code +31, clock low), of which the header 17.1 nA
+     - 230.5 nA (code +31, clock low), of which the header 17.1 nA
      - 400 nA or less
    * - Recalibration after a one-cycle rst_n pulse with the logic off (second-reset bench)
      - tt, ss_cold, ff_hot
-     - 96 cycles, 0 bit errors after
+     - 54 cycles, 0 bit errors after
      - 150 cycles or fewer
    * - Shortest rst_n pulse that restarts calibration (probes of code hold alone)
      - ff_hot to ss_cold
@@ -225,11 +225,11 @@ clone of commit de695cb, with the sense amplifier and the precharge extracted. C
      - 4 ns or more required
    * - vdd_cal from rst_n falling to within 5% of vdd (wake bench, 4 ns pulse)
      - ss_cold, fs_hot, ff_hot
-     - 22.2, 23.6, 16.5 ns
+     - 21.8, 23.3, 16.3 ns
      - no limit (project's row 25 ns)
    * - Dip of vdd_cal while the logic calibrates (wake bench)
      - ss_cold, fs_hot, ff_hot
-     - 3.16, 3.61, 3.68% of vdd
+     - 2.60, 3.04, 3.01% of vdd
      - no limit (project's row 5%)
    * - Decision time, sense enable to output at half supply, 30 mV input
      - ff_hot to ss_cold
@@ -237,27 +237,27 @@ clone of commit de695cb, with the sense amplifier and the precharge extracted. C
      - 2 ns or less
    * - Input offset after calibration, worst of 20 samples
      - tt, ss_cold, ff_hot, sf_cold, fs_hot
-     - 1.28, 0.97, 1.97, 0.97, 1.19 mV
+     - 1.31, 0.72, 1.84, 1.31, 0.97 mV
      - 4 mV or less
    * - Input offset before trim, worst of 20 samples
      - tt, ss_cold, ff_hot, sf_cold, fs_hot
-     - 18.5, 17.5, 21.0, 17.8, 18.5 mV
+     - 15.2, 13.4, 17.8, 13.8, 15.4 mV
      - reported
    * - Trim step, average over codes 0 to 31 (trim bench)
      - tt, ss_cold, ff_hot, sf_cold, fs_hot
-     - 1.32, 0.75, 1.99, 0.88, 1.29 mV
+     - 1.33, 0.76, 1.99, 0.88, 1.29 mV
      - largest step 2.5 mV or less
    * - Trim range, 31 steps (trim bench)
      - tt, ss_cold, ff_hot, sf_cold, fs_hot
-     - 40.8, 23.2, 61.2, 27.1, 39.7 mV
+     - 40.8, 23.2, 61.4, 27.1, 39.8 mV
      - no limit
    * - Smallest bitline split at sense enable, column bench
      - ss_cold to ff_hot
-     - 1019 to 1238 mV
+     - 1008 to 1211 mV
      - no limit
    * - dout valid before its sampling edge, column bench
      - ss_cold to ff_hot
-     - 3.59 to 4.34 ns
+     - 3.54 to 4.31 ns
      - no limit
    * - Trip point shift of a read of column B against column A, 20 samples (column_b bench)
      - tt
@@ -273,11 +273,11 @@ clone of commit de695cb, with the sense amplifier and the precharge extracted. C
      - 0.7 mV rms (stretch)
    * - Model's final code against the transistors, each of 20 samples (model)
      - every corner
-     - 1 step at most (21 of 100 samples one code apart)
+     - 1 step at most (22 of 100 samples one code apart)
      - 1 step or less
    * - Model's offset after calibration against the transistors, each of 20 samples (model)
      - tt, ss_cold, ff_hot, sf_cold, fs_hot
-     - 1.27, 0.64, 1.41, 0.74, 0.88 mV
+     - 1.27, 0.63, 1.65, 1.04, 1.08 mV
      - 2.5 mV or less
    * - Calibrations with offset plus three sigma of noise under 8 mV, 10,000 trials (model)
      - ss, 1.08 V, 85 C
@@ -301,7 +301,7 @@ says nothing about a 30 mV split; the decision bench (30 mV through precharge an
    :alt: Offset before trim and after calibration for every mismatch sample and corner
 
 .. image:: column_tt.png
-   :alt: End of calibration and the first reads of the checkerboard at tt
+   :alt: End of calibration and the first writes of the checkerboard at tt, dout showing each written value
 
 .. image:: yield_votes.png
    :alt: Yield and the 99.9th percentile of the offset left against votes a step, model at ss, 1.08 V, 85 C
@@ -485,12 +485,13 @@ alone.
 
 In each sample of the calibration bench the model runs its noise-free search on the offset before trim and the unit
 of that sample's largest bit, both found in the same ngspice session. Its final code was at most one step from the
-transistors' (21 of 100 samples one code apart), and its offset after calibration within 1.41 mV of theirs (ff_hot).
+transistors' (22 of 100 samples one code apart), and its offset after calibration within 1.65 mV of theirs (ff_hot).
 The yield bench simulates the model's parameters at ss, 1.08 V and 85 C: u of 0.90 and 0.92 mV, a trim range of
 28.0 mV, an offset at code zero of -4.82 mV with a sigma of 6.37 mV over the amplifier's 20 signal devices (from
 their trip-point shifts and the kit's per-device sigmas), and a noise sigma of 0.41 mV. All 10,000 calibrations met
-the 8 mV bound, with 15 votes and with one. The majority shows in the offset left: its 99.9th percentile is 1.20 mV
-with 15 votes and 1.80 mV with one.
+the 8 mV bound, with 15 votes and with one. The majority shows in the offset left: its 99.9th percentile is 1.16 mV
+with 15 votes and 1.84 mV with one. With that noise a calibration took 53.6 cycles from the logic's release on
+average and 60 at the most.
 
 Layout
 ------

@@ -279,7 +279,7 @@ def main(argv=None):
     parser.add_argument("--out", type=Path, default=Path("doc"))
     options = parser.parse_args(argv)
     plot_offsets(options.run / "spec" / "calibration", options.out / "offset_calibration.png")
-    plot_column(options.run / "spec" / "column" / "tt" / "column.raw", options.out / "column_tt.png", 880, 1080)
+    plot_column(options.run / "spec" / "column" / "tt" / "column.raw", options.out / "column_tt.png", 540, 780)
     plot_staircase(options.run / "spec" / "trim", options.out / "trim_staircase.png")
     plot_yield(options.run / "spec" / "yield", options.out / "yield_votes.png")
     plot_staircase_model(options.run / "spec" / "trim", options.run / "spec" / "trim_weights",

@@ -26,7 +26,10 @@ Fix
     171 s, with the same codes and offsets. The column and second-reset benches calibrate in 54 cycles too, and
     their schedules give calibration 70 cycles in place of 100.
   - The trip point after a 1 is searched within 1 mV of the one after a 0, and the three bench drivers of inputs
-    that stay low (we, din, sel) became source resistances.
+    that stay low (we, din, sel) became source resistances. Two samples took 112.5 and 114.9 s at tt and 113.6 and
+    117.5 s at ff_hot (build/signoff/v2.cal.tt and v2.cal.ff).
+  - A run that stops with a time step too small is run again with a largest step of 250 ps before trtol 1, which
+    took the five such samples of a CI run from 240 to 290 s to 154 to 226 s (doc/failures/calibration_timestep.rst).
 
   Tried and not kept:
 
@@ -36,5 +39,6 @@ Fix
   - Code hold's always-on control as digital gates in this bench took a run to 103 s. It was dropped because code
     hold is a transistor block of the column and the specification allows no ideal stand-in between its blocks.
 
-  A run still takes about 100 s of CPU against the plan's 90 s, and the bench's 100 runs remain the largest part of
-  CI's CPU time.
+  In the .ci/run of commit 76bf6d2 a run took 104.3 to 225.8 s of CPU, median 118.6 s, 12,051 s in all, against the
+  plan's 90 s a run and 19,580 s in the run of de695cb. The bench is still 62% of CI's CPU time, and CI ended 21 s
+  inside its 45 minutes.

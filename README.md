@@ -31,11 +31,12 @@ lines, so in reads and standby the logic is switched off.
 ## Results
 
 Every figure below is from the spec checks of the `signoff run` commands that .ci/run made on a fresh clone of commit
-de695cb (five corners, 20 fixed-seed mismatch samples a corner for the calibration bench), unless a row says
-otherwise. In that run sample 8 at ss_cold found no operating point at first and was run again with a 1 Tohm shunt
-on every node (doc/failures/calibration_operating_point.rst). Circuit figures are from ngspice. The sense amplifier and the
-precharge are drawn (layout/) and every bench simulates them extracted, with capacitance only and the amplifier's
-parallel fingers merged; every other block, code hold among them, is simulated from its schematic, with junction
+76bf6d2 (five corners, 20 fixed-seed mismatch samples a corner for the calibration bench), unless a row says
+otherwise. In that run five calibration samples (tt 5, ss_cold 16, sf_cold 13, fs_hot 10 and 11) stopped with a time
+step too small at a largest step of 1 ns and finished when run again at 250 ps (doc/failures/calibration_timestep.rst).
+The run of commit 7227efa, with the reruns at trtol 1, gave the same figure for every row. Circuit figures are from
+ngspice. The sense amplifier and the precharge are drawn (layout/) and every bench simulates them extracted, with
+capacitance only and the amplifier's parallel fingers merged; every other block, code hold among them, is simulated from its schematic, with junction
 areas and estimated wire loads on the nets between blocks. Since most blocks of the column are still schematic,
 signoff labels these rows "on the schematic". Model figures come from letvo/model.py with parameters that the same
 bench simulated at the same corner; logic figures come from Icarus and the kit's OpenROAD flow.
@@ -44,20 +45,20 @@ bench simulated at the same corner; logic figures come from Icarus and the kit's
 |---|---|---|---|
 | read_tt | 0 bit errors at tt | 0, met | column |
 | checkerboard | 0 bit errors at every corner | 0 at all five corners, met | column |
-| cal_cycles | 150 cycles or fewer | 96 at all five corners, met | column |
-| read_current | 25 uA or less at tt | 23.197 uA (column with code hold 23.1967 uA, the logic's header off 0.3 nA), met | column |
-| standby_current | 400 nA or less at ff_hot | 230.6 nA (code +31, clock stopped low; 228.2 nA at code zero), met | standby |
+| cal_cycles | 150 cycles or fewer | 54 at all five corners, met | column |
+| read_current | 25 uA or less at tt | 23.228 uA (column with code hold 23.2275 uA, the logic's header off 0.3 nA), met | column |
+| standby_current | 400 nA or less at ff_hot | 230.5 nA (code +31, clock stopped low; 228.2 nA at code zero), met | standby |
 | decision_time | 2 ns or less | 0.095 ns (ff_hot) to 0.206 ns (ss_cold), met | decision |
-| offset_after | 4 mV or less, worst of 20 samples | 1.28 mV (tt), 0.97 mV (ss_cold), 1.97 mV (ff_hot), 0.97 mV (sf_cold), 1.19 mV (fs_hot), met | calibration |
-| offset_before | reported | worst 18.5 mV (tt), 17.5 mV (ss_cold), 21.0 mV (ff_hot), 17.8 mV (sf_cold), 18.5 mV (fs_hot) | calibration |
+| offset_after | 4 mV or less, worst of 20 samples | 1.31 mV (tt), 0.72 mV (ss_cold), 1.84 mV (ff_hot), 1.31 mV (sf_cold), 0.97 mV (fs_hot), met | calibration |
+| offset_before | reported | worst 15.2 mV (tt), 13.4 mV (ss_cold), 17.8 mV (ff_hot), 13.8 mV (sf_cold), 15.4 mV (fs_hot) | calibration |
 | input_noise (stretch) | 0.7 mV rms or less | 0.30 mV rms (ss_cold) to 0.46 mV rms (ff_hot), an estimate from .noise at the read's integration state, met | noise |
-| model_code | one step or less, each sample | at most 1 step at every corner (21 of 100 samples one code apart), met (model against the extracted core) | calibration |
-| model_residual | 2.5 mV or less, each sample | 1.27 mV (tt), 0.64 mV (ss_cold), 1.41 mV (ff_hot), 0.74 mV (sf_cold), 0.88 mV (fs_hot), met | calibration |
+| model_code | one step or less, each sample | at most 1 step at every corner (22 of 100 samples one code apart), met (model against the extracted core) | calibration |
+| model_residual | 2.5 mV or less, each sample | 1.27 mV (tt), 0.63 mV (ss_cold), 1.65 mV (ff_hot), 1.04 mV (sf_cold), 1.08 mV (fs_hot), met | calibration |
 | calibration_yield (stretch) | 99.9% at ss, 85 C | 100% of 10,000 (also with one vote a step), met (model) | yield |
 | logic_bench | 0 failures | 0 of 4000 cases, met (Icarus) | logic_bench |
-| logic_reset | 0 unknown outputs | 0 over 4946 checked cycles and 50 releases, met (Icarus) | logic_reset |
+| logic_reset | 0 unknown outputs | 0 over 3330 checked cycles and 50 releases, met (Icarus) | logic_reset |
 | route_violations | 0 | 0, met (routed logic) | flow |
-| slack_slow, slack_fast | 0 ns or more, 5% derate | 0.294 ns (slow, hold; setup 1.732 ns), 0.124 ns (fast, hold; setup 2.465 ns), met | flow |
+| slack_slow, slack_fast | 0 ns or more, 5% derate | 0.296 ns (slow, hold; setup 1.363 ns), 0.125 ns (fast, hold; setup 2.307 ns), met | flow |
 
 The project's own rows in signoff/letvo.toml, on the same run:
 
@@ -70,17 +71,19 @@ The project's own rows in signoff/letvo.toml, on the same run:
 | precharge_after_word_line | word line off to precharge on, 0 or more | 0.151 ns (ff_hot) to 0.216 ns (ss_cold), met | edges |
 | sense_after_mux | mux off to sense enable, 0 or more | 0.250 ns (ff_hot) to 0.434 ns (ss_cold), met | edges |
 | column_b_shift | 1.8 mV or less, 20 samples at tt | 0.02 to 1.43 mV, met | column_b |
-| model_weights | 0.5 steps or less | 0.139 (sf_cold) to 0.207 steps (ff_hot), met | trim_weights |
+| model_weights | 0.5 steps or less | 0.108 (ss_cold) to 0.187 steps (ff_hot), met | trim_weights |
 | held_lines | a held trim line 2% of vdd or less from its rail, ff_hot | 0.0008%, met | standby |
 | switch_off | the logic's header off, vdd_cal collapsed, 20 nA or less at ff_hot | 17.1 nA, met | standby |
 | reset_all_or_nothing | rst_n pulses of 0.5 to 10 ns that skip a calibration, 0 | 0 at tt, ss_cold and ff_hot, met | reset_pulse |
-| recalibration_cycles | a one-cycle rst_n pulse with the logic off, 150 cycles or fewer | 96 at tt, ss_cold and ff_hot, met | second_reset |
+| recalibration_cycles | a one-cycle rst_n pulse with the logic off, 150 cycles or fewer | 54 at tt, ss_cold and ff_hot, met | second_reset |
 | reads_after_recalibration | 0 bit errors | 0 at tt, ss_cold and ff_hot, met | second_reset |
 | recalibrated_code_held | held lines against the logic's code, 0 | 0 at tt, ss_cold and ff_hot, met | second_reset |
-| wake_time | rst_n falling to vdd_cal within 5%, 25 ns or less | 22.2 ns (ss_cold), 23.6 ns (fs_hot), 16.5 ns (ff_hot), met | wake |
-| release_margin | vdd_cal settled to the logic's first edge out of reset, 5 ns or more | 13.7 ns (ss_cold), 12.2 ns (fs_hot), 19.2 ns (ff_hot), met | wake |
-| vdd_cal_dip | 5% of vdd or less | 3.16% (ss_cold), 3.61% (fs_hot), 3.68% (ff_hot), met | wake |
+| wake_time | rst_n falling to vdd_cal within 5%, 25 ns or less | 21.8 ns (ss_cold), 23.3 ns (fs_hot), 16.3 ns (ff_hot), met | wake |
+| release_margin | vdd_cal settled to the logic's first edge out of reset, 5 ns or more | 14.1 ns (ss_cold), 12.5 ns (fs_hot), 19.5 ns (ff_hot), met | wake |
+| vdd_cal_dip | 5% of vdd or less | 2.60% (ss_cold), 3.04% (fs_hot), 3.01% (ff_hot), met | wake |
 | output_mismatches | the routed logic's outputs against the RTL's, 0 | 0 at ss_cold, fs_hot and ff_hot, met | wake |
+| reset_codes | calibrations after a reset that end on another code than the noise-free search, 0 | 0 of 30, met (Icarus) | logic_reset |
+| reset_cycles | calibrations after a reset that do not end 50 cycles after release, 0 | 0 of 30, met (Icarus) | logic_reset |
 
 The drawn blocks' own configurations, of kind analog, judge each block alone at tt, ss_cold and ff_hot, extracted:
 
@@ -90,9 +93,9 @@ The drawn blocks' own configurations, of kind analog, judge each block alone at 
 | signoff/precharge.toml | DRC, LVS (3 devices, 4 ports), extraction | bitline_restore: a fully discharged bitline back within 3 mV of its pair and 5% of supply, 2 ns or less | met, 0.124 ns (ff_hot) to 0.281 ns (ss_cold) |
 
 The standby bench measures the column with the logic switched off and vdd_cal collapsed: 223.0 and 228.2 nA at code
-zero with the clock stopped high and low, 225.5 and 230.6 nA at code +31, vdd_cal at 5 mV, and the header's off
-current 17.1 nA of it. The column bench's read current at tt, 23.197 uA, misses the plan's 23 uA target by 0.2 uA
-and meets the specification's 25 uA; code hold adds about 0.1 uA to the column's 23.10 uA of the earlier run, the
+zero with the clock stopped high and low, 225.4 and 230.5 nA at code +31, vdd_cal at 6 mV, and the header's off
+current 17.1 nA of it. The column bench's read current at tt, 23.228 uA, misses the plan's 23 uA target by 0.2 uA
+and meets the specification's 25 uA; code hold adds about 0.1 uA to the column's 23.10 uA of the run before it, the
 nand of its clock gate and its leakage. The wake bench's inrush into an empty vdd_cal is 2.1 mA at ss_cold and
 fs_hot and 4.2 mA at ff_hot.
 
@@ -101,12 +104,12 @@ with each line driven by code hold's output stage. Runs of it by `signoff sim` a
 within the search's resolution of the earlier run's: an average step of 1.33 mV at tt, 0.75 mV at ss_cold and
 1.99 mV at ff_hot, 31 steps spanning 40.8, 23.2 and 61.4 mV, and at code zero a systematic offset of -5.2 mV at tt (-5.4 mV at ss_cold, -4.7 mV at ff_hot) from the
 extracted amplifier's input wiring (doc/failures/input_wiring_offset.rst), which the trim absorbs. After calibration
-the trip point approached after a 0 and after a 1 differs by 0.125 mV at most (hysteresis_after_mv). The column
-bench's smallest bitline split at sense enable is 1019 mV (fs_hot) to 1239 mV (ff_hot), since the word line drives
+the trip point approached after a 0 and after a 1 differs by 0.1875 mV at most (hysteresis_after_mv). The column
+bench's smallest bitline split at sense enable is 1008 mV (fs_hot) to 1211 mV (ff_hot), since the word line drives
 the bitlines near full swing, so its 0 bit errors say nothing about a 30 mV split; the decision and calibration
-benches cover that. dout is valid 3.58 ns (ss_cold) to 4.33 ns (ff_hot) before the edge that samples it. A read of
+benches cover that. dout is valid 3.54 ns (ss_cold) to 4.31 ns (ff_hot) before the edge that samples it. A read of
 column B shifts the trip point by up to 1.43 mV against column A over 20 samples at tt (column_b bench), so with the
-worst offset after calibration (1.97 mV) a read of either column stays within 4 mV.
+worst offset after calibration (1.84 mV) a read of either column stays within 4 mV.
 
 The drawn core passes the project's own check of two kit rules that the DRC deck does not judge (layout/kit_rules.py,
 `make kit-rules`): every N+ area outside a well lies within 6.66 um of a substrate tie (LU.b allows 20 um), and no
@@ -237,7 +240,9 @@ yield bench gave a unit of 0.90 (p) and 0.92 mV (n), a trim range of 28.0 mV, an
 (input wiring) with a sigma of 6.37 mV (the two latch NMOS and the two input devices contribute about 3.1 mV each),
 and a noise sigma of 0.405 mV (0.388 mV from ngspice's own integral). Every one of the 10,000 calibrations met
 offset plus three sigma of noise under 8 mV, with 15 votes and with one; the 99.9th percentile of the offset left is
-1.20 mV with 15 votes and 1.80 mV with one vote a step, which is where the majority shows.
+1.16 mV with 15 votes and 1.84 mV with one vote a step, which is where the majority shows. With that noise a
+calibration takes 53.6 cycles from the logic's release on average and 60 at the most, against 50 when every vote of
+a step agrees.
 
 ## Running it
 
@@ -249,7 +254,7 @@ stimulus, draw and extract the core and take the calibration logic through the f
 | Command | What it does |
 |---|---|
 | `make column` | Runs the whole column at tt (calibration, checkerboard and inverse, read after standby) and prints bit_errors, cal_cycles and read_current_ua, the column's current plus the off current of the logic's header. |
-| `make test` | Draws and extracts the core, takes the logic through the flow, runs the unit tests and the kit-rule check, prints the open items, then runs `signoff run` on signoff/sense_amp.toml, signoff/precharge.toml and signoff/letvo.toml, in that order. This is what `.ci/run` calls. |
+| `make test` | Draws and extracts the core and takes the logic through the flow, then starts `signoff run` on signoff/letvo.toml and, beside it, runs the unit tests and the kit-rule check, prints the open items and runs `signoff run` on signoff/sense_amp.toml and signoff/precharge.toml. It prints the column's report last and fails if any part fails. This is what `.ci/run` calls. |
 | `make flow` | Takes the calibration logic through the kit's OpenROAD flow into build/flow and writes its power reports and its netlist in the kit's transistors there. |
 | `make plots` | Redraws the datasheet's figures in doc/ from the last whole signoff run in build/signoff/letvo. |
 | `make layout` | Draws the sense amplifier and the precharge into build/gds, extracts the sense amplifier with `signoff extract` and merges its parallel fingers into build/extracted/sense_amp_merged.spice, the netlist that the benches simulate. |
@@ -279,32 +284,33 @@ Raw files are read with spicelib's `RawRead`, a maintained reader of ngspice's b
 
 ## Run times
 
-Times are from the whole signoff run of .ci/run on a fresh clone of commit de695cb on this project's machine kind (8
+Times are from the whole signoff run of .ci/run on a fresh clone of commit 76bf6d2 on this project's machine kind (8
 cores), one ngspice thread a run and up to eight runs at once, with the drawn core extracted; its figures are those
 above. The calibration bench reports ngspice's own CPU time. The others are the wall time of each run folder, which
 is close to its CPU time because each run has a core of its own.
 
 | Bench | Runs | Time a run |
 |---|---|---|
-| column | 5 (one a corner) | 795 to 867 s |
-| calibration | 100 (20 samples at each corner) | 160.7 to 461.1 s of CPU, median 193.2 s, 19,580 s in all; ss_cold sample 8 run again with the shunt, none at trtol 1 |
-| trim | 5 | 197 to 222 s |
-| trim_weights | 5 | 79 to 85 s |
-| yield | 1 (ss_cold at 85 C) | 321 s, of which the parameter deck 309 s of CPU |
-| standby | 1 (ff_hot) | 1014 s, two codes with the routed logic's transistors behind the header |
-| second_reset | 3 (tt, ss_cold, ff_hot) | 332 to 356 s |
-| wake | 3 (ss_cold, ff_hot, fs_hot) | 138 to 165 s |
-| reset_pulse | 3 (tt, ss_cold, ff_hot) | 128 to 135 s |
-| edges | 5 | 22 to 25 s |
-| decision | 5 | 22 to 24 s |
-| noise | 5 | 11 to 13 s |
-| column_b | 20 (samples at tt) | 15 to 18 s |
-| faults | trim_bank_wrong_node and trim_bit_units (the core drawn again and the trim_weights bench at 5 corners each), majority_seven (logic_bench), latches_transparent (standby at ff_hot) | 1504 s for the check, of which latches_transparent 1503 s (its standby run ends held_lines at 100%) |
-| signoff/sense_amp.toml, signoff/precharge.toml | DRC, LVS, extraction, 3 short runs and the layout fault | about 20 s each |
+| column | 5 (one a corner) | 456 to 523 s |
+| calibration | 100 (20 samples at each corner) | 104.3 to 225.8 s of CPU, median 118.6 s, 12,051 s in all; five samples run again at a largest step of 250 ps, none at trtol 1 |
+| trim | 5 | 190 to 208 s |
+| trim_weights | 5 | 91 to 96 s |
+| yield | 1 (ss_cold at 85 C) | about 335 s, of which the parameter deck 322 s of CPU |
+| standby | 1 (ff_hot) | 174 s, two codes with the routed logic's transistors behind the header |
+| second_reset | 3 (tt, ss_cold, ff_hot) | 136 to 167 s |
+| wake | 3 (ss_cold, ff_hot, fs_hot) | 144 to 165 s |
+| reset_pulse | 3 (tt, ss_cold, ff_hot) | 120 to 129 s |
+| edges | 5 | 21 to 24 s |
+| decision | 5 | 25 to 33 s |
+| noise | 5 | 10 to 12 s |
+| column_b | 20 (samples at tt) | 15 to 20 s |
+| faults | trim_bank_wrong_node and trim_bit_units (the core drawn again and the trim_weights bench at 5 corners each), majority_seven (logic_bench), latches_transparent (standby at ff_hot) | 250 s for the check: 242 and 245 s for the two drawn faults, 133 s for latches_transparent (its standby run ends held_lines at 100%), 6 s for majority_seven |
+| signoff/sense_amp.toml, signoff/precharge.toml | DRC, LVS, extraction, 3 short runs and the layout fault | about 20 s each, beside the column's sign-off |
 
-`make flow` takes about 55 s before the signoff runs. The calibration bench misses its target of 90 s of CPU a run:
+`make flow` takes about 50 s before the signoff runs. The calibration bench misses its target of 90 s of CPU a run:
 code hold adds 240 devices to a deck of about 190, and ngspice evaluates every device at every iteration, so a run
-costs about 2.3 times what it did before code hold (doc/failures/calibration_cpu_code_hold.rst).
+of 108 cycles costs about 1.4 times what a run of 150 cycles did before code hold
+(doc/failures/calibration_cpu_code_hold.rst).
 
 The trim bench runs each decision at a largest time step of 100 ps, which halved it against ngspice's default of
 10 ps; at tt and ff_hot on the schematic every step and the range came out within 0.02 and 0.3 mV of the default. Magic's netlist of the
@@ -313,7 +319,9 @@ netlist takes about 78 s (doc/failures/extracted_trim_step.rst).
 
 The calibration deck runs its analog part at xtrtol 5 with reltol 3e-4 and a largest step of 1 ns, where ngspice
 would cut trtol to 1 because of the code models, and its search before trim approaches the trip point from one
-side only. Both were checked against the slower settings (trtol 1, reltol 1e-4, 100 ps), one sample a corner, on the
+side only. The column and second-reset benches also run at xtrtol 5: at tt the column took 435 s in place of about
+780 s with the read current 0.13% higher, and the second reset 131 s in place of 212 s with the same bits and
+cycles. Both were checked against the slower settings (trtol 1, reltol 1e-4, 100 ps), one sample a corner, on the
 schematic (runs of the deck written by `signoff sim signoff/letvo.toml calibration --corner C`, sample 1, with the
 search from both sides):
 
@@ -325,15 +333,18 @@ search from both sides):
 
 Each of these runs shared the eight cores with seven to ten other runs. Searching before trim after a 0 only
 gave the same code and offsets for tt sample 1 and took 75 s of CPU in place of 91 s. At xtrtol 7 (75 s a run),
-4 of 20 samples at sf_cold stopped with a time step too small, and at xtrtol 5 one sample in 20 at ff_hot and at
-fs_hot still did; such a run is run again at trtol 1 and says so (doc/failures/calibration_timestep.rst).
+4 of 20 samples at sf_cold stopped with a time step too small, and at xtrtol 5 a few samples in 100 still do; such
+a run is run again with a largest step of 250 ps, then at trtol 1 if it stops again, and says so
+(doc/failures/calibration_timestep.rst).
 
-On a fresh clone of commit de695cb with an empty HOME, .ci/run took 5363 s (89 minutes) of wall time and 31,368 s
-(8.7 hours) of CPU, user and system, over its own processes and their children: the spec check of signoff/letvo.toml
-took 3720 s and its fault check 1504 s. That is twice the 45 minutes that CI is allowed on eight cores, and on a
-machine of two cores it would run past CI's 120 minutes. The calibration bench alone took 19,580 s of CPU. The run
-ended in an error of the fault check: the build of trim_bank_wrong_node failed when two KLayout runs of signoff's
-fault builds removed each other's files in the kit's PCell library, which writes them into the temporary folder
-under fixed names. The Makefile now gives each KLayout run a temporary folder of its own; three runs at once then
-drew the amplifier without an error. The other three faults were caught (trim_bit_units and majority_seven miss
-their rows, latches_transparent misses held_lines at 100%), and the spec check passed all 32 items.
+On a fresh clone of commit 76bf6d2 with an empty HOME, .ci/run took 2679 s (44.7 minutes) of wall time and 19,534 s
+(5.4 hours) of CPU, user and system, over its own processes and their children. The spec check of signoff/letvo.toml
+took 2352 s and its fault check 250 s, and the set-up, the build and the flow about 77 s. The tests, the kit-rule
+check and the drawn blocks' sign-off run beside the column's sign-off. That is within the 45 minutes that CI is
+allowed on eight cores, but by 21 s only. On a machine of two cores the same CPU time would take
+about 163 minutes, past CI's 120. The calibration bench is 62% of the CPU time.
+
+The run before the last changes, on commit 7227efa, took 2837 s (47.3 minutes) and 20,084 s of CPU, with the tests
+ahead of the column's sign-off and five calibration samples run again at trtol 1. The run of commit 3f1dfa2 took
+about 83 minutes and that of de695cb 89 minutes, when a calibration took 96 cycles, the column and second-reset
+benches ran at trtol 1 and the standby bench took 954 to 1014 s.
