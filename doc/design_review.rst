@@ -451,6 +451,13 @@ specification's rule on ideal parts between the analog blocks.
      - The calibration bench compares the held lines after trim with the code that the logic drives at the fall
        of cal_busy_l and fails on any bit.
      - calibration bench at every corner; tests/test_calibration.py
+   * - In the column and calibration benches the logic's bridges hold their levels whatever vdd_cal does, so no
+       bench with the co-simulated logic shows the latches closing while the logic's outputs collapse.
+     - tests nothing
+     - None in those benches. The standby bench starts late in a calibration with stand-ins on vdd_cal that load
+       the code, and a bench nmos collapses vdd_cal from 8 ns after awake falls, faster than the logic's leakage
+       would, so a latch that closed late would follow its stand-in down.
+     - standby bench (held_lines); fault latches_transparent
 
 Checked and found sound by the reviewer: the 3-bit counts never wrap, because a count at 7 that meets its own value
 ends the step; the step's decision is the vote sampled at its end; the hand-over at 52 and 53 cycles; 54 cycles when
