@@ -455,8 +455,8 @@ specification's rule on ideal parts between the analog blocks.
        bench with the co-simulated logic shows the latches closing while the logic's outputs collapse.
      - tests nothing
      - None in those benches. The standby bench starts late in a calibration with stand-ins on vdd_cal that load
-       the code, and a bench nmos collapses vdd_cal from 8 ns after awake falls, faster than the logic's leakage
-       would, so a latch that closed late would follow its stand-in down.
+       the code, and a bench nmos collapses vdd_cal from about 7 ns after awake falls, faster than the logic's leakage
+       would, so a latch still open by then follows its stand-in down.
      - standby bench (held_lines); fault latches_transparent
 
 Checked and found sound by the reviewer: the 3-bit counts never wrap, because a count at 7 that meets its own value
