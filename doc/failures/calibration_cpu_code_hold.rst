@@ -41,4 +41,5 @@ Fix
 
   In the .ci/run of commit 76bf6d2 a run took 104.3 to 225.8 s of CPU, median 118.6 s, 12,051 s in all, against the
   plan's 90 s a run and 19,580 s in the run of de695cb. The bench is still 62% of CI's CPU time, and CI ended 21 s
-  inside its 45 minutes.
+  inside its 45 minutes. A second run of the same code (8008aaf) took 13,671 s in the bench and 49.8 minutes in all,
+  so CI's time is still over its 45 minutes as often as not.

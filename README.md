@@ -341,7 +341,10 @@ On a fresh clone of commit 76bf6d2 with an empty HOME, .ci/run took 2679 s (44.7
 (5.4 hours) of CPU, user and system, over its own processes and their children. The spec check of signoff/letvo.toml
 took 2352 s and its fault check 250 s, and the set-up, the build and the flow about 77 s. The tests, the kit-rule
 check and the drawn blocks' sign-off run beside the column's sign-off. That is within the 45 minutes that CI is
-allowed on eight cores, but by 21 s only. On a machine of two cores the same CPU time would take
+allowed on eight cores, but by 21 s only, and a second run of the same code (commit 8008aaf, which changed only
+documents and figures) took 2988 s (49.8 minutes) and 21,750 s of CPU on the same machine, with the spec check at
+2612 s, the fault check at 295 s and the calibration bench at 13,671 s: the runs vary by about 10% in CPU time, so CI does not reliably end within its
+45 minutes. On a machine of two cores the same CPU time would take
 about 163 minutes, past CI's 120. The calibration bench is 62% of the CPU time.
 
 The run before the last changes, on commit 7227efa, took 2837 s (47.3 minutes) and 20,084 s of CPU, with the tests
