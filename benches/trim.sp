@@ -1,4 +1,4 @@
-Letvo trim staircase: offset against trim code through precharge and mux
+Letvo trim staircase and weights: offset against trim code through precharge and mux
 .include ../spice/column_ctrl.spice
 .include ../spice/precharge.spice
 .include ../spice/colmux.spice
@@ -72,96 +72,166 @@ xw_sae sae 0 cparasitic c=2f
 
 .control
 let supply = @vcolumn[dc]
-option noinit
+* Every operating point here ends in gmin stepping, so the plain iterations that fail first are skipped. That saved
+* about 8% of the run at tt with every trip point unchanged.
+option noinit noopiter
 save v(outp) v(outn)
 
-* bisection of the trip point for each code, p side positive
+* end of a decision
+* A transient is stopped once one output is above 90% of the supply and the other below 10%, from where the latch
+* never turns back. Every figure came out unchanged at all five corners, and a run took 8 to 13% less time at tt and
+* fs_hot. An undecided transient runs to 2.2 ns and is read at its last point.
+let settled_high = 0.9 * supply
+let settled_low = 0.1 * supply
+stop when v(outp) gt $&settled_high when v(outn) lt $&settled_low
+stop when v(outn) gt $&settled_high when v(outp) lt $&settled_low
+
+* bisection grid
+* The window of +-160 mV holds full scale at ff_hot (about 62 mV) beyond the systematic offset (about 5 mV), and also a
+* staircase that a wiring slip has moved off zero (a bank bit on the wrong node put code zero at -65 mV at tt). A
+* window that followed the code put such a code zero outside it, and the bench then printed no step at all. Twelve
+* halvings leave cells of 0.078 mV.
+let edge = 0.16
+let cells = 4096
+let cell = 2 * edge / cells
+let found = vector(32) * 0
+let found_p = found
+
+* trip point for each code, p side positive
+* Code zero is common to both sides and is found once.
+let is_n = 0
 foreach side p n
   foreach bit 0 1 2 3 4
     alter vtp{$bit} dc = 0
     alter vtn{$bit} dc = 0
   end
+  set last = 0
 
   foreach code 0 1 2 3 4 7 8 15 16 31
-    let c = $code
-    let bit0 = c - 2 * floor(c / 2)
-    let bit1 = floor(c / 2) - 2 * floor(c / 4)
-    let bit2 = floor(c / 4) - 2 * floor(c / 8)
-    let bit3 = floor(c / 8) - 2 * floor(c / 16)
-    let bit4 = floor(c / 16)
-    let level0 = bit0 * supply
-    let level1 = bit1 * supply
-    let level2 = bit2 * supply
-    let level3 = bit3 * supply
-    let level4 = bit4 * supply
-    alter vt{$side}0 dc = $&level0
-    alter vt{$side}1 dc = $&level1
-    alter vt{$side}2 dc = $&level2
-    alter vt{$side}3 dc = $&level3
-    alter vt{$side}4 dc = $&level4
+    let wanted = (1 - is_n) + ($code gt 0)
+    if wanted
+      let c = $code
+      let bit0 = c - 2 * floor(c / 2)
+      let bit1 = floor(c / 2) - 2 * floor(c / 4)
+      let bit2 = floor(c / 4) - 2 * floor(c / 8)
+      let bit3 = floor(c / 8) - 2 * floor(c / 16)
+      let bit4 = floor(c / 16)
+      let level0 = bit0 * supply
+      let level1 = bit1 * supply
+      let level2 = bit2 * supply
+      let level3 = bit3 * supply
+      let level4 = bit4 * supply
+      alter vt{$side}0 dc = $&level0
+      alter vt{$side}1 dc = $&level1
+      alter vt{$side}2 dc = $&level2
+      alter vt{$side}3 dc = $&level3
+      alter vt{$side}4 dc = $&level4
 
-    * One window for every code: +-150 mV holds the full range at ff_hot (about 72 mV) and also a staircase
-    * that a wiring slip has moved off zero. A window that followed the code put such a code 0 outside it, and
-    * the bench then printed no step at all.
-    let high = 0.15
-    let low = -high
-    let trial = 0
-    let ends = 0
-    let searching = 1
-    while searching
-      let split = (low + high) / 2
-      if trial = 0
-        let split = low
+      * starting interval
+      * Code zero and the p side's first code search the whole window. Every later code starts from the smallest
+      * aligned interval of the grid that holds its predicted trip point with a quarter of the predicted shift, and
+      * at least 2 mV, to spare. The prediction scales the last code found on that side, or mirrors the p side for the
+      * n side's first code. A bisection passes through every aligned interval that holds the trip point, so the
+      * search ends in the same cell as one over the whole window.
+      let predicted = 0
+      if found[$last] * ($last gt 0)
+        let predicted = 1
+        let guess = offset_{$side}0 + (offset_{$side}{$last} - offset_{$side}0) * $code / $last
       end
-      if trial = 1
-        let split = high
+      if is_n * ($last eq 0) * found_p[0] * found_p[$code]
+        let predicted = 1
+        let guess = 2 * offset_p0 - offset_p{$code}
       end
-      let bl = supply - (abs(split) - split) / 2
-      let blb = supply - (abs(split) + split) / 2
-      alter vbl dc = $&bl
-      alter vblb dc = $&blb
-      * A 100 ps largest step halves the run against the default of 10 ps: at tt and ff_hot every step and the
-      * range came out within 0.02 and 0.3 mV of it.
-      tran 10p 2.2n 0 100p
-      meas tran outp_end find v(outp) at=2.1n
-      meas tran outn_end find v(outn) at=2.1n
-      let resolved = abs(outp_end - outn_end) gt 0.5 * supply
-      let one = outp_end gt outn_end
-      set one = $&one
-      set resolved = $&resolved
-      destroy all
-      if $resolved = 0
-        echo trim: no decision at code $side$code split $&split
+      let start_low = 0
+      let start_high = cells
+      if predicted
+        let margin = max(abs(guess - offset_{$side}0) / 4, 2)
+        let bottom = floor((guess - margin) / 1e3 / cell + cells / 2)
+        let bottom = min(max(bottom, 0), cells - 1)
+        let top = ceil((guess + margin) / 1e3 / cell + cells / 2)
+        let top = max(min(top, cells), bottom + 1)
+        let size = 1
+        let start_low = bottom
+        let wider = (start_low + size) lt top
+        while wider
+          let size = 2 * size
+          let start_low = floor(bottom / size) * size
+          let wider = (start_low + size) lt top
+        end
+        let start_high = start_low + size
       end
-      if trial = 0
-        let ends = ends + 1 - $one
-      end
-      if trial = 1
-        let ends = ends + $one
-      end
-      if trial gt 1
-        if $one
-          let high = split
+
+      * bisection on grid indices
+      * A search that ends against an edge of its starting interval that never moved may have missed the trip point,
+      * so that code is searched again over the whole window.
+      let searching = 1
+      while searching
+        let low = start_low
+        let high = start_high
+        let open = (high - low) gt 1
+        while open
+          let middle = (low + high) / 2
+          let split = middle * cell - edge
+          let bl = supply - (abs(split) - split) / 2
+          let blb = supply - (abs(split) + split) / 2
+          alter vbl dc = $&bl
+          alter vblb dc = $&blb
+          * Steps are kept to 50 ps, because at sf_cold a split a few uV from the trip point held the amplifier until
+          * 1.5 ns and took off within one 100 ps step, after which no shorter step converged and the transient
+          * stopped.
+          tran 10p 2.2n 0 50p
+          let final = length(time) - 1
+          let outp_end = v(outp)[final]
+          let outn_end = v(outn)[final]
+          let resolved = abs(outp_end - outn_end) gt 0.5 * supply
+          let one = outp_end gt outn_end
+          set one = $&one
+          set resolved = $&resolved
+          destroy all
+          if $resolved = 0
+            echo trim: no decision at code $side$code split $&split
+          end
+          if $one
+            let high = middle
+          else
+            let low = middle
+          end
+          let open = (high - low) gt 1
+        end
+        let stuck = (low eq start_low) * (start_low gt 0) + (high eq start_high) * (start_high lt cells)
+        if stuck
+          echo trim: code $side$code left its starting interval and is searched over the whole window
+          let start_low = 0
+          let start_high = cells
         else
-          let low = split
+          let searching = 0
         end
       end
-      let trial = trial + 1
 
-      * to 0.05 mV, and no further than 24 trials
-      let width = high - low
-      let open = (trial lt 2) + (width gt 5e-5)
-      let outside = (trial eq 2) * (ends lt 2)
-      let searching = (open gt 0) * (trial lt 24) * (1 - outside)
-    end
-    if ends = 2
-      let offset_{$side}{$code} = (low + high) / 2 * 1e3
-      let shown = offset_{$side}{$code}
-      echo offset_{$side}{$code}_mv = $&shown
-    else
-      echo trim: the trip point at code $side$code is outside the window
+      * an end of the window that never moved means the trip point is outside it
+      let outside = (low eq 0) + (high eq cells)
+      if outside
+        echo trim: the trip point at code $side$code is outside the window
+      else
+        let offset_{$side}{$code} = ((low + high) / 2 * cell - edge) * 1e3
+        let found[$code] = 1
+        set last = $code
+        let shown = offset_{$side}{$code}
+        echo offset_{$side}{$code}_mv = $&shown
+      end
     end
   end
+
+  if is_n = 0
+    let found_p = found
+    let found = vector(32) * 0
+    let found[0] = found_p[0]
+    if found_p[0]
+      let offset_n0 = offset_p0
+      echo offset_n0_mv = $&offset_n0
+    end
+  end
+  let is_n = 1
 end
 
 * steps between neighbouring codes, in the p side's direction on both sides
@@ -187,6 +257,35 @@ echo trim_step_mv = $&trim_step
 echo trim_step_min_mv = $&step_min
 echo trim_step_max_mv = $&step_max
 echo trim_range_mv = $&trim_range
+
+* single-bit weights against the model's binary ones, 2^k units of a 16th of the largest bit
+* Full scale moves the offset by about 6% more than its bits do one at a time, because each set bit unloads its node
+* and so raises the others' share. That excess is printed apart.
+* Weights are signed in the direction that the logic expects of each side, p bits pulling the trip point down, so a
+* bit on the wrong node shows as a weight of the wrong sign.
+let weight_sense_p = 1
+let weight_sense_n = -1
+let error_max = 0
+foreach side p n
+  let total = 0
+  foreach bit 0 1 2 3 4
+    let units = 2 ^ $bit
+    let weight_{$bit} = (offset_{$side}0 - offset_{$side}{$&units}) * weight_sense_{$side}
+    let shown = weight_{$bit}
+    echo trim_weight_{$side}{$bit}_mv = $&shown
+    let total = total + weight_{$bit}
+  end
+  let unit = weight_4 / 16
+  let full = abs(offset_{$side}31 - offset_{$side}0)
+  let excess = (full - total) / unit
+  echo trim_unit_{$side}_mv = $&unit
+  echo trim_full_excess_{$side}_steps = $&excess
+  foreach bit 0 1 2 3
+    let units = 2 ^ $bit
+    let error_max = max(error_max, abs(weight_{$bit} - units * unit) / abs(unit))
+  end
+end
+echo model_weight_error_steps = $&error_max
 rusage cputime
 .endc
 .end

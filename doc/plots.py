@@ -99,10 +99,10 @@ def plot_staircase(trim_runs, out):
     plt.close(figure)
 
 
-def read_units(weights_runs):
-    """The model's unit step of each side and the offset at code zero, from the trim_weights bench's runs."""
+def read_units(trim_runs):
+    """The model's unit step of each side and the offset at code zero, from the trim bench's runs."""
     units = {}
-    for log in sorted(Path(weights_runs).glob("*/run.log")):
+    for log in sorted(Path(trim_runs).glob("*/run.log")):
         figures = dict(FIGURE.findall(log.read_text()))
         names = ["offset_p0_mv", "trim_unit_p_mv", "trim_unit_n_mv"]
         missing = [name for name in names if name not in figures]
@@ -110,16 +110,16 @@ def read_units(weights_runs):
             raise ValueError(f"{log}: no {', '.join(missing)}")
         units[log.parent.name] = tuple(float(figures[name]) for name in names)
     if not units:
-        raise ValueError(f"{weights_runs}: no trim_weights runs")
+        raise ValueError(f"{trim_runs}: no trim runs")
     return units
 
 
-def plot_staircase_model(trim_runs, weights_runs, out):
+def plot_staircase_model(trim_runs, out):
     staircase = read_staircase(trim_runs)
-    units = read_units(weights_runs)
-    corners = [corner for corner in MODEL_CORNERS if corner in staircase and corner in units]
+    units = read_units(trim_runs)
+    corners = [corner for corner in MODEL_CORNERS if corner in staircase]
     if not corners:
-        raise ValueError("no corner has both a trim run and a trim_weights run")
+        raise ValueError(f"{trim_runs}: no trim run at {', '.join(MODEL_CORNERS)}")
     figure, axes = plt.subplots(1, len(corners), figsize=(2.3 * len(corners), 2.6), sharey=True, dpi=100)
     if len(corners) == 1:
         axes = [axes]
@@ -282,8 +282,7 @@ def main(argv=None):
     plot_column(options.run / "spec" / "column" / "tt" / "column.raw", options.out / "column_tt.png", 540, 780)
     plot_staircase(options.run / "spec" / "trim", options.out / "trim_staircase.png")
     plot_yield(options.run / "spec" / "yield", options.out / "yield_votes.png")
-    plot_staircase_model(options.run / "spec" / "trim", options.run / "spec" / "trim_weights",
-                         options.out / "trim_model.png")
+    plot_staircase_model(options.run / "spec" / "trim", options.out / "trim_model.png")
     plot_decision(options.run / "spec" / "decision", options.out / "decision_split.png")
     plot_power(options.run / "spec" / "wake" / "ss_cold" / "wake.raw",
                options.run / "spec" / "standby" / "ff_hot" / "standby.raw", options.out / "power_switch.png")

@@ -52,6 +52,7 @@ def write_staircase(folder, corner, unit_mv, skip=None):
             if (side, code) != skip:
                 lines.append(f"offset_{side}{code}_mv = {sign * code * unit_mv}")
     lines.append("trim_step_mv = 1.5")
+    lines += [f"trim_unit_{side}_mv = {unit_mv}" for side in "pn" if (side, "unit") != skip]
     (run / "run.log").write_text("\n".join(lines) + "\n")
 
 
@@ -113,12 +114,32 @@ def write_log(folder, corner, name, text):
     (run / name).write_text(text)
 
 
-def test_units_from_the_weights_bench(tmp_path):
+def test_units_from_the_trim_bench(tmp_path):
     write_log(tmp_path, "tt", "run.log", "offset_p0_mv = -5.2\ntrim_unit_p_mv = 1.26\ntrim_unit_n_mv = 1.27\n")
     assert plots.read_units(tmp_path) == {"tt": (-5.2, 1.26, 1.27)}
     write_log(tmp_path, "ff_hot", "run.log", "offset_p0_mv = -4.7\ntrim_unit_p_mv = 1.88\n")
     with pytest.raises(ValueError, match="trim_unit_n_mv"):
         plots.read_units(tmp_path)
+
+
+def test_model_plot_from_the_trim_runs_alone(tmp_path):
+    write_staircase(tmp_path / "runs", "tt", 1.5)
+    write_staircase(tmp_path / "runs", "fs_hot", 1.4)
+    assert plots.read_units(tmp_path / "runs")["tt"] == (0.0, 1.5, 1.5)
+    plots.plot_staircase_model(tmp_path / "runs", tmp_path / "model.png")
+    assert (tmp_path / "model.png").stat().st_size > 1000
+
+
+def test_model_plot_without_a_unit_fails(tmp_path):
+    write_staircase(tmp_path, "tt", 1.5, skip=("n", "unit"))
+    with pytest.raises(ValueError, match="no trim_unit_n_mv"):
+        plots.plot_staircase_model(tmp_path, tmp_path / "model.png")
+
+
+def test_model_plot_without_a_model_corner_fails(tmp_path):
+    write_staircase(tmp_path / "runs", "fs_hot", 1.4)
+    with pytest.raises(ValueError, match="no trim run at tt, ss_cold, ff_hot"):
+        plots.plot_staircase_model(tmp_path / "runs", tmp_path / "model.png")
 
 
 DECISION_LOG = ("decision_p30_ps = 127.7\ndecision_n30_ps = 129.5\ndecision_p10_ps = 131.0\n"
