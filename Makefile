@@ -58,7 +58,9 @@ column: setup build layout flow
 COLUMN_LOG := build/signoff/letvo.log
 COLUMN_STATUS := build/signoff/letvo.status
 
-test: setup build layout flow
+# The co-simulation libraries, the drawn blocks and the flow do not depend on each other, so they are built side by side.
+test: setup
+	@$(MAKE) --no-print-directory -j4 build layout flow
 	@mkdir -p build/signoff
 	@rm -f $(COLUMN_LOG) $(COLUMN_STATUS)
 	@( signoff run signoff/letvo.toml > $(COLUMN_LOG) 2>&1; echo $$? > $(COLUMN_STATUS) ) & \
