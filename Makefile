@@ -83,8 +83,9 @@ FLOW_REPORT := build/flow/power_typ.rpt
 
 flow: $(FLOW_REPORT)
 
+# The kit's flow is a make of its own that fails in parallel, so it does not join this make's job server.
 $(FLOW_REPORT): rtl/letvo_cal.sv $(wildcard flow/*) letvo/flow.py
-	$(PYTHON) -m letvo.flow run
+	env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL $(PYTHON) -m letvo.flow run
 
 # the drawn core, from the kit's PCells and cells; the GDS stays in build/
 # The kit's PCell library writes its preprocessed modules into the temporary folder under fixed names and deletes
