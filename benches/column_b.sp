@@ -77,8 +77,17 @@ xw_sae sae 0 cparasitic c=2f
 
 .control
 let supply = @vcolumn[dc]
-option noinit
+* Every operating point here ends in gmin stepping, so the plain iterations that fail first are skipped.
+option noinit noopiter
 save v(outp) v(outn)
+
+* A decision transient stops once one output is above 90% of the supply and the other below 10%, from where the latch
+* never turns back, and is read at its last point.
+let settled_high = 0.9 * supply
+let settled_low = 0.1 * supply
+stop when v(outp) gt $&settled_high when v(outn) lt $&settled_low
+stop when v(outn) gt $&settled_high when v(outp) lt $&settled_low
+
 * Column A's trip point is found in a window that holds any offset before trim, column B's within 5 mV of it. The
 * amplifier's own offset is common to both, so their difference is the mux's and precharge's.
 let centre = 0
@@ -107,8 +116,9 @@ foreach column a b
     alter vbl_{$column} dc = $&bl
     alter vblb_{$column} dc = $&blb
     tran 10p 4n 0 100p
-    meas tran outp_end find v(outp) at=3.9n
-    meas tran outn_end find v(outn) at=3.9n
+    let final = length(time) - 1
+    let outp_end = v(outp)[final]
+    let outn_end = v(outn)[final]
     let resolved = abs(outp_end - outn_end) gt 0.5 * supply
     let one = outp_end gt outn_end
     set one = $&one
