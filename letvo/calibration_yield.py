@@ -159,8 +159,9 @@ def _bisection(name, low, high):
         "  alter vbl dc = $&bl",
         "  alter vblb dc = $&blb",
         "  tran 10p 4n 0 100p",
-        "  meas tran outp_end find v(outp) at=3.9n",
-        "  meas tran outn_end find v(outn) at=3.9n",
+        "  let final = length(time) - 1",
+        "  let outp_end = v(outp)[final]",
+        "  let outn_end = v(outn)[final]",
         "  let one = outp_end gt outn_end",
         "  let open = abs(outp_end - outn_end) lt 0.5 * supply",
         "  set one = $&one",
@@ -183,8 +184,15 @@ def _bisection(name, low, high):
 
 
 def parameter_control(devices):
-    lines = [".control", "let supply = @vcolumn[dc]", "let unresolved = 0", "option noinit",
+    # Every operating point here ends in gmin stepping, so the plain iterations that fail first are skipped.
+    lines = [".control", "let supply = @vcolumn[dc]", "let unresolved = 0", "option noinit noopiter",
              "save v(outp) v(outn)"]
+
+    # A decision transient stops once one output is above 90% of the supply and the other below 10%, from where the
+    # latch never turns back, and is read at its last point.
+    lines += ["let settled_high = 0.9 * supply", "let settled_low = 0.1 * supply",
+              "stop when v(outp) gt $&settled_high when v(outn) lt $&settled_low",
+              "stop when v(outn) gt $&settled_high when v(outp) lt $&settled_low"]
 
     # staircase of single bits
     codes = [0] + [sign * 2**bit for sign in (1, -1) for bit in range(model.TRIM_BITS)]
