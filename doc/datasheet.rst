@@ -292,7 +292,7 @@ says nothing about a 30 mV split; the decision bench (30 mV through precharge an
    :alt: Trip point against trim code at every corner, from the trim bench
 
 .. image:: trim_model.png
-   :alt: Trip point against trim code at tt, ss_cold and ff_hot, trim bench against the model with the trim_weights bench's unit
+   :alt: Trip point against trim code at tt, ss_cold and ff_hot, trim bench against the model with the same bench's unit
 
 .. image:: decision_split.png
    :alt: Decision time against input split at every corner, decision bench against the fitted model
@@ -308,7 +308,7 @@ says nothing about a 30 mV split; the decision bench (30 mV through precharge an
 
 The figures are drawn by doc/plots.py (``make plots``) from the run named in the table. The staircase points and
 the decision times are from the extracted core, the model's lines from letvo/model.py with the parameters of the
-trim_weights and decision benches at the same corner, and the yield from the model.
+trim and decision benches at the same corner, and the yield from the model.
 
 Calibration logic
 -----------------
@@ -434,19 +434,19 @@ simulates at its own corner.
      - ff_hot
      - sf_cold
      - fs_hot
-   * - u, p and n side, mV (trim_weights)
+   * - u, p and n side, mV (trim)
      - 1.260, 1.274
      - 0.723, 0.737
      - 1.880, 1.909
      - 0.845, 0.854
      - 1.226, 1.240
-   * - Lower bits against 2^k u, steps (trim_weights)
+   * - Lower bits against 2^k u, steps (trim)
      - 0.186
      - 0.159
      - 0.187
      - 0.160
      - 0.189
-   * - Full scale beyond the sum of its bits, steps, p side (trim_weights)
+   * - Full scale beyond the sum of its bits, steps, p side (trim)
      - 1.80
      - 1.41
      - 2.08

@@ -200,8 +200,8 @@ The first landed column was reviewed from its netlists, its benches and the wave
        and drain on a trim line that a set bit lifts to vdd (doc/failures/trim_weight_sign.rst,
        doc/failures/trim_step_sizing.rst).
      - trim bench at every corner (trim_monotonic, trim_step); calibration bench at every corner (offset_after);
-       fault trim_bank_wrong_node, caught by trim_monotonic and, since the weights bench, by model_weights (13.9
-       steps), the short bench that the fault now reruns
+       fault trim_bank_wrong_node, caught by trim_monotonic and by model_weights (13.9 steps), both on the trim
+       bench that the fault reruns
 
 Findings on the capacitive trim and word-line plan
 --------------------------------------------------
@@ -232,7 +232,7 @@ changed the plan, so it was reviewed by a reviewer who had only the specificatio
        larger offset_after in some mismatch samples.
      - hides circuit faults
      - A trim staircase bench: the trip point at codes 0 to 31 on each side through precharge and mux, no mismatch.
-     - benches/trim.sp at every corner; benches/trim_weights.sp at every corner with fault trim_bank_wrong_node
+     - benches/trim.sp at every corner, with faults trim_bank_wrong_node and trim_bit_units
    * - The edge figures came from a deck that was not kept, and the word line of the benches was a fixed pulse, so
        word line off to precharge on was not shown at any corner.
      - costs margin
@@ -301,7 +301,7 @@ reviewer worked the cases by hand and with short scripts, and ran no circuit or 
      - blocks model_weights
      - One model throughout: binary weights of a 16th of the largest bit, which the calibration bench forces alone.
        The excess at full scale is printed.
-     - trim_weights bench at every corner (0.16 to 0.19 steps at tt, ss_cold, ff_hot);
+     - trim bench at every corner (0.16 to 0.19 steps at tt, ss_cold, ff_hot);
        doc/failures/model_weights_superposition.rst
    * - The read current keeps 0.33 uA of margin, and the logic's 1.57 uA comes from Liberty at 25 C with a set
        activity, not from transistors.

@@ -31,7 +31,21 @@ Fix
   - A run that stops with a time step too small is run again with a largest step of 250 ps before trtol 1, which
     took the five such samples of a CI run from 240 to 290 s to 154 to 226 s (doc/failures/calibration_timestep.rst).
 
+  - After calibration the searches after a 0 and after a 1 run together: each read is a trial of the search that
+    the previous decision belongs to, each trip point is held within 1 mV of the other, and an end that this moves
+    is tried before the search ends (tests/test_offset_search.py). The largest bit is searched from 4 to 36 mV
+    beyond the offset before trim in place of 0 to 40 mV. Six samples at tt, ss_cold and ff_hot
+    (build/signoff/search_new) ended 30 to 80 ns sooner, 5% of a run, with the same codes and offsets before trim,
+    the same offsets after trim but one 0.0625 mV apart, and the largest bit within its 0.25 mV resolution.
+
   Tried and not kept:
+
+  - reltol 5e-4 took 15% fewer iterations on the same six samples, but moved offsets before and after trim by up
+    to 0.25 mV and the largest bit by up to 0.6 mV against reltol 3e-4, which the slow settings had matched to
+    0.0625 mV.
+  - A clock source with 200 ps edges and 1 ns edges on the search's marks took 5% fewer iterations at tt, but at
+    sf_cold one sample calibrated to code 6 in place of 5, through a step decided near its trip point, and took 4%
+    more iterations.
 
   - Trapezoidal integration took 104 s in place of 138 s at tt, but at sf_cold it moved the offset before trim of
     one sample by 0.31 mV and its offset after trim by 0.44 mV against gear, which the slow settings had matched to

@@ -19,3 +19,5 @@ Fix
   that bit alone after calibration) and the yield bench, and the weights row holds the four lower bits to it. The
   excess at full scale is printed (trim_full_excess_p_steps, trim_full_excess_n_steps). The row then read 0.19
   (tt), 0.16 (ss_cold) and 0.19 steps (ff_hot).
+
+  The weights bench is now part of the trim bench, ``signoff sim signoff/letvo.toml trim``, with the same figures.

@@ -20,3 +20,6 @@ Fix
   points depend on the time step at that level: model_weight_error_steps went from 0.186 to 0.156 at tt, 0.139 to
   0.182 at sf_cold and 0.207 to 0.187 at ff_hot, against a limit of 0.5. A retry of the stopped decision alone is
   not possible, because signoff rejects the log of any run that had one.
+
+  The weights bench has since been merged into the trim bench (benches/trim.sp), which keeps the 50 ps largest
+  step for every decision of the staircase.
