@@ -116,6 +116,11 @@ foreach column a b
     alter vbl_{$column} dc = $&bl
     alter vblb_{$column} dc = $&blb
     tran 10p 4n 0 100p
+    * a stop met at the last point of a run stays pending and ends the next run at its start
+    if length(time) lt 2
+      destroy all
+      tran 10p 4n 0 100p
+    end
     let final = length(time) - 1
     let outp_end = v(outp)[final]
     let outn_end = v(outn)[final]

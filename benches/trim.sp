@@ -180,6 +180,11 @@ foreach side p n
           * 1.5 ns and took off within one 100 ps step, after which no shorter step converged and the transient
           * stopped.
           tran 10p 2.2n 0 50p
+          * a stop met at the last point of a run stays pending and ends the next run at its start
+          if length(time) lt 2
+            destroy all
+            tran 10p 2.2n 0 50p
+          end
           let final = length(time) - 1
           let outp_end = v(outp)[final]
           let outn_end = v(outn)[final]

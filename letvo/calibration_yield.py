@@ -159,6 +159,10 @@ def _bisection(name, low, high):
         "  alter vbl dc = $&bl",
         "  alter vblb dc = $&blb",
         "  tran 10p 4n 0 100p",
+        "  if length(time) lt 2",
+        "    destroy all",
+        "    tran 10p 4n 0 100p",
+        "  end",
         "  let final = length(time) - 1",
         "  let outp_end = v(outp)[final]",
         "  let outn_end = v(outn)[final]",
@@ -189,7 +193,8 @@ def parameter_control(devices):
              "save v(outp) v(outn)"]
 
     # A decision transient stops once one output is above 90% of the supply and the other below 10%, from where the
-    # latch never turns back, and is read at its last point.
+    # latch never turns back, and is read at its last point. A stop met at the last point of a run stays pending and
+    # ends the next run at its start, so that run is made again.
     lines += ["let settled_high = 0.9 * supply", "let settled_low = 0.1 * supply",
               "stop when v(outp) gt $&settled_high when v(outn) lt $&settled_low",
               "stop when v(outn) gt $&settled_high when v(outp) lt $&settled_low"]

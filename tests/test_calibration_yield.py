@@ -142,7 +142,10 @@ def test_parameter_control_alters_each_device_and_restores_it():
     assert "alter @n.xsense.x26.nsg13_lv_nmos[delvto] = 0.01" in text
     assert "alter @n.xsense.x26.nsg13_lv_nmos[delvto] = 0\n" in text
     assert "alter @n.xsense.x69.nsg13_lv_nmos[factuo]" not in text
-    assert text.count("tran 10p 4n") == 11 + 7
+    # eleven single-bit codes and seven shifts, each decision made again when a stop left pending ends it at once
+    assert text.count("while high - low gt") == 11 + 7
+    assert text.count("tran 10p 4n") == 2 * (11 + 7)
+    assert text.count("if length(time) lt 2") == 11 + 7
     assert "echo code_n16_mv = $&code_n16_mv" in text
 
 
