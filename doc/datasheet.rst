@@ -187,7 +187,7 @@ Characteristics
 ---------------
 
 All figures are from the spec check of the whole ``signoff run signoff/letvo.toml`` that .ci/run made on a fresh
-clone of commit 76bf6d2, with the sense amplifier and the precharge extracted. Corners are tt
+clone of commit 6410914, with the sense amplifier and the precharge extracted. Corners are tt
 (1.2 V, 27 C), ss_cold (1.08 V, 0 C), ff_hot (1.32 V, 85 C), sf_cold (1.08 V, 0 C) and fs_hot (1.08 V, 85 C).
 
 .. list-table::
@@ -208,7 +208,7 @@ clone of commit 76bf6d2, with the sense amplifier and the precharge extracted. C
      - 150 cycles or fewer
    * - Supply current, continuous reads at 100 MHz, column with code hold and the logic's header off
      - tt
-     - 23.228 uA
+     - 23.221 uA
      - 25 uA or less
    * - Standby current, logic switched off and vdd_cal collapsed, worst of code zero and +31 with the clock stopped
        high and low
@@ -237,7 +237,7 @@ clone of commit 76bf6d2, with the sense amplifier and the precharge extracted. C
      - 2 ns or less
    * - Input offset after calibration, worst of 20 samples
      - tt, ss_cold, ff_hot, sf_cold, fs_hot
-     - 1.31, 0.72, 1.84, 1.31, 0.97 mV
+     - 1.31, 0.72, 1.84, 1.28, 0.97 mV
      - 4 mV or less
    * - Input offset before trim, worst of 20 samples
      - tt, ss_cold, ff_hot, sf_cold, fs_hot
@@ -245,15 +245,15 @@ clone of commit 76bf6d2, with the sense amplifier and the precharge extracted. C
      - reported
    * - Trim step, average over codes 0 to 31 (trim bench)
      - tt, ss_cold, ff_hot, sf_cold, fs_hot
-     - 1.33, 0.76, 1.99, 0.88, 1.29 mV
+     - 1.32, 0.76, 1.98, 0.88, 1.29 mV
      - largest step 2.5 mV or less
    * - Trim range, 31 steps (trim bench)
      - tt, ss_cold, ff_hot, sf_cold, fs_hot
-     - 40.8, 23.2, 61.4, 27.1, 39.8 mV
+     - 40.7, 23.2, 61.2, 27.3, 39.8 mV
      - no limit
    * - Smallest bitline split at sense enable, column bench
      - ss_cold to ff_hot
-     - 1008 to 1211 mV
+     - 1007 to 1211 mV
      - no limit
    * - dout valid before its sampling edge, column bench
      - ss_cold to ff_hot
@@ -277,7 +277,7 @@ clone of commit 76bf6d2, with the sense amplifier and the precharge extracted. C
      - 1 step or less
    * - Model's offset after calibration against the transistors, each of 20 samples (model)
      - tt, ss_cold, ff_hot, sf_cold, fs_hot
-     - 1.27, 0.63, 1.65, 1.04, 1.08 mV
+     - 1.27, 0.68, 1.64, 0.95, 1.03 mV
      - 2.5 mV or less
    * - Calibrations with offset plus three sigma of noise under 8 mV, 10,000 trials (model)
      - ss, 1.08 V, 85 C
@@ -435,23 +435,23 @@ simulates at its own corner.
      - sf_cold
      - fs_hot
    * - u, p and n side, mV (trim)
-     - 1.260, 1.274
+     - 1.255, 1.274
      - 0.723, 0.737
-     - 1.880, 1.909
-     - 0.845, 0.854
-     - 1.226, 1.240
+     - 1.880, 1.904
+     - 0.850, 0.859
+     - 1.221, 1.235
    * - Lower bits against 2^k u, steps (trim)
-     - 0.186
-     - 0.159
+     - 0.156
+     - 0.108
      - 0.187
-     - 0.160
-     - 0.189
+     - 0.182
+     - 0.158
    * - Full scale beyond the sum of its bits, steps, p side (trim)
-     - 1.80
+     - 1.87
      - 1.41
-     - 2.08
-     - 1.39
-     - 1.72
+     - 1.99
+     - 1.20
+     - 1.92
    * - tau, ps (decision)
      - 4.82
      - 10.37
@@ -485,7 +485,7 @@ alone.
 
 In each sample of the calibration bench the model runs its noise-free search on the offset before trim and the unit
 of that sample's largest bit, both found in the same ngspice session. Its final code was at most one step from the
-transistors' (22 of 100 samples one code apart), and its offset after calibration within 1.65 mV of theirs (ff_hot).
+transistors' (22 of 100 samples one code apart), and its offset after calibration within 1.64 mV of theirs (ff_hot).
 The yield bench simulates the model's parameters at ss, 1.08 V and 85 C: u of 0.90 and 0.92 mV, a trim range of
 28.0 mV, an offset at code zero of -4.82 mV with a sigma of 6.37 mV over the amplifier's 20 signal devices (from
 their trip-point shifts and the kit's per-device sigmas), and a noise sigma of 0.41 mV. All 10,000 calibrations met

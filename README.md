@@ -31,10 +31,12 @@ lines, so in reads and standby the logic is switched off.
 ## Results
 
 Every figure below is from the spec checks of the `signoff run` commands that .ci/run made on a fresh clone of commit
-76bf6d2 (five corners, 20 fixed-seed mismatch samples a corner for the calibration bench), unless a row says
-otherwise. In that run five calibration samples (tt 5, ss_cold 16, sf_cold 13, fs_hot 10 and 11) stopped with a time
-step too small at a largest step of 1 ns and finished when run again at 250 ps (doc/failures/calibration_timestep.rst).
-The run of commit 7227efa, with the reruns at trtol 1, gave the same figure for every row. Circuit figures are from
+6410914 (five corners, 20 fixed-seed mismatch samples a corner for the calibration bench), unless a row says
+otherwise. In that run five calibration samples (tt 5, 7 and 11, sf_cold 7, fs_hot 5) stopped with a time step too
+small at a largest step of 1 ns and finished when run again at 250 ps (doc/failures/calibration_timestep.rst). The
+run of commit 76bf6d2, before the trim benches were merged, the row inputs of the column bench lost their buffers and
+the searches after calibration were run together, gave the same worst figure for every row but read_current
+(23.228 uA), model_residual (1.65 mV) and the steps of the trim staircase, which its trim bench found on a finer grid. Circuit figures are from
 ngspice. The sense amplifier and the precharge are drawn (layout/) and every bench simulates them extracted, with
 capacitance only and the amplifier's parallel fingers merged; every other block, code hold among them, is simulated from its schematic, with junction
 areas and estimated wire loads on the nets between blocks. Since most blocks of the column are still schematic,
@@ -46,14 +48,14 @@ bench simulated at the same corner; logic figures come from Icarus and the kit's
 | read_tt | 0 bit errors at tt | 0, met | column |
 | checkerboard | 0 bit errors at every corner | 0 at all five corners, met | column |
 | cal_cycles | 150 cycles or fewer | 54 at all five corners, met | column |
-| read_current | 25 uA or less at tt | 23.228 uA (column with code hold 23.2275 uA, the logic's header off 0.3 nA), met | column |
+| read_current | 25 uA or less at tt | 23.221 uA (column with code hold 23.2212 uA, the logic's header off 0.3 nA), met | column |
 | standby_current | 400 nA or less at ff_hot | 230.5 nA (code +31, clock stopped low; 228.2 nA at code zero), met | standby |
 | decision_time | 2 ns or less | 0.095 ns (ff_hot) to 0.206 ns (ss_cold), met | decision |
-| offset_after | 4 mV or less, worst of 20 samples | 1.31 mV (tt), 0.72 mV (ss_cold), 1.84 mV (ff_hot), 1.31 mV (sf_cold), 0.97 mV (fs_hot), met | calibration |
+| offset_after | 4 mV or less, worst of 20 samples | 1.31 mV (tt), 0.72 mV (ss_cold), 1.84 mV (ff_hot), 1.28 mV (sf_cold), 0.97 mV (fs_hot), met | calibration |
 | offset_before | reported | worst 15.2 mV (tt), 13.4 mV (ss_cold), 17.8 mV (ff_hot), 13.8 mV (sf_cold), 15.4 mV (fs_hot) | calibration |
 | input_noise (stretch) | 0.7 mV rms or less | 0.30 mV rms (ss_cold) to 0.46 mV rms (ff_hot), an estimate from .noise at the read's integration state, met | noise |
 | model_code | one step or less, each sample | at most 1 step at every corner (22 of 100 samples one code apart), met (model against the extracted core) | calibration |
-| model_residual | 2.5 mV or less, each sample | 1.27 mV (tt), 0.63 mV (ss_cold), 1.65 mV (ff_hot), 1.04 mV (sf_cold), 1.08 mV (fs_hot), met | calibration |
+| model_residual | 2.5 mV or less, each sample | 1.27 mV (tt), 0.68 mV (ss_cold), 1.64 mV (ff_hot), 0.95 mV (sf_cold), 1.03 mV (fs_hot), met | calibration |
 | calibration_yield (stretch) | 99.9% at ss, 85 C | 100% of 10,000 (also with one vote a step), met (model) | yield |
 | logic_bench | 0 failures | 0 of 4000 cases, met (Icarus) | logic_bench |
 | logic_reset | 0 unknown outputs | 0 over 3330 checked cycles and 50 releases, met (Icarus) | logic_reset |
@@ -65,13 +67,13 @@ The project's own rows in signoff/letvo.toml, on the same run:
 | Row | Limit | Result | Bench |
 |---|---|---|---|
 | trim_monotonic | smallest step 0.1 mV or more | 0.70 mV (ss_cold) to 1.79 mV (ff_hot), met | trim |
-| trim_step | largest step 2.5 mV or less | 0.79 mV (ss_cold) to 2.10 mV (ff_hot), met | trim |
+| trim_step | largest step 2.5 mV or less | 0.79 mV (ss_cold) to 2.09 mV (ff_hot), met | trim |
 | precharge_overlap | mux on to precharge off, 0.5 ns or more | 0.691 ns (ff_hot) to 1.057 ns (fs_hot), met | edges |
 | word_line_after_precharge | precharge off to word line on, 0 or more | 0.296 ns (ff_hot) to 0.771 ns (ss_cold), met | edges |
 | precharge_after_word_line | word line off to precharge on, 0 or more | 0.151 ns (ff_hot) to 0.216 ns (ss_cold), met | edges |
 | sense_after_mux | mux off to sense enable, 0 or more | 0.250 ns (ff_hot) to 0.434 ns (ss_cold), met | edges |
 | column_b_shift | 1.8 mV or less, 20 samples at tt | 0.02 to 1.43 mV, met | column_b |
-| model_weights | 0.5 steps or less | 0.108 (ss_cold) to 0.187 steps (ff_hot), met | trim_weights |
+| model_weights | 0.5 steps or less | 0.108 (ss_cold) to 0.187 steps (ff_hot), met | trim |
 | held_lines | a held trim line 2% of vdd or less from its rail, ff_hot | 0.0008%, met | standby |
 | switch_off | the logic's header off, vdd_cal collapsed, 20 nA or less at ff_hot | 17.1 nA, met | standby |
 | reset_all_or_nothing | rst_n pulses of 0.5 to 10 ns that skip a calibration, 0 | 0 at tt, ss_cold and ff_hot, met | reset_pulse |
@@ -94,18 +96,18 @@ The drawn blocks' own configurations, of kind analog, judge each block alone at 
 
 The standby bench measures the column with the logic switched off and vdd_cal collapsed: 223.0 and 228.2 nA at code
 zero with the clock stopped high and low, 225.4 and 230.5 nA at code +31, vdd_cal at 6 mV, and the header's off
-current 17.1 nA of it. The column bench's read current at tt, 23.228 uA, misses the plan's 23 uA target by 0.2 uA
+current 17.1 nA of it. The column bench's read current at tt, 23.221 uA, misses the plan's 23 uA target by 0.2 uA
 and meets the specification's 25 uA; code hold adds about 0.1 uA to the column's 23.10 uA of the run before it, the
 nand of its clock gate and its leakage. The wake bench's inrush into an empty vdd_cal is 2.1 mA at ss_cold and
 fs_hot and 4.2 mA at ff_hot.
 
-The trim bench finds the trip point at codes 0 to 31 on each side through precharge and mux, with no mismatch, now
-with each line driven by code hold's output stage. Runs of it by `signoff sim` at tt, ss_cold and ff_hot gave figures
-within the search's resolution of the earlier run's: an average step of 1.33 mV at tt, 0.75 mV at ss_cold and
-1.99 mV at ff_hot, 31 steps spanning 40.8, 23.2 and 61.4 mV, and at code zero a systematic offset of -5.2 mV at tt (-5.4 mV at ss_cold, -4.7 mV at ff_hot) from the
-extracted amplifier's input wiring (doc/failures/input_wiring_offset.rst), which the trim absorbs. After calibration
-the trip point approached after a 0 and after a 1 differs by 0.1875 mV at most (hysteresis_after_mv). The column
-bench's smallest bitline split at sense enable is 1008 mV (fs_hot) to 1211 mV (ff_hot), since the word line drives
+The trim bench finds the trip point at codes 0, 1, 2, 3, 4, 7, 8, 15, 16 and 31 on each side through precharge and
+mux, with no mismatch and each line driven by code hold's output stage, on a grid of 0.078 mV. It gave an average
+step of 1.32 mV at tt, 0.76 mV at ss_cold and 1.98 mV at ff_hot, 31 steps spanning 40.7, 23.2 and 61.2 mV, and at code
+zero a systematic offset of -5.2 mV at tt (-5.4 mV at ss_cold, -4.7 mV at ff_hot) from the extracted amplifier's input
+wiring (doc/failures/input_wiring_offset.rst), which the trim absorbs. After calibration
+the trip point approached after a 0 and after a 1 differs by 0.125 mV at most (hysteresis_after_mv). The column
+bench's smallest bitline split at sense enable is 1007 mV (fs_hot) to 1211 mV (ff_hot), since the word line drives
 the bitlines near full swing, so its 0 bit errors say nothing about a 30 mV split; the decision and calibration
 benches cover that. dout is valid 3.54 ns (ss_cold) to 4.31 ns (ff_hot) before the edge that samples it. A read of
 column B shifts the trip point by up to 1.43 mV against column A over 20 samples at tt (column_b bench), so with the
@@ -210,7 +212,7 @@ used, never read from another bench's files.
 
 | Function | Equation | Parameters, and where they are simulated |
 |---|---|---|
-| offset_mv | offset(c) = o0 - sum of the set bits' weights (p side, c > 0), o0 + sum (n side) | o0 and the weights 2^k u, u a 16th of the largest bit alone: calibration bench (each sample), trim_weights bench, yield bench |
+| offset_mv | offset(c) = o0 - sum of the set bits' weights (p side, c > 0), o0 + sum (n side) | o0 and the weights 2^k u, u a 16th of the largest bit alone: calibration bench (each sample), trim bench, yield bench |
 | decision_time | t = t_int + tau ln(V_swing / (A \|split - offset\|)), V_swing half the supply | t_int read off each decision; tau, A and the offset fitted to eight decisions at +-60, 30, 15 and 10 mV: decision bench (letvo/decision_post.py) |
 | input_noise | sigma = S_white sqrt((f_high - f_low) + f_c ln(f_high / f_low)) | white density, flicker corner and band 100 Hz to 1/(2 t_int) from .noise: noise deck, an estimate |
 | search_cycles | the six-step search, each step the majority of 15 votes, taken one a cycle and ended once 8 agree, each vote 1 with probability Phi(-offset / sigma); cycles = 2 + the votes taken | as above |
@@ -226,8 +228,8 @@ noisy calibrations from a fixed seed at 1 to 15 votes a step.
 
 | Figure | tt | ss_cold | ff_hot | sf_cold | fs_hot | Source |
 |---|---|---|---|---|---|---|
-| unit step u, p and n side (mV) | 1.260, 1.274 | 0.723, 0.737 | 1.880, 1.909 | 0.845, 0.854 | 1.226, 1.240 | trim_weights |
-| full scale beyond the sum of its bits (steps, p side) | 1.80 | 1.41 | 2.08 | 1.39 | 1.72 | trim_weights |
+| unit step u, p and n side (mV) | 1.255, 1.274 | 0.723, 0.737 | 1.880, 1.904 | 0.850, 0.859 | 1.221, 1.235 | trim |
+| full scale beyond the sum of its bits (steps, p side) | 1.87 | 1.41 | 1.99 | 1.20 | 1.92 | trim |
 | tau (ps), fitted | 4.82 | 10.37 | 3.02 | 9.06 | 4.86 | decision |
 | t_int (ps), measured | 80.3 | 138.6 | 50.7 | 111.5 | 97.2 | decision |
 | offset of the fit at code zero (mV) | -2.97 | -3.10 | -2.72 | -3.49 | -2.53 | decision |
@@ -284,46 +286,55 @@ Raw files are read with spicelib's `RawRead`, a maintained reader of ngspice's b
 
 ## Run times
 
-Times are from the whole signoff run of .ci/run on a fresh clone of commit 76bf6d2 on this project's machine kind (8
+Times are from the whole signoff run of .ci/run on a fresh clone of commit 6410914 on this project's machine kind (8
 cores), one ngspice thread a run and up to eight runs at once, with the drawn core extracted; its figures are those
 above. The calibration bench reports ngspice's own CPU time. The others are the wall time of each run folder, which
 is close to its CPU time because each run has a core of its own.
 
 | Bench | Runs | Time a run |
 |---|---|---|
-| column | 5 (one a corner) | 456 to 523 s |
-| calibration | 100 (20 samples at each corner) | 104.3 to 225.8 s of CPU, median 118.6 s, 12,051 s in all; five samples run again at a largest step of 250 ps, none at trtol 1 |
-| trim | 5 | 190 to 208 s |
-| trim_weights | 5 | 91 to 96 s |
-| yield | 1 (ss_cold at 85 C) | about 335 s, of which the parameter deck 322 s of CPU |
-| standby | 1 (ff_hot) | 174 s, two codes with the routed logic's transistors behind the header |
-| second_reset | 3 (tt, ss_cold, ff_hot) | 136 to 167 s |
-| wake | 3 (ss_cold, ff_hot, fs_hot) | 144 to 165 s |
-| reset_pulse | 3 (tt, ss_cold, ff_hot) | 120 to 129 s |
-| edges | 5 | 21 to 24 s |
-| decision | 5 | 25 to 33 s |
-| noise | 5 | 10 to 12 s |
-| column_b | 20 (samples at tt) | 15 to 20 s |
-| faults | trim_bank_wrong_node and trim_bit_units (the core drawn again and the trim_weights bench at 5 corners each), majority_seven (logic_bench), latches_transparent (standby at ff_hot) | 250 s for the check: 242 and 245 s for the two drawn faults, 133 s for latches_transparent (its standby run ends held_lines at 100%), 6 s for majority_seven |
+| column | 5 (one a corner) | 504 to 670 s |
+| calibration | 100 (20 samples at each corner) | 116.7 to 321.7 s of CPU, median 147.4 s, 15,235 s in all; five samples run again at a largest step of 250 ps, none at trtol 1 |
+| trim | 5 | 92 to 102 s |
+| yield | 1 (ss_cold at 85 C) | 290 s, of which the parameter deck 274 s of CPU |
+| standby | 1 (ff_hot) | 205 s, two codes with the routed logic's transistors behind the header |
+| second_reset | 3 (tt, ss_cold, ff_hot) | 162 to 200 s |
+| wake | 3 (ss_cold, ff_hot, fs_hot) | 160 to 194 s |
+| reset_pulse | 3 (tt, ss_cold, ff_hot) | 139 to 154 s |
+| edges | 5 | 27 to 30 s |
+| decision | 5 | 30 to 39 s |
+| noise | 5 | 12 to 13 s |
+| column_b | 20 (samples at tt) | 12 to 19 s |
+| faults | trim_bank_wrong_node and trim_bit_units (the core drawn again and the trim bench at 5 corners each, two at a time), majority_seven (logic_bench), latches_transparent (standby at ff_hot) | 342 s for the check: 340 and 284 s for the two drawn faults, 171 s for latches_transparent (its standby run ends held_lines at 100%), 7 s for majority_seven |
 | signoff/sense_amp.toml, signoff/precharge.toml | DRC, LVS, extraction, 3 short runs and the layout fault | about 20 s each, beside the column's sign-off |
 
-`make flow` takes about 50 s before the signoff runs. The calibration bench misses its target of 90 s of CPU a run:
-code hold adds 240 devices to a deck of about 190, and ngspice evaluates every device at every iteration, so a run
-of 108 cycles costs about 1.4 times what a run of 150 cycles did before code hold
-(doc/failures/calibration_cpu_code_hold.rst).
+`make test` builds the co-simulation libraries, the drawn blocks and the flow side by side, in about 70 s, before
+the sign-off runs. The calibration bench misses its target of 90 s of CPU a run: code hold adds 240 devices to a deck
+of about 190, and ngspice evaluates every device at every iteration, so a run of 108 cycles cost about 1.4 times
+what a run of 150 cycles did before code hold (doc/failures/calibration_cpu_code_hold.rst).
 
-The trim bench runs each decision at a largest time step of 100 ps, which halved it against ngspice's default of
-10 ps; at tt and ff_hot on the schematic every step and the range came out within 0.02 and 0.3 mV of the default. Magic's netlist of the
-sense amplifier, with every finger a device of its own, took 117 s of CPU for a calibration sample at tt; the merged
-netlist takes about 78 s (doc/failures/extracted_trim_step.rst).
+The trim bench finds each trip point on one grid of 0.078 mV at a largest time step of 50 ps. Every code after the
+first on a side starts from the smallest aligned interval of that grid that holds its predicted trip point, which
+ends in the same cell as a search of the whole window, and a decision's transient stops once the outputs have
+settled. It took 157 to 173 decisions a corner in place of 456 in the two benches that it replaced (the staircase at
+100 ps and the single-bit weights at 50 ps), and about 100 s in place of 310 to 334 s, with every weight figure the
+same. The column_b and yield benches stop their decisions the same way and go straight to gmin stepping, as every
+operating point there ends in it: a column_b sample took 13.2 s of CPU in place of 17.3 s, and the yield bench's
+parameter deck 251 s in place of 300 to 337 s, each with every figure the same. The column and second-reset benches
+drive the row decoder's inputs from their sources without kit buffers, which took a column run at tt from 569 to
+518 s side by side, for the same number of iterations. Magic's netlist of the sense amplifier, with every finger a
+device of its own, took 117 s of CPU for a calibration sample at tt; the merged netlist takes about 78 s
+(doc/failures/extracted_trim_step.rst).
 
 The calibration deck runs its analog part at xtrtol 5 with reltol 3e-4 and a largest step of 1 ns, where ngspice
 would cut trtol to 1 because of the code models, and its search before trim approaches the trip point from one
-side only. The column and second-reset benches also run at xtrtol 5: at tt the column took 435 s in place of about
-780 s with the read current 0.13% higher, and the second reset 131 s in place of 212 s with the same bits and
-cycles. Both were checked against the slower settings (trtol 1, reltol 1e-4, 100 ps), one sample a corner, on the
-schematic (runs of the deck written by `signoff sim signoff/letvo.toml calibration --corner C`, sample 1, with the
-search from both sides):
+side only. After calibration the searches after a 0 and after a 1 run together, each read a trial of the search
+that its previous decision belongs to, which ended six samples at tt, ss_cold and ff_hot 30 to 80 ns sooner. The
+column and second-reset benches also run at xtrtol 5: at tt the column took 435 s in place of about 780 s with the
+read current 0.13% higher, and the second reset 131 s in place of 212 s with the same bits and cycles. Both were
+checked against the slower settings (trtol 1, reltol 1e-4, 100 ps), one sample a corner, on the schematic (runs of
+the deck written by `signoff sim signoff/letvo.toml calibration --corner C`, sample 1, with the search from both
+sides):
 
 | Corner | Slow settings: code, offset before, offset after, CPU | xtrtol 5, reltol 3e-4, 1 ns: code, offset before, offset after, CPU |
 |---|---|---|
@@ -331,23 +342,25 @@ search from both sides):
 | ss_cold | -5, -4.7500 mV, -0.6562 mV, 230 s | -5, -4.7188 mV, -0.5938 mV, 93 s |
 | ff_hot | -2, -5.9062 mV, -1.7188 mV, 236 s | -2, -5.8438 mV, -1.7188 mV, 91 s |
 
-Each of these runs shared the eight cores with seven to ten other runs. Searching before trim after a 0 only
-gave the same code and offsets for tt sample 1 and took 75 s of CPU in place of 91 s. At xtrtol 7 (75 s a run),
-4 of 20 samples at sf_cold stopped with a time step too small, and at xtrtol 5 a few samples in 100 still do; such
-a run is run again with a largest step of 250 ps, then at trtol 1 if it stops again, and says so
-(doc/failures/calibration_timestep.rst).
+Each of these runs shared the eight cores with seven to ten other runs. At xtrtol 7 (75 s a run), 4 of 20 samples
+at sf_cold stopped with a time step too small, and at xtrtol 5 a few samples in 100 still do; such a run is run
+again with a largest step of 250 ps, then at trtol 1 if it stops again, and says so
+(doc/failures/calibration_timestep.rst). With the searches after calibration run together, four of the five
+samples that stopped in the run above did so after 850 ns, in those searches, so their first runs cost 110 to
+157 s of CPU before the run at 250 ps.
 
-On a fresh clone of commit 76bf6d2 with an empty HOME, .ci/run took 2679 s (44.7 minutes) of wall time and 19,534 s
-(5.4 hours) of CPU, user and system, over its own processes and their children. The spec check of signoff/letvo.toml
-took 2352 s and its fault check 250 s, and the set-up, the build and the flow about 77 s. The tests, the kit-rule
-check and the drawn blocks' sign-off run beside the column's sign-off. That is within the 45 minutes that CI is
-allowed on eight cores, but by 21 s only, and a second run of the same code (commit 8008aaf, which changed only
-documents and figures) took 2988 s (49.8 minutes) and 21,750 s of CPU on the same machine, with the spec check at
-2612 s, the fault check at 295 s and the calibration bench at 13,671 s: the runs vary by about 10% in CPU time, so CI does not reliably end within its
-45 minutes. On a machine of two cores the same CPU time would take
-about 163 minutes, past CI's 120. The calibration bench is 62% of the CPU time.
+On a fresh clone of commit 6410914 with an empty HOME, .ci/run took 3162 s (52.7 minutes) of wall time and 22,640 s
+(6.3 hours) of CPU, user and system, over its own processes and their children. The spec check of signoff/letvo.toml
+took 2750 s and its fault check 342 s. That is past the 45 minutes that CI is allowed on eight cores. The machine ran
+slower than in earlier runs: the first calibration sample at tt took 161.0 s of CPU for 981 ns, against 128.9 s
+for 1041 ns in the run of commit 8008aaf, and the benches that did not change (standby, wake, reset_pulse, edges,
+decision, noise) took 1540 s against 1454 s. The side-by-side runs above show less work a run for the trim, column,
+column_b and yield benches and fewer cycles a calibration sample, but this machine kind does not hold its speed from
+one run to the next, so CI does not reliably end within its 45 minutes. On a machine of
+two cores the same CPU time would take about 190 minutes, past CI's 120. The calibration bench is 67% of the CPU
+time.
 
-The run before the last changes, on commit 7227efa, took 2837 s (47.3 minutes) and 20,084 s of CPU, with the tests
-ahead of the column's sign-off and five calibration samples run again at trtol 1. The run of commit 3f1dfa2 took
-about 83 minutes and that of de695cb 89 minutes, when a calibration took 96 cycles, the column and second-reset
-benches ran at trtol 1 and the standby bench took 954 to 1014 s.
+Earlier runs: commit 76bf6d2 took 2679 s (44.7 minutes) and 19,534 s of CPU, and 8008aaf, which changed only
+documents and figures, 2988 s (49.8 minutes) and 21,750 s. The run of commit 3f1dfa2 took about 83 minutes and that
+of de695cb 89 minutes, when a calibration took 96 cycles, the column and second-reset benches ran at trtol 1 and the
+standby bench took 954 to 1014 s.
