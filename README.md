@@ -356,7 +356,9 @@ slower than in earlier runs: the first calibration sample at tt took 161.0 s of 
 for 1041 ns in the run of commit 8008aaf, and the benches that did not change (standby, wake, reset_pulse, edges,
 decision, noise) took 1540 s against 1454 s. The side-by-side runs above show less work a run for the trim, column,
 column_b and yield benches and fewer cycles a calibration sample, but this machine kind does not hold its speed from
-one run to the next, so CI does not reliably end within its 45 minutes. On a machine of
+one run to the next, so CI does not reliably end within its 45 minutes. A second run, on commit 36b6e88, which
+changed only documents and figures, gave the same table of figures in 3443 s (57.4 minutes) and 24,925 s of CPU, the
+calibration bench 17,126 s of it at a median of 163.9 s a sample. On a machine of
 two cores the same CPU time would take about 190 minutes, past CI's 120. The calibration bench is 67% of the CPU
 time.
 
