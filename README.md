@@ -117,7 +117,8 @@ The drawn core passes the project's own check of two kit rules that the DRC deck
 `make kit-rules`): every N+ area outside a well lies within 6.66 um of a substrate tie (LU.b allows 20 um), and no
 line is closer than the wide-line spacing to a wide line.
 
-Every row is met and signoff/pending is empty. The datasheet is doc/datasheet.rst, and doc/design_review.rst holds
+Every row is met. signoff/pending holds one part of the specification that is not built yet, the drawn bitcell,
+under a key that no sign-off check reads. The datasheet is doc/datasheet.rst, and doc/design_review.rst holds
 the review's findings and the run that covers each.
 
 ## Calibration logic
