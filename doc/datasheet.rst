@@ -53,7 +53,8 @@ Ports
      - Word lines from the row decoder, each the AND of its row select and wl_en.
    * - wl_en
      - output
-     - Word-line enable for the row decoder: rises once the precharge is off and falls with clk.
+     - Word-line enable for the row decoder: rises once the precharge is off and falls with clk. It drives one gate
+       input, so the row decoder buffers it (an sg13g2_buf_2 in the benches) ahead of its and2 cells.
    * - dout
      - output
      - Read data, 1 when bl is above blb. Valid from 2 ns after clk falls until the next fall.
@@ -112,9 +113,9 @@ decision of the cycle that is ending.
 
 Column control orders both edges with two long-channel inverter delays, and raises wl_en from the precharge's own
 gate, so the word line follows the precharge at every corner. The edge bench (benches/edges.sp) drives column control
-with its real loads and the row decoder of kit and2 cells, and prints the worse of a read and a write. Figures from
-the edges bench in the spec check of the same whole run (see Characteristics), with the drawn core extracted, at half
-supply:
+with its real loads and the row decoder (an sg13g2_buf_2 on wl_en, then kit and2 cells), and prints the worse of a
+read and a write. Figures from the edges bench in the spec check of the same whole run (see Characteristics), with
+the drawn core extracted, at half supply:
 
 .. list-table::
    :header-rows: 1
@@ -207,7 +208,7 @@ clone of commit 6410914, with the sense amplifier and the precharge extracted. C
      - 54 cycles (every vote of a step agrees in the transient; 54 to 96 with noise)
      - 150 cycles or fewer
    * - Supply current, continuous reads at 100 MHz, column with code hold and the logic's header off
-     - tt
+     - tt; wl_en into one sg13g2_buf_2, dout into one sg13g2_inv_1
      - 23.221 uA
      - 25 uA or less
    * - Standby current, logic switched off and vdd_cal collapsed, worst of code zero and +31 with the clock stopped
@@ -236,7 +237,7 @@ clone of commit 6410914, with the sense amplifier and the precharge extracted. C
      - 0.095 to 0.206 ns
      - 2 ns or less
    * - Input offset after calibration, worst of 20 samples
-     - tt, ss_cold, ff_hot, sf_cold, fs_hot
+     - tt, ss_cold, ff_hot, sf_cold, fs_hot, each calibrated at the corner
      - 1.31, 0.72, 1.84, 1.28, 0.97 mV
      - 4 mV or less
    * - Input offset before trim, worst of 20 samples
@@ -547,6 +548,10 @@ Limitations
 A capacitive trim unit weighs in proportion to the pair's overdrive, so the step is about three times larger at
 ff_hot than at ss_cold (trim staircase above). The step grows slightly with the code, because each set bit takes
 capacitance off its node.
+
+The offset figures are for a column calibrated at the supply and temperature at which it reads. The held code does
+not follow the supply, so after a change of supply the column must be calibrated again with a pulse on rst_n of
+4 ns or longer.
 
 The calibration logic runs in d_cosim in the column, calibration and second-reset benches, whose output bridges swing
 to vdd whatever vdd_cal does, so those benches show nothing of the header. The standby and wake benches run its

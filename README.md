@@ -48,10 +48,10 @@ bench simulated at the same corner; logic figures come from Icarus and the kit's
 | read_tt | 0 bit errors at tt | 0, met | column |
 | checkerboard | 0 bit errors at every corner | 0 at all five corners, met | column |
 | cal_cycles | 150 cycles or fewer | 54 at all five corners, met | column |
-| read_current | 25 uA or less at tt | 23.221 uA (column with code hold 23.2212 uA, the logic's header off 0.3 nA), met | column |
+| read_current | 25 uA or less at tt | 23.221 uA (column with code hold 23.2212 uA, the logic's header off 0.3 nA), wl_en into one sg13g2_buf_2, dout into one sg13g2_inv_1, met | column |
 | standby_current | 400 nA or less at ff_hot | 230.5 nA (code +31, clock stopped low; 228.2 nA at code zero), met | standby |
 | decision_time | 2 ns or less | 0.095 ns (ff_hot) to 0.206 ns (ss_cold), met | decision |
-| offset_after | 4 mV or less, worst of 20 samples | 1.31 mV (tt), 0.72 mV (ss_cold), 1.84 mV (ff_hot), 1.28 mV (sf_cold), 0.97 mV (fs_hot), met | calibration |
+| offset_after | 4 mV or less, worst of 20 samples | each corner calibrated at its own supply and temperature, so a change of supply calls for a new calibration (a pulse on rst_n): 1.31 mV (tt), 0.72 mV (ss_cold), 1.84 mV (ff_hot), 1.28 mV (sf_cold), 0.97 mV (fs_hot), met | calibration |
 | offset_before | reported | worst 15.2 mV (tt), 13.4 mV (ss_cold), 17.8 mV (ff_hot), 13.8 mV (sf_cold), 15.4 mV (fs_hot) | calibration |
 | input_noise (stretch) | 0.7 mV rms or less | 0.30 mV rms (ss_cold) to 0.46 mV rms (ff_hot), an estimate from .noise at the read's integration state, met | noise |
 | model_code | one step or less, each sample | at most 1 step at every corner (22 of 100 samples one code apart), met (model against the extracted core) | calibration |
