@@ -45,6 +45,10 @@ def decision_time(split, t_int, tau, gain, v_swing):
     return t_int + tau * np.log(v_swing / (gain * split))
 
 
+# fraction of a fitted parameter's range within which it counts as on a bound
+BOUND_MARGIN = 1e-6
+
+
 def fit_decision_time(split, time, t_int, v_swing):
     """tau, gain and the input offset from decision times at signed splits.
 
@@ -72,7 +76,11 @@ def fit_decision_time(split, time, t_int, v_swing):
     result = optimize.least_squares(residual, start, bounds=bounds)
     if not result.success:
         raise ModelError(f"decision time fit failed: {result.message}")
-    if np.any(result.active_mask != 0):
+    # SciPy 1.17 can stop a parameter 1e-9 of its range short of a bound with active_mask still 0, so a parameter
+    # within 1e-6 of its range of a bound counts as on it
+    lower, upper = np.array(bounds[0]), np.array(bounds[1])
+    margin = BOUND_MARGIN * (upper - lower)
+    if np.any(result.active_mask != 0) or np.any((result.x < lower + margin) | (result.x > upper - margin)):
         raise ModelError("decision time fit ended on a bound of tau, gain or offset")
     tau_ps, log_gain, offset_mv = result.x
     tau, offset = tau_ps * 1e-12, offset_mv * 1e-3

@@ -363,6 +363,13 @@ calibration bench 17,126 s of it at a median of 163.9 s a sample. On a machine o
 two cores the same CPU time would take about 190 minutes, past CI's 120. The calibration bench is 67% of the CPU
 time.
 
+A run on commit 25013cf, which changed only documents, took 6131 s (102.2 minutes) and 43,955 s of CPU and failed.
+The machine ran about 1.8 times slower: the calibration samples took a median of 280.3 s of CPU, and the column bench
+964 to 1086 s a corner, so at ff_hot it passed its time-out of 20 minutes and gave no figure
+(doc/failures/column_timeout.rst). The column bench now has signoff's default time-out of 30 minutes. The same run
+showed that SciPy 1.17.1 can end a decision-time fit just short of a bound without flagging it
+(doc/failures/decision_fit_bound.rst).
+
 Earlier runs: commit 76bf6d2 took 2679 s (44.7 minutes) and 19,534 s of CPU, and 8008aaf, which changed only
 documents and figures, 2988 s (49.8 minutes) and 21,750 s. The run of commit 3f1dfa2 took about 83 minutes and that
 of de695cb 89 minutes, when a calibration took 96 cycles, the column and second-reset benches ran at trtol 1 and the
