@@ -368,7 +368,10 @@ The machine ran about 1.8 times slower: the calibration samples took a median of
 964 to 1086 s a corner, so at ff_hot it passed its time-out of 20 minutes and gave no figure
 (doc/failures/column_timeout.rst). The column bench now has signoff's default time-out of 30 minutes. The same run
 showed that SciPy 1.17.1 can end a decision-time fit just short of a bound without flagging it
-(doc/failures/decision_fit_bound.rst).
+(doc/failures/decision_fit_bound.rst). With both mended, .ci/run on a fresh clone of commit 2f3b907 passed, with the
+same figures as the run of 6410914, in 5909 s (98.5 minutes) and 42,526 s of CPU, on a machine as slow as the one
+before: calibration median 285.7 s of CPU a sample (29,163 s in all, the same five samples run again at 250 ps),
+column 953 to 1176 s a corner (ff_hot the slowest), spec check 5148 s and fault check 630 s.
 
 Earlier runs: commit 76bf6d2 took 2679 s (44.7 minutes) and 19,534 s of CPU, and 8008aaf, which changed only
 documents and figures, 2988 s (49.8 minutes) and 21,750 s. The run of commit 3f1dfa2 took about 83 minutes and that
