@@ -287,27 +287,28 @@ Raw files are read with spicelib's `RawRead`, a maintained reader of ngspice's b
 
 ## Run times
 
-Times are from the whole signoff run of .ci/run on a fresh clone of commit 6410914 on this project's machine kind (8
+Times are from the whole signoff run of .ci/run on a fresh clone of commit 2f3b907 on this project's machine kind (8
 cores), one ngspice thread a run and up to eight runs at once, with the drawn core extracted; its figures are those
-above. The calibration bench reports ngspice's own CPU time. The others are the wall time of each run folder, which
+above. The machine ran about 1.8 times slower than in the run of 6410914, whose times are given in brackets. The
+calibration and yield benches report ngspice's own CPU time. The others are the wall time of each run folder, which
 is close to its CPU time because each run has a core of its own.
 
 | Bench | Runs | Time a run |
 |---|---|---|
-| column | 5 (one a corner) | 504 to 670 s |
-| calibration | 100 (20 samples at each corner) | 116.7 to 321.7 s of CPU, median 147.4 s, 15,235 s in all; five samples run again at a largest step of 250 ps, none at trtol 1 |
-| trim | 5 | 92 to 102 s |
-| yield | 1 (ss_cold at 85 C) | 290 s, of which the parameter deck 274 s of CPU |
-| standby | 1 (ff_hot) | 205 s, two codes with the routed logic's transistors behind the header |
-| second_reset | 3 (tt, ss_cold, ff_hot) | 162 to 200 s |
-| wake | 3 (ss_cold, ff_hot, fs_hot) | 160 to 194 s |
-| reset_pulse | 3 (tt, ss_cold, ff_hot) | 139 to 154 s |
-| edges | 5 | 27 to 30 s |
-| decision | 5 | 30 to 39 s |
-| noise | 5 | 12 to 13 s |
-| column_b | 20 (samples at tt) | 12 to 19 s |
-| faults | trim_bank_wrong_node and trim_bit_units (the core drawn again and the trim bench at 5 corners each, two at a time), majority_seven (logic_bench), latches_transparent (standby at ff_hot) | 342 s for the check: 340 and 284 s for the two drawn faults, 171 s for latches_transparent (its standby run ends held_lines at 100%), 7 s for majority_seven |
-| signoff/sense_amp.toml, signoff/precharge.toml | DRC, LVS, extraction, 3 short runs and the layout fault | about 20 s each, beside the column's sign-off |
+| column | 5 (one a corner) | 954 to 1177 s (504 to 670 s) |
+| calibration | 100 (20 samples at each corner) | 200.5 to 585.9 s of CPU, median 285.7 s, 29,163 s in all (116.7 to 321.7 s, median 147.4 s, 15,235 s); five samples run again at a largest step of 250 ps, none at trtol 1 |
+| trim | 5 | 169 to 199 s (92 to 102 s) |
+| yield | 1 (ss_cold at 85 C) | 516 s, of which the parameter deck 489 s of CPU (290 s, 274 s) |
+| standby | 1 (ff_hot) | 358 s (205 s), two codes with the routed logic's transistors behind the header |
+| second_reset | 3 (tt, ss_cold, ff_hot) | 277 to 330 s (162 to 200 s) |
+| wake | 3 (ss_cold, ff_hot, fs_hot) | 259 to 311 s (160 to 194 s) |
+| reset_pulse | 3 (tt, ss_cold, ff_hot) | 212 to 236 s (139 to 154 s) |
+| edges | 5 | 45 to 56 s (27 to 30 s) |
+| decision | 5 | 66 to 73 s (30 to 39 s) |
+| noise | 5 | 19 to 23 s (12 to 13 s) |
+| column_b | 20 (samples at tt) | 23 to 34 s (12 to 19 s) |
+| faults | trim_bank_wrong_node and trim_bit_units (the core drawn again and the trim bench at 5 corners each, two at a time), majority_seven (logic_bench), latches_transparent (standby at ff_hot) | 630 s for the check (342 s): 629 and 564 s for the two drawn faults, 282 s for latches_transparent (its standby run ends held_lines at 100%), 14 s for majority_seven |
+| signoff/sense_amp.toml, signoff/precharge.toml | DRC, LVS, extraction, 3 short runs and the layout fault | under a minute each, beside the column's sign-off |
 
 `make test` builds the co-simulation libraries, the drawn blocks and the flow side by side, in about 70 s, before
 the sign-off runs. The calibration bench misses its target of 90 s of CPU a run: code hold adds 240 devices to a deck
